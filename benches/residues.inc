@@ -1,0 +1,14 @@
+* Talbit residues, codes and clocks for the numpy figures
+.control
+run
+let ra = v(rap) - v(ran)
+let rb = v(rbp) - v(rbn)
+let ck_trk = v(ck_trk)
+let ck_top = v(ck_top)
+let code0 = v(code0)
+let code1 = v(code1)
+let code2 = v(code2)
+set wr_singlescale
+set wr_vecnames
+wrdata stage.txt ck_trk ck_top ra rb code0 code1 code2
+.endc

@@ -1,0 +1,42 @@
+Talbit stage at 200 MS/s: 32 held levels, then 64 samples of a 96.875 MHz sine
+.param vdd=1.2
+.include ../circuits/talbit_stage.spice
+
+* supplies
+Vvdd vdd 0 {vdd}
+
+.include clocks.inc
+
+* input driver, 50 ohm per side
+* The sine starts at 170 ns, after the held levels, so conversions 32 to 95 sample it coherently
+* (31 cycles in 64 samples).
+.include levels.inc
+Vsine_p sine_p level_p sin(0 0.15 96.875meg 170n 0 0)
+Rsource_p sine_p inp 50
+Vsine_n sine_n level_n sin(0 -0.15 96.875meg 170n 0 0)
+Rsource_n sine_n inn 50
+
+Xstage vdd 0 inp inn ck_trk ck_cmp ck_top ck_bot vcm t0 t1 t2
++ sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7
++ selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
++ seld0 seld1 seld2 seld3 seld4 seld5 seld6 seld7
++ rap ran rbp rbn talbit_stage
+
+* comparator outputs see a kit cell's input
+Xload_t0 load_t0 t0 vdd 0 sg13g2_inv_1
+Xload_t1 load_t1 t1 vdd 0 sg13g2_inv_1
+Xload_t2 load_t2 t2 vdd 0 sg13g2_inv_1
+
+.include decoder.inc
+
+.include next_stage.inc
+
+.tran 5p 493n
+.save v(ck_trk) v(ck_top) v(rap) v(ran) v(rbp) v(rbn) v(code0) v(code1) v(code2) i(vvdd)
+
+* supply power over the sine, conversions 32 to 95
+.meas tran supply_a avg i(vvdd) from=172.2n to=492.2n
+.meas tran power_mw param='-supply_a*vdd*1000'
+
+.include residues.inc
+.end

@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+"""Figures of the Talbit benches, computed from the vectors and values that the decks write."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+PERIOD = 5e-9
+V_OFF_NOMINAL = 0.33
+LEVEL_STEP = 18.75e-3
+
+# units of each interpolator on A, by window
+WINDOW_UNITS = {0: (8, 4), 1: (7, 3), 3: (5, 1), 4: (4, 0)}
+
+
+class MeasureError(Exception):
+    pass
+
+
+def levels(count=32):
+    return (np.arange(count) - (count - 1) / 2) * LEVEL_STEP
+
+
+# reading the decks' output
+
+def read_vectors(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    header = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: rows do not match the header {header}")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    columns = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, {name: columns[name.lower()] for name in names}
+
+
+def read_values(path, names):
+    """The 'name = number' lines of a log; each name must appear and parse."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    found = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match[1].lower() in names:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                raise MeasureError(f"{path}: {match[1]} is not a number: {match[2]}") from None
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise MeasureError(f"{path}: {', '.join(bad)} is not finite")
+    return found
+
+
+# sampling
+
+def falling_edges(time, clock, threshold):
+    """Times at which the clock falls through the threshold, interpolated."""
+    above = clock > threshold
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    share = (clock[index] - threshold) / (clock[index] - clock[index + 1])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def sample(time, vector, instants):
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError("a sampling instant lies outside the simulated time")
+    return np.interp(instants, time, vector)
+
+
+# reconstruction
+
+def interpolate(ra, rb):
+    """f = ra / (ra - rb); a zero denominator is reported as NaN."""
+    ra, rb = np.asarray(ra, dtype=float), np.asarray(rb, dtype=float)
+    span = ra - rb
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return np.where(span != 0, ra / span, np.nan)
+
+
+def window_misses(f):
+    f = np.asarray(f, dtype=float)
+    return int(np.sum(~((f >= 0) & (f <= 1))))
+
+
+def reconstruct(code, f, v_off=V_OFF_NOMINAL):
+    """x_hat = V_OFF (-1 + d/4 + f), with f clipped to 0..1."""
+    code = np.asarray(code)
+    unknown = sorted(set(code.tolist()) - set(WINDOW_UNITS))
+    if unknown:
+        raise MeasureError(f"codes {unknown} are not stage codes")
+    clipped = np.clip(np.nan_to_num(np.asarray(f, dtype=float), nan=0.0), 0.0, 1.0)
+    return v_off * (-1 + code / 4 + clipped)
+
+
+def best_fit_error(x, x_hat):
+    """Largest deviation of x_hat from its least-squares line, in units of x."""
+    x, x_hat = np.asarray(x, dtype=float), np.asarray(x_hat, dtype=float)
+    if x.size < 3 or x.size != x_hat.size:
+        raise MeasureError("a best fit needs at least three matching points")
+    gain, offset = np.polyfit(x, x_hat, 1)
+    if gain <= 0:
+        raise MeasureError(f"the fitted gain is {gain:g}: x_hat does not rise with x")
+    return float(np.max(np.abs(x_hat - (gain * x + offset))) / gain)
+
+
+def sfdr_db(samples, signal_bin):
+    """Spurious-free dynamic range of coherently sampled data, DC left out."""
+    samples = np.asarray(samples, dtype=float)
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    if not 0 < signal_bin < len(power):
+        raise MeasureError(f"bin {signal_bin} is outside the spectrum")
+    spurs = np.delete(power[1:], signal_bin - 1)
+    largest = spurs.max()
+    if power[signal_bin] <= 0:
+        raise MeasureError("the signal bin is empty")
+    if largest <= power[signal_bin] * 1e-20:
+        raise MeasureError("no spur above rounding: the data cannot be a simulation")
+    return float(10 * np.log10(power[signal_bin] / largest))
+
+
+# noise
+
+def input_noise(temperature_c, amp_out_v, gain, c_unit, c_top, c_hold, count=32, v_off=V_OFF_NOMINAL):
+    """Mean squares over the held levels of the input-referred noise of x_hat, by source.
+
+    With f = (x - x_a) / V_OFF, a noise on the residues moves x_hat by
+    -((1 - f) n_a + f n_b) / (k G), where each residue carries the CDAC's kT/C and
+    k / 8 times its amplifiers' noise, k = 8 c_unit / c_top.
+    """
+    for name, value in (("gain", gain), ("c_unit", c_unit), ("c_top", c_top), ("c_hold", c_hold)):
+        if not value > 0:
+            raise MeasureError(f"{name} must be positive, not {value}")
+    kt = BOLTZMANN * (temperature_c + 273.15)
+    k = 8 * c_unit / c_top
+    x = levels(count)
+    window = np.digitize(x, [-v_off / 2, 0, v_off / 2])
+    code = np.array([0, 1, 3, 4])[window]
+    units = np.array([WINDOW_UNITS[int(d)] for d in code])
+    f = np.clip((x + v_off * (1 - code / 4)) / v_off, 0, 1)
+    on_a = ((1 - f) * units[:, 0] + f * units[:, 1]) / 8
+    return {
+        "amplifiers": float(np.mean((on_a ** 2 + (1 - on_a) ** 2) * amp_out_v ** 2 / gain ** 2)),
+        "cdac": float(np.mean(((1 - f) ** 2 + f ** 2) * 2 * kt / c_top / (k * gain) ** 2)),
+        "hold": 2 * kt / c_hold,
+    }
+
+
+# benches
+
+def stage_figures(path, skip, level_count, sine_count):
+    time, columns = read_vectors(path, ["ck_trk", "ck_top", "ra", "rb", "code0", "code1", "code2"])
+    swing = columns["ck_trk"].max()
+    holds = falling_edges(time, columns["ck_trk"], swing / 2)
+    tops = falling_edges(time, columns["ck_top"], swing / 2)
+    wanted = level_count + sine_count
+    if len(holds) < skip + wanted + 1:
+        raise MeasureError(f"{len(holds)} holds, fewer than the {skip + wanted + 1} needed")
+    holds = holds[skip:skip + wanted + 1]
+    decided = np.array([tops[np.searchsorted(tops, start)] for start in holds[:-1]])
+    if np.any(decided > holds[1:]):
+        raise MeasureError("a conversion has no residue sample before the next hold")
+    bits = [sample(time, columns[f"code{bit}"], decided) > swing / 2 for bit in range(3)]
+    code = bits[0] * 1 + bits[1] * 2 + bits[2] * 4
+    ends = holds[1:] - 20e-12
+    f = interpolate(sample(time, columns["ra"], ends), sample(time, columns["rb"], ends))
+    x_hat = reconstruct(code, f)
+    misses = window_misses(f)
+    error = best_fit_error(levels(level_count), x_hat[:level_count])
+    return {"window_misses": misses, "interp_err_mv": error * 1e3}, code, f
+
+
+def th_figures(path, skip, count, at, signal_bin):
+    time, columns = read_vectors(path, ["ck_trk", "vh"])
+    holds = falling_edges(time, columns["ck_trk"], columns["ck_trk"].max() / 2)
+    if len(holds) < skip + count:
+        raise MeasureError(f"{len(holds)} holds, fewer than the {skip + count} needed")
+    held = sample(time, columns["vh"], holds[skip:skip + count] + at)
+    return {"sfdr_db": sfdr_db(held, signal_bin)}
+
+
+def noise_figures(log, temperature):
+    values = read_values(log, ["amp_out_uv", "gain", "c_unit_ff", "c_top_ff", "c_hold_ff"])
+    parts = input_noise(temperature, values["amp_out_uv"] * 1e-6, values["gain"], values["c_unit_ff"] * 1e-15,
+                        values["c_top_ff"] * 1e-15, values["c_hold_ff"] * 1e-15)
+    figures = {f"{name}_uv": math.sqrt(value) * 1e6 for name, value in parts.items()}
+    figures["in_noise_uv"] = math.sqrt(sum(parts.values())) * 1e6
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["stage", "th", "noise"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--skip", type=int, default=2, help="holds before the first counted conversion")
+    parser.add_argument("--levels", type=int, default=32)
+    parser.add_argument("--sine", type=int, default=64)
+    parser.add_argument("--samples", type=int, default=64)
+    parser.add_argument("--at-ns", type=float, default=2.5, help="sampling instant after each hold")
+    parser.add_argument("--bin", type=int, default=31)
+    args = parser.parse_args(argv)
+    folder = Path(args.folder)
+    try:
+        if args.bench == "stage":
+            figures, code, f = stage_figures(folder / "stage.txt", args.skip, args.levels, args.sine)
+            print("codes = " + " ".join(str(value) for value in code))
+        elif args.bench == "th":
+            figures = th_figures(folder / "th.txt", args.skip, args.samples, args.at_ns * 1e-9, args.bin)
+        else:
+            temperature = os.environ.get("SIGNOFF_TEMP")
+            if temperature is None:
+                raise MeasureError("SIGNOFF_TEMP is not set, so kT is unknown")
+            figures = noise_figures(folder / "run.log", float(temperature))
+            print("note: in_noise_uv is an estimate, from .noise of the amplifiers and kT/C of the sampling capacitors")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

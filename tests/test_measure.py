@@ -1,0 +1,282 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+
+import talbit_measure as measure  # noqa: E402
+
+V_OFF = measure.V_OFF_NOMINAL
+
+
+def ideal_conversion(x, v_off=V_OFF, gain=0.8, k=0.8):
+    """Residues of a perfect stage, and the code it picks."""
+    window = np.digitize(x, [-v_off / 2, 0, v_off / 2])
+    code = np.array([0, 1, 3, 4])[window]
+    units = np.array([measure.WINDOW_UNITS[int(d)] for d in code])
+    amp_a, amp_b = gain * (x + v_off), gain * (x - v_off)
+    ra = -k * (units[:, 0] * amp_a + (8 - units[:, 0]) * amp_b) / 8
+    rb = -k * (units[:, 1] * amp_a + (8 - units[:, 1]) * amp_b) / 8
+    return code, ra, rb
+
+
+def write_stage(path, code, ra, rb, invert_top=False):
+    """A wrdata-like file: one conversion a period, held values, 40 ps clock edges."""
+    step = 10e-12
+    count = len(code)
+    time = np.arange(0, (count + 3) * measure.PERIOD, step)
+    phase = np.mod(time, measure.PERIOD)
+    ck_trk = np.where(phase > 2.8e-9, 1.2, 0.0)
+    ck_top = np.where((phase > 0.05e-9) & (phase < 2.56e-9), 1.2, 0.0)
+    if invert_top:
+        ck_top = 1.2 - ck_top
+    # conversion n holds at (n + 1) periods, and its code settles 0.5 ns later
+    slot = np.floor((time - 0.5e-9) / measure.PERIOD).astype(int) - 1
+    column = {name: np.zeros_like(time) for name in ["ra", "rb", "code0", "code1", "code2"]}
+    for n in range(count):
+        during = slot == n
+        for bit in range(3):
+            column[f"code{bit}"][during] = 1.2 * ((code[n] >> bit) & 1)
+        after = (time > (n + 1) * measure.PERIOD + 2.7e-9) & (time < (n + 2) * measure.PERIOD + 2.7e-9)
+        column["ra"][after] = ra[n]
+        column["rb"][after] = rb[n]
+    data = np.column_stack([time, ck_trk, ck_top] + [column[name] for name in ["ra", "rb", "code0", "code1", "code2"]])
+    np.savetxt(path, data, header="time ck_trk ck_top ra rb code0 code1 code2", comments="")
+
+
+# reconstruction
+
+def test_ideal_stage_has_no_error_and_no_miss():
+    x = measure.levels()
+    code, ra, rb = ideal_conversion(x)
+    f = measure.interpolate(ra, rb)
+    assert measure.window_misses(f) == 0
+    x_hat = measure.reconstruct(code, f)
+    assert np.allclose(x_hat, x, atol=1e-12)
+    assert measure.best_fit_error(x, x_hat) < 1e-12
+
+
+def test_interpolation_fraction_runs_across_the_window():
+    code, ra, rb = ideal_conversion(np.array([-0.33, -0.165 - 1e-9, 0.0]))
+    f = measure.interpolate(ra, rb)
+    assert np.array_equal(code[:2], [0, 0]) and np.allclose(f[:2], [0.0, 0.5])
+    # x = 0 sits at the window's top edge in code 0 and its bottom edge in code 3
+    assert code[2] == 3 and f[2] == pytest.approx(0.25)
+
+
+def test_swapped_residues_are_caught():
+    x = measure.levels()
+    code, ra, rb = ideal_conversion(x)
+    f = measure.interpolate(rb, ra)
+    x_hat = measure.reconstruct(code, f)
+    assert measure.best_fit_error(x, x_hat) > 0.05
+
+
+def residues(x, code, v_off=V_OFF, gain=0.8, k=0.8):
+    m_a, m_b = measure.WINDOW_UNITS[code]
+    amp_a, amp_b = gain * (x + v_off), gain * (x - v_off)
+    return -k * (m_a * amp_a + (8 - m_a) * amp_b) / 8, -k * (m_b * amp_a + (8 - m_b) * amp_b) / 8
+
+
+def test_window_miss_count():
+    inside = [residues(-0.2, 0), residues(0.1, 3), residues(0.25, 4)]
+    outside = [residues(0.25, 0), residues(-0.3, 3), residues(0.1, 4)]
+    for pairs, misses in ((inside, 0), (outside, 2), (inside + outside, 2)):
+        ra, rb = np.array(pairs).T
+        assert measure.window_misses(measure.interpolate(ra, rb)) == misses
+
+
+def test_zero_span_counts_as_miss():
+    assert measure.window_misses(measure.interpolate([0.1, 0.2], [0.1, 0.0])) == 1
+
+
+def test_unknown_code_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.reconstruct(np.array([2]), np.array([0.5]))
+
+
+def test_best_fit_error_is_exact_and_not_doubled():
+    x = measure.levels()
+    pattern = np.resize([1.0, -1.0, -1.0, 1.0], x.size)
+    assert np.sum(pattern) == 0 and abs(np.dot(pattern, x)) < 1e-12
+    x_hat = 1.7 * x + 0.02 + 1.7 * 0.3e-3 * pattern
+    assert measure.best_fit_error(x, x_hat) == pytest.approx(0.3e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [(0.2e-3, -0.4e-3), (-0.4e-3, 0.2e-3)])
+def test_best_fit_error_picks_the_worst_level(order):
+    x = measure.levels()
+    x_hat = x.copy()
+    # a symmetric pair around the centre keeps the fit line close to the ideal one
+    x_hat[10] += order[0]
+    x_hat[21] += order[1]
+    error = measure.best_fit_error(x, x_hat)
+    assert 0.36e-3 < error < 0.42e-3
+
+
+def test_falling_gain_fails():
+    x = measure.levels()
+    with pytest.raises(measure.MeasureError):
+        measure.best_fit_error(x, -x)
+
+
+# sampling
+
+def test_falling_edges_not_rising():
+    time = np.linspace(0, 10e-9, 1001)
+    clock = np.where((time > 2e-9) & (time < 7e-9), 1.2, 0.0)
+    edges = measure.falling_edges(time, clock, 0.6)
+    assert len(edges) == 1 and edges[0] == pytest.approx(7e-9, abs=2e-11)
+
+
+def test_sampling_outside_the_run_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sample(np.array([0.0, 1.0]), np.array([0.0, 1.0]), [1.5])
+
+
+# SFDR
+
+def tone(bin_, amplitude, count=64, phase=0.3):
+    return amplitude * np.sin(2 * np.pi * bin_ * np.arange(count) / count + phase)
+
+
+def test_sfdr_of_a_known_spur():
+    samples = tone(31, 0.3) + tone(3, 0.3e-3)
+    assert measure.sfdr_db(samples, 31) == pytest.approx(60.0, abs=1e-6)
+    samples = tone(31, 0.3) + tone(3, 0.6e-3)
+    assert measure.sfdr_db(samples, 31) == pytest.approx(60.0 - 20 * math.log10(2), abs=1e-6)
+
+
+@pytest.mark.parametrize("spurs", [((5, 1e-3), (9, 3e-3)), ((5, 3e-3), (9, 1e-3))])
+def test_sfdr_takes_the_largest_spur(spurs):
+    samples = tone(31, 1.0) + sum(tone(b, a) for b, a in spurs)
+    assert measure.sfdr_db(samples, 31) == pytest.approx(20 * math.log10(1 / 3e-3), abs=1e-6)
+
+
+def test_sfdr_ignores_dc():
+    assert measure.sfdr_db(tone(31, 1.0) + 0.5 + tone(7, 1e-4), 31) == pytest.approx(80.0, abs=1e-6)
+
+
+def test_sfdr_of_a_pure_tone_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sfdr_db(np.cos(2 * np.pi * 16 * np.arange(64) / 64), 16)
+
+
+# noise
+
+def test_hold_noise_alone():
+    parts = measure.input_noise(27.0, 0.0, 1.0, 55e-15, 440e-15, 1.5e-12)
+    expected = 2 * measure.BOLTZMANN * 300.15 / 1.5e-12
+    assert parts["hold"] == pytest.approx(expected, rel=1e-9)
+    assert 74e-6 < math.sqrt(parts["hold"]) < 75e-6
+    assert parts["amplifiers"] == 0
+
+
+def test_cdac_noise_at_unity_scale():
+    # k = 1 and G = 1: each residue carries 2kT/C, and x_hat takes (1 - f)^2 + f^2 of it
+    parts = measure.input_noise(27.0, 0.0, 1.0, 55e-15, 440e-15, 1.5e-12)
+    raw = 2 * measure.BOLTZMANN * 300.15 / 440e-15
+    assert 0.5 * raw < parts["cdac"] < raw
+    halved = measure.input_noise(27.0, 0.0, 2.0, 55e-15, 440e-15, 1.5e-12)
+    assert halved["cdac"] == pytest.approx(parts["cdac"] / 4, rel=1e-9)
+
+
+def test_amplifier_noise_divides_by_gain():
+    one = measure.input_noise(27.0, 100e-6, 1.0, 55e-15, 440e-15, 1.5e-12)
+    two = measure.input_noise(27.0, 100e-6, 2.0, 55e-15, 440e-15, 1.5e-12)
+    assert math.sqrt(one["amplifiers"]) == pytest.approx(2 * math.sqrt(two["amplifiers"]), rel=1e-9)
+    # A and B average: between 1/sqrt(2) and 1 of the raw amplifier noise
+    assert 0.70 * 100e-6 < math.sqrt(one["amplifiers"]) < 100e-6
+
+
+def test_noise_rejects_missing_capacitance():
+    with pytest.raises(measure.MeasureError):
+        measure.input_noise(27.0, 1e-4, 0.8, 55e-15, 0.0, 1.5e-12)
+
+
+# files
+
+def test_stage_file_round_trip(tmp_path):
+    x = np.concatenate([measure.levels(), 0.29 * np.sin(2 * np.pi * 31 / 64 * np.arange(64) + 0.4)])
+    code, ra, rb = ideal_conversion(x)
+    write_stage(tmp_path / "stage.txt", code, ra, rb)
+    figures, read_code, f = measure.stage_figures(tmp_path / "stage.txt", 0, 32, 64)
+    assert figures["window_misses"] == 0
+    assert figures["interp_err_mv"] < 1e-6
+    assert np.array_equal(read_code, code)
+
+
+def test_stage_file_with_a_wrong_code_shows_misses(tmp_path):
+    x = measure.levels()
+    code, ra, rb = ideal_conversion(x)
+    code = code.copy()
+    code[5] = 4
+    write_stage(tmp_path / "stage.txt", code, ra, rb)
+    figures, _, _ = measure.stage_figures(tmp_path / "stage.txt", 0, 32, 0)
+    assert figures["interp_err_mv"] > 50
+
+
+def test_stage_code_is_read_at_the_falling_top_plate_clock(tmp_path):
+    x = measure.levels()
+    code, ra, rb = ideal_conversion(x)
+    write_stage(tmp_path / "stage.txt", code, ra, rb, invert_top=True)
+    figures, read_code, _ = measure.stage_figures(tmp_path / "stage.txt", 0, 32, 0)
+    assert not np.array_equal(read_code, code)
+    assert figures["interp_err_mv"] > 5
+
+
+def test_missing_file_fails(tmp_path):
+    assert measure.main(["stage", "--folder", str(tmp_path)]) == 1
+    assert measure.main(["th", "--folder", str(tmp_path)]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "th.txt").write_text("time ck_trk vh\n0 0 0\n1e-9 1.2 zz\n2e-9 0 0\n")
+    assert measure.main(["th", "--folder", str(tmp_path)]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    (tmp_path / "th.txt").write_text("time ck_trk\n0 0\n1e-9 1.2\n2e-9 0\n")
+    with pytest.raises(measure.MeasureError):
+        measure.th_figures(tmp_path / "th.txt", 0, 1, 0.0, 1)
+
+
+def test_noise_log_with_a_missing_value_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("amp_out_uv = 120\ngain = 0.8\nc_unit_ff = 55\nc_top_ff = 500\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["noise", "--folder", str(tmp_path)]) == 1
+
+
+def test_noise_log_without_temperature_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text("amp_out_uv = 120\ngain = 0.8\nc_unit_ff = 55\nc_top_ff = 500\nc_hold_ff = 1500\n")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert measure.main(["noise", "--folder", str(tmp_path)]) == 1
+
+
+def test_noise_log_round_trip(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("amp_out_uv = 0\ngain = 0.8\nc_unit_ff = 55\nc_top_ff = 500\nc_hold_ff = 1500\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["noise", "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    value = {name: float(printed.split(f"{name} =")[1].split()[0]) for name in ["hold_uv", "cdac_uv", "in_noise_uv"]}
+    assert value["hold_uv"] == pytest.approx(74.3, abs=0.1)
+    assert value["in_noise_uv"] == pytest.approx(math.hypot(value["hold_uv"], value["cdac_uv"]), rel=1e-4)
+
+
+def test_th_file_round_trip(tmp_path):
+    step = 10e-12
+    time = np.arange(0, 70 * measure.PERIOD, step)
+    phase = np.mod(time, measure.PERIOD)
+    ck_trk = np.where(phase > 2.8e-9, 1.2, 0.0)
+    holds = np.arange(1, 70) * measure.PERIOD
+    samples = 0.3 * np.sin(2 * np.pi * 31 / 64 * np.arange(69) + 0.3)
+    samples = samples + 0.3e-3 * np.sin(2 * np.pi * 3 / 64 * np.arange(69))
+    held = np.zeros_like(time)
+    for n, start in enumerate(holds):
+        held[(time >= start) & (time < start + measure.PERIOD)] = samples[n]
+    np.savetxt(tmp_path / "th.txt", np.column_stack([time, ck_trk, held]), header="time ck_trk vh", comments="")
+    figures = measure.th_figures(tmp_path / "th.txt", 0, 64, 2.5e-9, 31)
+    assert figures["sfdr_db"] == pytest.approx(60.0, abs=0.01)
