@@ -1,0 +1,79 @@
+talbit_amp noise with its CDAC load and the next stage
+.param vdd=1.2
+.include ../circuits/talbit_amp.spice
+.include ../circuits/talbit_cdac.spice
+
+* supplies and references
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcm vcm 0 0.75
+Vrest vrest 0 {vdd-0.33}
+* Bias currents are noiseless stand-ins for talbit_bias. The ioff source is a stiff voltage over a
+* noiseless resistor because an ideal current source into that port can settle at a false state.
+Ibias vdd ibias 100u
+Vhv hv 0 10.27
+Rref hv ioff 190k noisy=0
+
+* differential input from a held level
+* The 50 ohm source resistors are noiseless because the held input's own kT/C is counted separately.
+Vx dp dn 0 ac 1
+Rcp dp vcm 1meg noisy=0
+Rcn dn vcm 1meg noisy=0
+Rsp dp inp 50 noisy=0
+Rsn dn inn 50 noisy=0
+
+Xamp vdd vss inp inn outp outn ibias ioff talbit_amp
+
+* load: one array with all 12 units on this amplifier, plates connected, top plates at vcm
+Vtop ck_top 0 {vdd}
+Vbot ck_bot 0 {vdd}
+Xcdac vdd vss outp outn vrest vrest vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
++ ck_top ck_bot vcm vrest resp resn talbit_cdac
+
+* next stage on the top plates, as in the stage testbench
+Xnext vdd vss resp resn nextp nextn nextbias nextoff talbit_amp
+Inextbias vdd nextbias 100u
+Rnextoff hv nextoff 190k noisy=0
+
+* probes: one unit alone, and a test current into a top plate
+Vunit unit 0 dc 0 ac 0
+Xunit unit 0 cap_cmim w=6.05u l=6.05u
+Itop vss resp dc 0 ac 0
+* Once the top switches open, these keep the top plates' operating point defined.
+Rtop_p resp vcm 1G noisy=0
+Rtop_n resn vcm 1G noisy=0
+
+.control
+set num_threads=1
+
+* output noise at x = 0, 1 kHz to 20 GHz
+noise v(outp,outn) vx dec 20 1k 20G
+setplot noise2
+let amp_out_uv = 1e6*onoise_total
+save outp outn resp vunit#branch
+
+* gain and output time constant
+ac dec 40 1k 20G
+let h = mag(v(outp)-v(outn))
+let gain = h[0]
+meas ac f3db when h=0.70711*gain
+let tau_ps = 1e12/(2*pi*f3db)
+let amp_in_uv = noise2.amp_out_uv/gain
+echo "amp_out_uv = $&noise2.amp_out_uv"
+echo "amp_in_uv = $&amp_in_uv"
+echo "gain = $&gain"
+echo "tau_ps = $&tau_ps"
+
+* one unit, then the top plate as it is sampled (plates at vrest, top switch open)
+alter @vx[acmag] = 0
+alter @vunit[acmag] = 1
+alter @itop[acmag] = 1
+alter vtop dc = 0
+alter vbot dc = 0
+ac lin 1 1meg 1meg
+let c_unit_ff = 1e15*mag(i(vunit))/(2*pi*1e6)
+let c_top_ff = 1e15/(2*pi*1e6*mag(v(resp)))
+echo "c_unit_ff = $&c_unit_ff"
+echo "c_top_ff = $&c_top_ff"
+.endc
+.end
