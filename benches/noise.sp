@@ -2,6 +2,7 @@ talbit_amp noise with its CDAC load and the next stage
 .param vdd=1.2
 .include ../circuits/talbit_amp.spice
 .include ../circuits/talbit_cdac.spice
+.include ../circuits/talbit_th.spice
 
 * supplies and references
 Vdd vdd 0 {vdd}
@@ -43,6 +44,15 @@ Itop vss resp dc 0 ac 0
 Rtop_p resp vcm 1G noisy=0
 Rtop_n resn vcm 1G noisy=0
 
+* track-and-hold in hold, for the capacitance that samples the input
+* Only its own capacitors count, which overstates its kT/C a little, since the amplifier gates hold charge too.
+Vhold ck_trk 0 0
+Rhold_p vcm hold_inp 50 noisy=0
+Rhold_n vcm hold_inn 50 noisy=0
+Xth vdd vss hold_inp hold_inn ck_trk hold_p hold_n talbit_th
+Ihold vss hold_p dc 0 ac 0
+Rhold_leak hold_p vcm 1G noisy=0
+
 .control
 set num_threads=1
 
@@ -50,7 +60,7 @@ set num_threads=1
 noise v(outp,outn) vx dec 20 1k 20G
 setplot noise2
 let amp_out_uv = 1e6*onoise_total
-save outp outn resp vunit#branch
+save outp outn resp hold_p vunit#branch
 
 * gain and output time constant
 ac dec 40 1k 20G
@@ -68,12 +78,15 @@ echo "tau_ps = $&tau_ps"
 alter @vx[acmag] = 0
 alter @vunit[acmag] = 1
 alter @itop[acmag] = 1
+alter @ihold[acmag] = 1
 alter vtop dc = 0
 alter vbot dc = 0
 ac lin 1 1meg 1meg
 let c_unit_ff = 1e15*mag(i(vunit))/(2*pi*1e6)
 let c_top_ff = 1e15/(2*pi*1e6*mag(v(resp)))
 echo "c_unit_ff = $&c_unit_ff"
+let c_hold_ff = 1e15/(2*pi*1e6*mag(v(hold_p)))
 echo "c_top_ff = $&c_top_ff"
+echo "c_hold_ff = $&c_hold_ff"
 .endc
 .end

@@ -215,9 +215,60 @@ def noise_figures(log, temperature):
     return figures
 
 
+def settled_after(time, values, final, tolerance):
+    """Time of the first sample after the last one outside the band around final; inf if the last is outside."""
+    outside = np.nonzero(np.abs(values - final) > tolerance * abs(final))[0]
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == len(time) - 1:
+        return math.inf
+    return float(time[outside[-1] + 1])
+
+
+BIAS_OUTPUTS = ["ibias_a", "ibias_b", "ioff_a", "ioff_b", "vcm", "vrest"]
+
+
+def startup_figures(path, log, ramp_end, tail=100e-9, tolerance=0.02, working=0.10):
+    """Start-up times after the supply ramp, held against the working point of the same corner.
+
+    An output that settles away from its working value (a reference stuck at zero current) has
+    not started, and its start-up time is reported as 1e6 ns.
+    """
+    time, columns = read_vectors(path, ["ck_trk"] + BIAS_OUTPUTS + ["gate_drive"])
+    targets = read_values(log, [f"op_{name}" for name in BIAS_OUTPUTS])
+    if time[-1] < ramp_end + 2 * tail:
+        raise MeasureError("the run ends too soon after the supply ramp")
+    after = time >= ramp_end
+    ready, errors, stuck = [], [], []
+    for name in BIAS_OUTPUTS:
+        final = float(np.mean(columns[name][time >= time[-1] - tail]))
+        target = targets[f"op_{name}"]
+        if target == 0:
+            raise MeasureError(f"the working value of {name} is zero")
+        errors.append(abs(final - target) / abs(target))
+        if errors[-1] > working:
+            stuck.append(name)
+        ready.append(settled_after(time[after], columns[name][after], final, tolerance) - ramp_end)
+    swing = columns["ck_trk"][time >= time[-1] - tail].max()
+    holds = falling_edges(time, columns["ck_trk"], swing / 2)
+    holds = holds[holds > 100e-12]
+    drive = sample(time, columns["gate_drive"], holds - 100e-12)
+    steady = float(np.mean(drive[-5:]))
+    figures = {"bias_final_err_pct": 100 * max(errors)}
+    figures["bias_ready_ns"] = 1e6 if stuck else min(1e6, max(0.0, max(ready)) * 1e9)
+    late = holds >= ramp_end
+    if steady < 0.5 * swing or not np.any(late):
+        figures["boot_ready_ns"] = 1e6
+        stuck.append("gate_drive")
+    else:
+        settled = settled_after(holds[late], drive[late], steady, tolerance)
+        figures["boot_ready_ns"] = min(1e6, max(0.0, settled - ramp_end) * 1e9)
+    return figures, stuck
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["stage", "th", "noise"])
+    parser.add_argument("bench", choices=["stage", "th", "noise", "startup"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--skip", type=int, default=2, help="holds before the first counted conversion")
     parser.add_argument("--levels", type=int, default=32)
@@ -225,12 +276,17 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=64)
     parser.add_argument("--at-ns", type=float, default=2.5, help="sampling instant after each hold")
     parser.add_argument("--bin", type=int, default=31)
+    parser.add_argument("--ramp-ns", type=float, default=1000, help="end of the supply ramp")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
         if args.bench == "stage":
             figures, code, f = stage_figures(folder / "stage.txt", args.skip, args.levels, args.sine)
             print("codes = " + " ".join(str(value) for value in code))
+        elif args.bench == "startup":
+            figures, stuck = startup_figures(folder / "startup.txt", folder / "run.log", args.ramp_ns * 1e-9)
+            for name in stuck:
+                print(f"note: {name} never reached its working value")
         elif args.bench == "th":
             figures = th_figures(folder / "th.txt", args.skip, args.samples, args.at_ns * 1e-9, args.bin)
         else:

@@ -280,3 +280,67 @@ def test_th_file_round_trip(tmp_path):
     np.savetxt(tmp_path / "th.txt", np.column_stack([time, ck_trk, held]), header="time ck_trk vh", comments="")
     figures = measure.th_figures(tmp_path / "th.txt", 0, 64, 2.5e-9, 31)
     assert figures["sfdr_db"] == pytest.approx(60.0, abs=0.01)
+
+
+# start-up
+
+WORKING = {"ibias_a": 100e-6, "ibias_b": 100e-6, "ioff_a": 50e-6, "ioff_b": 50e-6, "vcm": 0.75, "vrest": 0.87}
+
+
+def write_startup(folder, delays, stuck=(), boot_tau=50e-9, boot_level=0.95):
+    """Outputs that start at the ramp's end plus a delay and settle with 10 ns; a clock for the boost."""
+    time = np.arange(0, 2.2e-6, 0.1e-9)
+    columns = {}
+    phase = np.mod(time - 2.2e-9, measure.PERIOD)
+    columns["ck_trk"] = np.where(phase < 2.8e-9, 0.0, 1.2)
+    for name, final in WORKING.items():
+        start = 1e-6 + delays.get(name, 0.0)
+        rise = np.where(time > start, 1 - np.exp(-(time - start) / 10e-9), 0.0)
+        columns[name] = (1e-3 if name in stuck else 1.0) * final * rise
+    columns["gate_drive"] = boot_level * (1 - np.exp(-np.maximum(time - 0.5e-6, 0) / boot_tau))
+    names = ["ck_trk"] + measure.BIAS_OUTPUTS + ["gate_drive"]
+    np.savetxt(folder / "startup.txt", np.column_stack([time] + [columns[name] for name in names]),
+               header="time " + " ".join(names), comments="")
+    (folder / "run.log").write_text("".join(f"op_{name} = {value}\n" for name, value in WORKING.items()))
+
+
+def test_startup_time_of_the_slowest_output(tmp_path):
+    write_startup(tmp_path, {"ioff_b": 300e-9})
+    figures, stuck = measure.startup_figures(tmp_path / "startup.txt", tmp_path / "run.log", 1e-6)
+    # 2 % of final after 10 ns x ln(50) = 39 ns
+    assert figures["bias_ready_ns"] == pytest.approx(300 + 39.1, abs=0.5)
+    assert not stuck and figures["bias_final_err_pct"] < 1
+
+
+@pytest.mark.parametrize("delays", [{"vcm": 100e-9, "ibias_a": 400e-9}, {"vcm": 400e-9, "ibias_a": 100e-9}])
+def test_startup_takes_the_later_output_in_either_order(tmp_path, delays):
+    write_startup(tmp_path, delays)
+    figures, _ = measure.startup_figures(tmp_path / "startup.txt", tmp_path / "run.log", 1e-6)
+    assert figures["bias_ready_ns"] == pytest.approx(400 + 39.1, abs=0.5)
+
+
+def test_a_stuck_reference_fails_although_it_is_settled(tmp_path):
+    write_startup(tmp_path, {}, stuck=("ioff_a",))
+    figures, stuck = measure.startup_figures(tmp_path / "startup.txt", tmp_path / "run.log", 1e-6)
+    assert stuck == ["ioff_a"]
+    assert figures["bias_ready_ns"] == 1e6
+    assert figures["bias_final_err_pct"] > 90
+
+
+def test_boost_settling_after_the_ramp(tmp_path):
+    write_startup(tmp_path, {}, boot_tau=200e-9)
+    figures, _ = measure.startup_figures(tmp_path / "startup.txt", tmp_path / "run.log", 1e-6)
+    # within 2 % at 0.5 us + 200 ns x ln(50) = 1.282 us, on the next sampled hold
+    assert 280 < figures["boot_ready_ns"] < 288
+
+
+def test_a_boost_that_never_pumps_fails(tmp_path):
+    write_startup(tmp_path, {}, boot_level=0.1)
+    figures, stuck = measure.startup_figures(tmp_path / "startup.txt", tmp_path / "run.log", 1e-6)
+    assert figures["boot_ready_ns"] == 1e6 and "gate_drive" in stuck
+
+
+def test_startup_without_working_point_fails(tmp_path):
+    write_startup(tmp_path, {})
+    (tmp_path / "run.log").write_text("op_vcm = 0.75\n")
+    assert measure.main(["startup", "--folder", str(tmp_path)]) == 1

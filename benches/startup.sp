@@ -1,0 +1,68 @@
+Talbit start-up: bias generator and track-and-hold from a 1 us supply ramp
+.param vdd=1.2
+.include ../circuits/talbit_bias.spice
+.include ../circuits/talbit_th.spice
+
+* supply ramp, then 1.2 us at the corner's supply
+Vramp supply 0 pwl(0 0 1u {vdd})
+Rsupply supply vdd 1
+
+* clock through a kit buffer on the same supply, so it grows with vdd
+Vck_raw ck_raw 0 pulse(0 1.2 2.2n 40p 40p 2.76n 5n)
+Xck_buf ck_trk ck_raw vdd 0 sg13g2_buf_2
+
+Xbias vdd 0 ibias_a ibias_b ioff_a ioff_b vcm vrest talbit_bias
+
+* amplifier inputs as loads, with ammeters
+Vsense_ibias_a ibias_a load_ibias_a 0
+XMload_ibias_a load_ibias_a load_ibias_a 0 0 sg13_lv_nmos w=25u l=0.3u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+Vsense_ibias_b ibias_b load_ibias_b 0
+XMload_ibias_b load_ibias_b load_ibias_b 0 0 sg13_lv_nmos w=25u l=0.3u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+Vsense_ioff_a ioff_a load_ioff_a 0
+XMload_ioff_a load_ioff_a load_ioff_a source_ioff_a 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRload_ioff_a source_ioff_a 0 0 rppd w=1u l=15u
+Vsense_ioff_b ioff_b load_ioff_b 0
+XMload_ioff_b load_ioff_b load_ioff_b source_ioff_b 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRload_ioff_b source_ioff_b 0 0 rppd w=1u l=15u
+
+* track-and-hold on a mid-scale input around vcm
+Ecm drive_cm 0 vcm 0 1
+Rsource_p drive_cm inp 50
+Rsource_n drive_cm inn 50
+Xth vdd 0 inp inn ck_trk hp hn talbit_th
+Cload_hp hp 0 60f
+Cload_hn hn 0 60f
+
+.tran 50p 2.2u
+.save v(vdd) v(ck_trk) v(vcm) v(vrest) v(inp) v(xth.gp) i(vsense_ibias_a) i(vsense_ibias_b) i(vsense_ioff_a) i(vsense_ioff_b)
+
+.control
+* working point at the full supply, for the final values to be held against
+op
+let op_ibias_a = i(vsense_ibias_a)
+let op_ibias_b = i(vsense_ibias_b)
+let op_ioff_a = i(vsense_ioff_a)
+let op_ioff_b = i(vsense_ioff_b)
+let op_vcm = v(vcm)
+let op_vrest = v(vrest)
+echo "op_ibias_a = $&op_ibias_a"
+echo "op_ibias_b = $&op_ibias_b"
+echo "op_ioff_a = $&op_ioff_a"
+echo "op_ioff_b = $&op_ioff_b"
+echo "op_vcm = $&op_vcm"
+echo "op_vrest = $&op_vrest"
+
+run
+let ibias_a = i(vsense_ibias_a)
+let ibias_b = i(vsense_ibias_b)
+let ioff_a = i(vsense_ioff_a)
+let ioff_b = i(vsense_ioff_b)
+let vcm = v(vcm)
+let vrest = v(vrest)
+let ck_trk = v(ck_trk)
+let gate_drive = v(xth.gp) - v(inp)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt ck_trk ibias_a ibias_b ioff_a ioff_b vcm vrest gate_drive
+.endc
+.end
