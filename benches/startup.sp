@@ -3,8 +3,8 @@ Talbit start-up: bias generator and track-and-hold from a 1 us supply ramp
 .include ../circuits/talbit_bias.spice
 .include ../circuits/talbit_th.spice
 
-* supply ramp, then 1.2 us at the corner's supply
-Vramp supply 0 pwl(0 0 1u {vdd})
+* supply ramp, then 1.2 us at the corner's supply; the dc value serves the working point only
+Vramp supply 0 dc {vdd} pwl(0 0 1u {vdd})
 Rsupply supply vdd 1
 
 * clock through a kit buffer on the same supply, so it grows with vdd

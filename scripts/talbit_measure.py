@@ -225,30 +225,43 @@ def settled_after(time, values, final, tolerance):
     return float(time[outside[-1] + 1])
 
 
+def period_average(time, values, period=PERIOD, step=50e-12):
+    """Each value averaged over the clock period that ends at it, on a uniform grid."""
+    grid = np.arange(time[0], time[-1], step)
+    uniform = np.interp(grid, time, values)
+    width = int(round(period / step))
+    if len(grid) <= width:
+        raise MeasureError("the run is shorter than one clock period")
+    averaged = np.convolve(uniform, np.ones(width) / width, mode="valid")
+    return grid[width - 1:], averaged
+
+
 BIAS_OUTPUTS = ["ibias_a", "ibias_b", "ioff_a", "ioff_b", "vcm", "vrest"]
 
 
 def startup_figures(path, log, ramp_end, tail=100e-9, tolerance=0.02, working=0.10):
     """Start-up times after the supply ramp, held against the working point of the same corner.
 
-    An output that settles away from its working value (a reference stuck at zero current) has
+    The bias outputs are averaged over each clock period, so the track-and-hold's clock kicks do not
+    count as start-up. An output that settles away from its working value (a reference stuck at zero current) has
     not started, and its start-up time is reported as 1e6 ns.
     """
     time, columns = read_vectors(path, ["ck_trk"] + BIAS_OUTPUTS + ["gate_drive"])
     targets = read_values(log, [f"op_{name}" for name in BIAS_OUTPUTS])
     if time[-1] < ramp_end + 2 * tail:
         raise MeasureError("the run ends too soon after the supply ramp")
-    after = time >= ramp_end
     ready, errors, stuck = [], [], []
     for name in BIAS_OUTPUTS:
-        final = float(np.mean(columns[name][time >= time[-1] - tail]))
+        grid, averaged = period_average(time, columns[name])
+        final = float(np.mean(averaged[grid >= grid[-1] - tail]))
         target = targets[f"op_{name}"]
         if target == 0:
             raise MeasureError(f"the working value of {name} is zero")
         errors.append(abs(final - target) / abs(target))
         if errors[-1] > working:
             stuck.append(name)
-        ready.append(settled_after(time[after], columns[name][after], final, tolerance) - ramp_end)
+        after = grid >= ramp_end
+        ready.append(settled_after(grid[after], averaged[after], final, tolerance) - ramp_end)
     swing = columns["ck_trk"][time >= time[-1] - tail].max()
     holds = falling_edges(time, columns["ck_trk"], swing / 2)
     holds = holds[holds > 100e-12]

@@ -307,8 +307,8 @@ def write_startup(folder, delays, stuck=(), boot_tau=50e-9, boot_level=0.95):
 def test_startup_time_of_the_slowest_output(tmp_path):
     write_startup(tmp_path, {"ioff_b": 300e-9})
     figures, stuck = measure.startup_figures(tmp_path / "startup.txt", tmp_path / "run.log", 1e-6)
-    # 2 % of final after 10 ns x ln(50) = 39 ns
-    assert figures["bias_ready_ns"] == pytest.approx(300 + 39.1, abs=0.5)
+    # averaged over a 5 ns period, 10 ns x ln(0.5 / (0.02 (e^0.5 - 1))) = 41.7 ns after the start
+    assert figures["bias_ready_ns"] == pytest.approx(300 + 41.7, abs=0.3)
     assert not stuck and figures["bias_final_err_pct"] < 1
 
 
@@ -316,7 +316,7 @@ def test_startup_time_of_the_slowest_output(tmp_path):
 def test_startup_takes_the_later_output_in_either_order(tmp_path, delays):
     write_startup(tmp_path, delays)
     figures, _ = measure.startup_figures(tmp_path / "startup.txt", tmp_path / "run.log", 1e-6)
-    assert figures["bias_ready_ns"] == pytest.approx(400 + 39.1, abs=0.5)
+    assert figures["bias_ready_ns"] == pytest.approx(400 + 41.7, abs=0.3)
 
 
 def test_a_stuck_reference_fails_although_it_is_settled(tmp_path):
@@ -344,3 +344,11 @@ def test_startup_without_working_point_fails(tmp_path):
     write_startup(tmp_path, {})
     (tmp_path / "run.log").write_text("op_vcm = 0.75\n")
     assert measure.main(["startup", "--folder", str(tmp_path)]) == 1
+
+
+def test_period_average_removes_clock_kicks():
+    time = np.arange(0, 100e-9, 10e-12)
+    kicks = 1.0 + np.where(np.mod(time, measure.PERIOD) < 0.1e-9, 0.5, 0.0)
+    grid, averaged = measure.period_average(time, kicks)
+    assert np.allclose(averaged, 1.0 + 0.5 * 0.1 / 5, atol=6e-3)
+    assert grid[0] == pytest.approx(measure.PERIOD - 50e-12, abs=1e-12)
