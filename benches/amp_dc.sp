@@ -2,18 +2,15 @@ talbit_amp DC transfer with its CDAC load
 .param vdd=1.2
 .include ../circuits/talbit_amp.spice
 .include ../circuits/talbit_cdac.spice
+.include ../circuits/talbit_bias.spice
 
 * supplies and references
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vcm vcm 0 0.75
-Vrest vrest 0 {vdd-0.33}
-Ibias vdd ibias 100u
-* The offset reference is a stiff voltage over an rppd resistor, so it moves with the sheet
-* resistance like the real one (50 uA at 260 ohm/sq). An ideal current source here lets the
-* operating point settle at a false state with the ioff node near 80 V.
-Vhv hv 0 10.27
-XRref hv ioff vss rppd w=1u l=735u
+Xbias vdd vss ibias ibias_other ioff ioff_other vcm vrest talbit_bias
+XMother_bias ibias_other ibias_other vss vss sg13_lv_nmos w=25u l=0.3u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMother_off ioff_other ioff_other other_off_source vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XRother_off other_off_source vss vss rppd w=1u l=15u
 
 * differential input
 * One floating source sets x, and two equal resistors hold its midpoint at vcm.
@@ -23,7 +20,8 @@ Rcn dn vcm 1meg noisy=0
 Rsp dp inp 50
 Rsn dn inn 50
 
-Xamp vdd vss inp inn outp outn ibias ioff talbit_amp
+Vdd_amp vdd_amp 0 {vdd}
+Xamp vdd_amp vss inp inn outp outn ibias ioff talbit_amp
 
 * load: one array with all 12 units on this amplifier
 Xcdac vdd vss outp outn vrest vrest vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
@@ -33,7 +31,7 @@ Cnext_n resn vss 100f ; next-stage input, estimate
 
 .control
 set num_threads=1
-save outp outn dp dn vdd vdd#branch vhv#branch
+save outp outn dp dn vdd_amp vdd_amp#branch
 + @n.xamp.xm1.nsg13_lv_nmos[vds] @n.xamp.xm1.nsg13_lv_nmos[vdss]
 + @n.xamp.xm2.nsg13_lv_nmos[vds] @n.xamp.xm2.nsg13_lv_nmos[vdss]
 + @n.xamp.xm3.nsg13_lv_nmos[vds] @n.xamp.xm3.nsg13_lv_nmos[vdss]
@@ -86,7 +84,7 @@ echo "cubic_per_v2 = $&cubic_per_v2"
 let mid = length(x)/2-0.5
 let vcm_out_v = (v(outp)[mid]+v(outn)[mid])/2
 * the ioff branch is counted at vdd, where its real source sits
-let power_mw = 1000*v(vdd)[mid]*(-i(vdd)[mid]-i(vhv)[mid])
+let power_mw = 1000*v(vdd_amp)[mid]*(-i(vdd_amp)[mid])
 echo "vcm_out_v = $&vcm_out_v"
 echo "power_mw = $&power_mw"
 .endc

@@ -3,17 +3,12 @@ talbit_amp noise with its CDAC load and the next stage
 .include ../circuits/talbit_amp.spice
 .include ../circuits/talbit_cdac.spice
 .include ../circuits/talbit_th.spice
+.include ../circuits/talbit_bias.spice
 
-* supplies and references
+* supplies and references, with the bias generator's own noise
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vcm vcm 0 0.75
-Vrest vrest 0 {vdd-0.33}
-* Bias currents are noiseless stand-ins for talbit_bias. The ioff source is a stiff voltage over a
-* noiseless resistor because an ideal current source into that port can settle at a false state.
-Ibias vdd ibias 100u
-Vhv hv 0 10.27
-Rref hv ioff 190k noisy=0
+Xbias vdd vss ibias nextbias ioff nextoff vcm vrest talbit_bias
 
 * differential input from a held level
 * The 50 ohm source resistors are noiseless because the held input's own kT/C is counted separately.
@@ -33,8 +28,6 @@ Xcdac vdd vss outp outn vrest vrest vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 
 
 * next stage on the top plates, as in the stage testbench
 Xnext vdd vss resp resn nextp nextn nextbias nextoff talbit_amp
-Inextbias vdd nextbias 100u
-Rnextoff hv nextoff 190k noisy=0
 
 * probes: one unit alone, and a test current into a top plate
 Vunit unit 0 dc 0 ac 0
