@@ -2,43 +2,55 @@
 
 * logic gates
 .subckt talbit_cdac_inv vdd vss a y
-XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small local driver
-XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS for a balanced edge
+XMn y a vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; one select input
+XMp y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice the NMOS
 .ends talbit_cdac_inv
 
-.subckt talbit_cdac_drv vdd vss a y
-XMn y a vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives two switch gates
-XMp y a vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u ; twice the NMOS
-.ends talbit_cdac_drv
+.subckt talbit_cdac_clock_inv vdd vss a y
+XMn y a vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u ; clock input, drives about 30 um of gates
+XMp y a vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u ; twice the NMOS
+.ends talbit_cdac_clock_inv
+
+* The vrest switches are closed slowly and opened fast, which widens the gap on both edges.
+.subckt talbit_cdac_rest_driver vdd vss a y
+XMn y a vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; slow on purpose
+XMp y a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; 24 switch gates and the wire, about 100 fF
+.ends talbit_cdac_rest_driver
+
+.subckt talbit_cdac_connect_driver vdd vss a y
+XMn y a vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 24 gate inputs and the wire, about 170 fF
+XMp y a vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; twice the NMOS
+.ends talbit_cdac_connect_driver
 
 .subckt talbit_cdac_buf vdd vss a y
-XMn y a vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; drives a clock net across 12 units
+XMn y a vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; top-switch gates of one array
 XMp y a vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.1u pd=17.5u ; twice the NMOS
 .ends talbit_cdac_buf
 
+* The select input sits next to vss, so the stack node is already low when the clock arrives.
 .subckt talbit_cdac_nand2 vdd vss a b y
-XMn1 y a n1 vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; doubled for the series stack
-XMn2 n1 b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; doubled for the series stack
-XMp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the inverter pull-up
-XMp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; matches the inverter pull-up
+XMn1 y a n1 vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u ; pulls 20 um of switch gates low in about 50 ps
+XMn2 n1 b vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u ; matches XMn1
+XMp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; opening the switches is not critical
+XMp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; matches XMp1
 .ends talbit_cdac_nand2
 
-.subckt talbit_cdac_nor3 vdd vss a b c y
-XMn1 y a vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives two switch gates
-XMn2 y b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives two switch gates
-XMn3 y c vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives two switch gates
-XMp1 n1 a vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; three in series, so wide
-XMp2 n2 b n1 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; three in series, so wide
-XMp3 y c n2 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; three in series, so wide
-.ends talbit_cdac_nor3
-
-* bottom-plate switch
-* The plates swing from about 0.5 V to 1.1 V, where neither device alone conducts at 1.14 V, so
-* every bottom-plate path is a transmission gate.
-.subckt talbit_cdac_tg vdd vss x y on off
-XMn x on y vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; about 2 kohm at 0.6 V, 110 ps with one unit
-XMp x off y vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries the upper half of the swing
-.ends talbit_cdac_tg
+* non-overlap phases from ck_bot
+* rest is high while the plates sit at vrest, and connect is high while the A and B paths may close.
+* On the rising edge connect does not wait for rest, but the A and B switches still close 45 to 80 ps
+* after the vrest switches open, because their path has one stage more. On the falling edge rest waits
+* for connect at the far end of its net.
+.subckt talbit_cdac_phase vdd vss ck rest_gate connect
+XMn1 rest ck vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u ; drives XIrest
+XMn2 rest connect vss vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u ; matches XMn1
+XMp1 p1 ck vdd vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u ; series pair
+XMp2 rest connect p1 vdd sg13_lv_pmos w=6u l=0.13u as=1.74p ad=1.74p ps=12.58u pd=12.58u ; series pair, late input next to the output
+XIrest vdd vss rest rest_gate talbit_cdac_rest_driver
+XIck vdd vss ck ckb talbit_cdac_clock_inv
+XIconnect vdd vss ckb connect talbit_cdac_connect_driver
+Cw_rest_gate rest_gate vss 30f ; runs along 12 units
+Cw_connect connect vss 30f ; runs along 12 units
+.ends talbit_cdac_phase
 
 * top-plate switch to vcm
 .subckt talbit_cdac_topsw vdd vss x y on off
@@ -52,60 +64,51 @@ XMp x off y vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.
 .ends talbit_cdac_topsw_half
 
 * one unit, both sides
-* The three paths of a bottom plate (A, B, vrest) break before they make. Each enable waits for the
-* other two to be off, sensed after the inverter that drives their PMOS gates.
-.subckt talbit_cdac_unit vdd vss sel ck ap an bp bn vrest topp topn
+* The bottom plates stay between about 0.6 and 1.1 V, where an NMOS with its gate at vdd adds almost
+* nothing, so every path is a single PMOS. The A and B switches are the same size on both sides, so the
+* charge they draw when they close is common mode.
+.subckt talbit_cdac_unit vdd vss sel connect rest_gate ap an bp bn vrest topp topn
 XIsel vdd vss sel selb talbit_cdac_inv
-XNa vdd vss ck sel na talbit_cdac_nand2
-XNb vdd vss ck selb nb talbit_cdac_nand2
-XRa vdd vss na bfb rfb aon talbit_cdac_nor3
-XRb vdd vss nb afb rfb bon talbit_cdac_nor3
-XRr vdd vss ck afb bfb ron talbit_cdac_nor3
-XIa1 vdd vss aon aoff talbit_cdac_drv
-XIa2 vdd vss aoff afb talbit_cdac_inv
-XIb1 vdd vss bon boff talbit_cdac_drv
-XIb2 vdd vss boff bfb talbit_cdac_inv
-XIr1 vdd vss ron roff talbit_cdac_drv
-XIr2 vdd vss roff rfb talbit_cdac_inv
+XNa vdd vss connect sel gate_a talbit_cdac_nand2
+XNb vdd vss connect selb gate_b talbit_cdac_nand2
 
 * positive side
-XSap vdd vss ap botp aon aoff talbit_cdac_tg
-XSbp vdd vss bp botp bon boff talbit_cdac_tg
-XSrp vdd vss vrest botp ron roff talbit_cdac_tg
+XSap ap gate_a botp vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; 0.9 kohm at 0.68 V (tt), 3.4 kohm at 0.64 V (ss_cold)
+XSbp bp gate_b botp vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches XSap
+XSrp vrest rest_gate botp vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; 10 time constants at ss_cold before the residue is read
 XCp topp botp cap_cmim w=6.05u l=6.05u ; 55 fF unit
 
 * negative side
-XSan vdd vss an botn aon aoff talbit_cdac_tg
-XSbn vdd vss bn botn bon boff talbit_cdac_tg
-XSrn vdd vss vrest botn ron roff talbit_cdac_tg
+XSan an gate_a botn vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches XSap
+XSbn bn gate_b botn vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; matches XSap
+XSrn vrest rest_gate botn vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u ; matches XSrp
 XCn topn botn cap_cmim w=6.05u l=6.05u ; 55 fF unit
 .ends talbit_cdac_unit
 
 .subckt talbit_cdac vdd vss oap oan obp obn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 seld0 seld1 seld2 seld3
 + ck_top ck_bot vcm vrest outp outn
 
-* clock buffers
-XIbot1 vdd vss ck_bot ckbotb talbit_cdac_drv
-XIbot2 vdd vss ckbotb ckbot talbit_cdac_buf
-XItop1 vdd vss ck_top cktopb0 talbit_cdac_drv
+* clocks
+XPh vdd vss ck_bot rest_gate connect talbit_cdac_phase
+XItop1 vdd vss ck_top cktopb0 talbit_cdac_clock_inv
 XItop2 vdd vss cktopb0 cktop talbit_cdac_buf
 XItop3 vdd vss cktop cktopb talbit_cdac_buf
 
 * active units
-XU0 vdd vss sel0 ckbot oap oan obp obn vrest outp outn talbit_cdac_unit
-XU1 vdd vss sel1 ckbot oap oan obp obn vrest outp outn talbit_cdac_unit
-XU2 vdd vss sel2 ckbot oap oan obp obn vrest outp outn talbit_cdac_unit
-XU3 vdd vss sel3 ckbot oap oan obp obn vrest outp outn talbit_cdac_unit
-XU4 vdd vss sel4 ckbot oap oan obp obn vrest outp outn talbit_cdac_unit
-XU5 vdd vss sel5 ckbot oap oan obp obn vrest outp outn talbit_cdac_unit
-XU6 vdd vss sel6 ckbot oap oan obp obn vrest outp outn talbit_cdac_unit
-XU7 vdd vss sel7 ckbot oap oan obp obn vrest outp outn talbit_cdac_unit
+XU0 vdd vss sel0 connect rest_gate oap oan obp obn vrest outp outn talbit_cdac_unit
+XU1 vdd vss sel1 connect rest_gate oap oan obp obn vrest outp outn talbit_cdac_unit
+XU2 vdd vss sel2 connect rest_gate oap oan obp obn vrest outp outn talbit_cdac_unit
+XU3 vdd vss sel3 connect rest_gate oap oan obp obn vrest outp outn talbit_cdac_unit
+XU4 vdd vss sel4 connect rest_gate oap oan obp obn vrest outp outn talbit_cdac_unit
+XU5 vdd vss sel5 connect rest_gate oap oan obp obn vrest outp outn talbit_cdac_unit
+XU6 vdd vss sel6 connect rest_gate oap oan obp obn vrest outp outn talbit_cdac_unit
+XU7 vdd vss sel7 connect rest_gate oap oan obp obn vrest outp outn talbit_cdac_unit
 
 * dummy units
-XD0 vdd vss seld0 ckbot oap oan obp obn vrest dtopp dtopn talbit_cdac_unit
-XD1 vdd vss seld1 ckbot oap oan obp obn vrest dtopp dtopn talbit_cdac_unit
-XD2 vdd vss seld2 ckbot oap oan obp obn vrest dtopp dtopn talbit_cdac_unit
-XD3 vdd vss seld3 ckbot oap oan obp obn vrest dtopp dtopn talbit_cdac_unit
+XD0 vdd vss seld0 connect rest_gate oap oan obp obn vrest dtopp dtopn talbit_cdac_unit
+XD1 vdd vss seld1 connect rest_gate oap oan obp obn vrest dtopp dtopn talbit_cdac_unit
+XD2 vdd vss seld2 connect rest_gate oap oan obp obn vrest dtopp dtopn talbit_cdac_unit
+XD3 vdd vss seld3 connect rest_gate oap oan obp obn vrest dtopp dtopn talbit_cdac_unit
 
 * top plates to vcm
 XTp vdd vss outp vcm cktop cktopb talbit_cdac_topsw
