@@ -29,11 +29,15 @@ stage th noise startup amp_dc: decoder
 	/usr/bin/time -f "$@ at tt: %U s user, %S s system, %e s wall" \
 		$(SIGNOFF) sim $(CONFIG) $@ --corner tt --out $(RUNS)/$@
 
+# the stage at every corner, one run a core
 corners: decoder
 	mkdir -p $(RUNS)
 	for corner in $(CORNERS); do \
-		$(SIGNOFF) sim $(CONFIG) stage --corner $$corner --out $(RUNS)/stage_$$corner || exit 1; \
-	done
+		$(SIGNOFF) sim $(CONFIG) stage --corner $$corner --out $(RUNS)/stage_$$corner -j 1 \
+			> $(RUNS)/stage_$$corner.log 2>&1 & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	cat $(RUNS)/stage_*.log; exit $$status
 
 mc: decoder
 	mkdir -p $(RUNS)

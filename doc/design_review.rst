@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit design, each time by reviewers who had only the specification and the
-plan and worked concrete cases by hand or in numpy. The first review changed the plan; the second was read against
-the first-cut transistors, and each of its cases was run on the shortest bench that shows it. The table keeps the
-failing case, its severity, what was done and the run that covers it. A run named as pending belongs to a later
-step and is listed in ``signoff/pending``.
+The plan was reviewed twice by reviewers who had only the specification and the plan, and who worked concrete
+cases by hand or in numpy; nothing was simulated in either review. The first review changed the plan before circuit
+design. The cases of the second review were each run on the first-cut transistors, on the shortest bench that
+shows them, and the circuit was changed where a case held. The tables keep the failing case, its severity, what
+was done and the run that covers it. A run named as pending belongs to a later step and is listed in
+``signoff/pending``.
 
 First review
 ------------
@@ -88,18 +89,26 @@ Second review
    * - 1
      - The headroom sum left out the half-tail drop in the loads, so G = 1.0 does not fit at 1.14 V.
      - blocks
-     - STATUS1
-     - COVER1
+     - Still open. G was set to 0.59 from the headroom at 1.14 V with the half-tail drop counted, and vcm now
+       follows the NMOS V_GS of the bias reference, but a split tail (needed, see case 2) and the pair still
+       leave only 25 to 59 mV of V_DS - V_DSAT over the corners, against 50 mV.
+     - ``amp_dc`` at every corner, row ``amp_headroom`` (listed as open)
    * - 2
      - The tail and offset current sources add about 160 uV and 100 uV of input-referred noise.
      - blocks
-     - STATUS2
-     - COVER2
+     - Still open. The offset sink is degenerated (0.2 V over rppd) and filtered, which leaves it about
+       76 uV at the amplifier output. The tail stays split, because a centre-tapped degeneration would drop
+       0.4 V below sources that sit 0.2 to 0.3 V above ground, so its noise is differential. With the low G the
+       estimate is 383 uV at tt, against 220 uV.
+     - ``noise`` at every corner, with the bias generator in the netlist (listed as open)
    * - 3
      - A reference stuck at zero current passes a start-up figure that only waits for the currents to stop moving.
      - blocks
-     - STATUS3
-     - COVER3
+     - Fixed. The one reference that feeds the tails, the offset currents, vcm and vrest has its own start-up
+       circuit, and the ``startup`` bench holds every current, vcm and vrest after the ramp against the working
+       point of the same corner. An output more than 10 % away has not started, and its start-up time is then
+       reported as 1e6 ns.
+     - ``startup`` at every corner, row ``bias_working_point``; a stuck reference in ``tests/test_measure.py``
    * - 4
      - 8 dummy units in each CDAC and one shared select bus load A with 12 units and B with 20 in code 0.
      - blocks

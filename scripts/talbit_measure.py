@@ -295,7 +295,7 @@ def main(argv=None):
     try:
         if args.bench == "stage":
             figures, code, f = stage_figures(folder / "stage.txt", args.skip, args.levels, args.sine)
-            print("codes = " + " ".join(str(value) for value in code))
+            print("note: codes by conversion: " + " ".join(str(value) for value in code))
         elif args.bench == "startup":
             figures, stuck = startup_figures(folder / "startup.txt", folder / "run.log", args.ramp_ns * 1e-9)
             for name in stuck:

@@ -1,0 +1,56 @@
+* talbit_cmp: gate-weighted StrongARM comparator with set-reset output
+
+.subckt talbit_cmp vdd vss ap an bp bn ck_cmp q qb wa=3 wb=1
+
+* weighted input pairs
+* Each pair is wa or wb unit fingers of 3u x 0.13u, so the weight is a unit count and every unit
+* runs at the same current density. The sb side takes ap and bp.
+* The sources sit at vss and the clock switches the drains instead of a tail. The input channels
+* then already exist while ck_cmp is low, and the strobe draws little charge from the amplifier
+* outputs. With a clocked tail the kick was over 200 mV and bent the 3:1 threshold by 29 mV.
+XMAP yl ap vss vss sg13_lv_nmos w={wa*3u} l=0.13u ng={wa} as={wa*0.87p} ad={wa*0.87p} ps={wa*6.58u} pd={wa*6.58u} ; unit sigma(Vt) about 6 mV
+XMAN yr an vss vss sg13_lv_nmos w={wa*3u} l=0.13u ng={wa} as={wa*0.87p} ad={wa*0.87p} ps={wa*6.58u} pd={wa*6.58u} ; matched to XMAP
+XMBP yl bp vss vss sg13_lv_nmos w={wb*3u} l=0.13u ng={wb} as={wb*0.87p} ad={wb*0.87p} ps={wb*6.58u} pd={wb*6.58u} ; same unit as A
+XMBN yr bn vss vss sg13_lv_nmos w={wb*3u} l=0.13u ng={wb} as={wb*0.87p} ad={wb*0.87p} ps={wb*6.58u} pd={wb*6.58u} ; matched to XMBP
+
+* clocked drain switches
+XMSL xs ck_cmp yl vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.16u pd=21.16u ; wider saves under 2 ps and loads ck_cmp
+XMSR xr ck_cmp yr vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.16u pd=21.16u ; matched to XMSL
+
+* regenerative latch
+* sb falls first when wa (ap - an) + wb (bp - bn) > 0.
+* The NMOS pair is drawn at 0.18u because its threshold is about 50 mV lower than at 0.13u,
+* which shortens regeneration near the 0.55 V midpoint where the latch spends its time.
+XMNS sb rb xs vss sg13_lv_nmos w=3u l=0.18u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; wider loads sb as much as it adds gm
+XMNR rb sb xr vss sg13_lv_nmos w=3u l=0.18u ng=1 as=0.87p ad=0.87p ps=6.58u pd=6.58u ; matched to XMNS
+XMPS sb rb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; restores the losing side to vdd
+XMPR rb sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; matched to XMPS
+
+* precharge
+XMRS sb ck_cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; recharges sb well inside 2 ns
+XMRR rb ck_cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; matched to XMRS
+XMXS xs ck_cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clears xs, no memory of the last decision
+XMXR xr ck_cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; matched to XMXS
+
+* output inverters
+XMIS s sb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u ; trips low, stays off at the latch midpoint
+XMIS2 s sb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u ; drives XMBD only
+XMIR r rb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u ; matched to XMIS
+XMIR2 r rb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u ; matched to XMIS2
+
+* set-reset stage
+* q is pulled up by sb directly and pulled down by r, so either edge of q is one gate after the latch.
+* The state of q loads sb a little differently from rb, a hysteresis of about 3 mV; the buffered
+* alternative removed it but added 70 ps.
+XMQU q sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; one inv_1 input plus keeper in about 25 ps
+XMQD q r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; makes up for the later r
+XMBU qb rb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; mirror image of XMQU
+XMBD qb s vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; mirror image of XMQD
+
+* keeper
+XMKQP q qb vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak, holds q while ck_cmp is low
+XMKQN q qb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak, loses to XMQU at once
+XMKBP qb q vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; matched to XMKQP
+XMKBN qb q vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; matched to XMKQN
+
+.ends talbit_cmp

@@ -43,7 +43,51 @@ make ci         # what CI runs: tests, the whole sign-off, the open items
 
 ## How it works
 
-STORY
+Each conversion takes one 5 ns period. The track-and-hold follows the input for 2.2 ns and holds it for 2.8 ns.
+During the hold the comparators decide 0.15 ns in, the decoder sets the interpolators within 0.5 ns, and the
+interpolators' bottom plates sit on the amplifier outputs for 2.0 ns before the top plates are released (ck_top)
+and the bottom plates are returned to vrest (ck_bot). The residues then stay valid until the next hold starts.
+
+| time after hold (ns) | event |
+|---|---|
+| 0.00 | ck_trk falls, the input is held |
+| 0.05 | ck_top rises, top plates to vcm |
+| 0.15 | ck_cmp rises, the comparators decide |
+| 0.55 | ck_bot rises, bottom plates onto the selected amplifiers |
+| 2.56 | ck_top falls, the residue is sampled |
+| 2.68 | ck_bot falls, bottom plates to vrest, the residue appears |
+| 2.80 | ck_trk rises, ck_cmp falls |
+
+Amplifier A has an input-referred offset of +V_OFF and B, the same cell with its inputs and outputs swapped, has
+-V_OFF. An interpolator with m of its 8 units on A and 8 - m on B gives a residue that crosses zero at
+x = V_OFF (1 - m/4). The comparators weigh A and B by 3:1, 1:1 and 1:3 and so find x against -V_OFF/2, 0 and
++V_OFF/2. The number of ones k picks the window and the code:
+
+| k | units on A (a, b) | dummies on A | window | code d |
+|---|---|---|---|---|
+| 0 | 8, 4 | 0 | -V_OFF to 0 | 0 |
+| 1 | 7, 3 | 2 | -3V_OFF/4 to V_OFF/4 | 1 |
+| 2 | 5, 1 | 6 | -V_OFF/4 to 3V_OFF/4 | 3 |
+| 3 | 4, 0 | 8 | 0 to V_OFF | 4 |
+
+Each interpolator also has four dummy units per side, and the decoder sends to A whatever the active units leave
+short, half from each interpolator, so each amplifier always drives 12 units. Incomplete settling is then a gain
+that A and B share, and the interpolation cancels it. The next stage reconstructs the input as
+x_hat = V_OFF (-1 + d/4 + f) with f = ra / (ra - rb); the benches do the same in numpy, clip f to 0..1, and count
+every f outside 0..1 as a window miss.
+
+The amplifier is a resistor-loaded NMOS pair with rppd degeneration between split tails; the offset is injected at
+the output by a degenerated, filtered sink that pulls I_off from one load. Both the tails and I_off mirror one
+self-biased V_GS over R reference whose NMOS runs near the current density where V_GS has no temperature
+coefficient, so the currents times the rppd loads hold over temperature and V_OFF stays between 0.321 and 0.353 V
+at the five corners. The same reference sets vcm, which then rises with the NMOS V_GS at the slow corners, and a
+replica of the load at a tenth of its current sets vrest. The gain G is only 0.59: at 1.14 V the loads, the pair
+and the tails cannot share more swing, and even so the headroom is short of 50 mV at four corners.
+
+The decoder (`rtl/talbit_decoder.sv`) counts the ones of the thermometer, so a bubble picks a neighbouring
+window, which the redundancy absorbs. In the benches it runs in ngspice through d_cosim and Verilator, between
+bridges with 100 ps of delay and 40 ps edges; its inputs are loaded like a kit cell's, and its outputs drive the
+interpolators' own inverters.
 
 ## Files
 
