@@ -5,7 +5,7 @@ PYTHON ?= python3
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 RUNS := build/runs
 
-.PHONY: all decoder test stage corners mc th noise startup amp_dc signoff ci pending layout extract logic model enob clean
+.PHONY: all decoder test stage corners mc th noise startup amp_dc cmp signoff ci pending layout extract logic model enob clean
 
 all: decoder
 
@@ -24,7 +24,7 @@ test: decoder
 	$(PYTHON) -m pytest -q tests
 
 # one bench at typical, with its CPU time
-stage th noise startup amp_dc: decoder
+stage th noise startup amp_dc cmp: decoder
 	mkdir -p $(RUNS)
 	/usr/bin/time -f "$@ at tt: %U s user, %S s system, %e s wall" \
 		$(SIGNOFF) sim $(CONFIG) $@ --corner tt --out $(RUNS)/$@

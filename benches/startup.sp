@@ -34,10 +34,13 @@ Cload_hp hp 0 60f
 Cload_hn hn 0 60f
 
 .tran 50p 2.2u
+.nodeset v(xbias.vs)=0.5 v(xbias.gp)={vdd-0.55}
 .save v(vdd) v(ck_trk) v(vcm) v(vrest) v(inp) v(xth.gp) i(vsense_ibias_a) i(vsense_ibias_b) i(vsense_ioff_a) i(vsense_ioff_b)
 
 .control
 * working point at the full supply, for the final values to be held against
+* The nodesets start the reference in its working state. Without them the operating point of the whole deck
+* does not converge at ss_cold, and the transient fallback settles at zero current.
 op
 let op_ibias_a = i(vsense_ibias_a)
 let op_ibias_b = i(vsense_ibias_b)

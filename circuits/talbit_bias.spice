@@ -35,15 +35,15 @@ XCCM vcm vss cap_cmim w=80u l=80u ; 10 pF against the top-plate resets
 * vrest: replica of the amplifier's load at one tenth of its current
 * ten copies of the 350 ohm load in series, so the ratio to R_D holds in every corner
 XRRE0 vdd rest1 vss rppd w=4u l=5.1u ; one tenth of the replica
-XRRE1 rest1 rest2 vss rppd w=4u l=5.1u ;
-XRRE2 rest2 rest3 vss rppd w=4u l=5.1u ;
-XRRE3 rest3 rest4 vss rppd w=4u l=5.1u ;
-XRRE4 rest4 rest5 vss rppd w=4u l=5.1u ;
-XRRE5 rest5 rest6 vss rppd w=4u l=5.1u ;
-XRRE6 rest6 rest7 vss rppd w=4u l=5.1u ;
-XRRE7 rest7 rest8 vss rppd w=4u l=5.1u ;
-XRRE8 rest8 rest9 vss rppd w=4u l=5.1u ;
-XRRE9 rest9 vrest vss rppd w=4u l=5.1u ;
+XRRE1 rest1 rest2 vss rppd w=4u l=5.1u ; matched to XRRE0
+XRRE2 rest2 rest3 vss rppd w=4u l=5.1u ; matched to XRRE0
+XRRE3 rest3 rest4 vss rppd w=4u l=5.1u ; matched to XRRE0
+XRRE4 rest4 rest5 vss rppd w=4u l=5.1u ; matched to XRRE0
+XRRE5 rest5 rest6 vss rppd w=4u l=5.1u ; matched to XRRE0
+XRRE6 rest6 rest7 vss rppd w=4u l=5.1u ; matched to XRRE0
+XRRE7 rest7 rest8 vss rppd w=4u l=5.1u ; matched to XRRE0
+XRRE8 rest8 rest9 vss rppd w=4u l=5.1u ; matched to XRRE0
+XRRE9 rest9 vrest vss rppd w=4u l=5.1u ; matched to XRRE0
 XMRP rest_in gp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=6.6p ad=5.8p ps=46.6u pd=41.2u ; 20 uA from the reference
 XMRD rest_in rest_in vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror input
 XMRO vrest rest_in vss vss sg13_lv_nmos w=17u l=1u ng=4 as=2.8p ad=2.5p ps=21.7u pd=18.5u ; 100 uA, a tenth of a tail plus half of I_off, less the V_DS gain of its drain
