@@ -11,4 +11,6 @@ let code2 = v(code2)
 set wr_singlescale
 set wr_vecnames
 wrdata stage.txt ck_trk ck_top ra rb code0 code1 code2
+* quit here, or batch mode runs the .tran line a second time after this section
+quit
 .endc

@@ -67,5 +67,7 @@ let gate_drive = v(xth.gp) - v(inp)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt ck_trk ibias_a ibias_b ioff_a ioff_b vcm vrest gate_drive
+* quit here, or batch mode runs the .tran line a second time after this section
+quit
 .endc
 .end
