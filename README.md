@@ -23,7 +23,49 @@ Pipeline ADC using Low-Gain Open-Loop Amplifiers", section 2.1).
   clock phases ck_trk ck_cmp ck_top ck_bot
 ```
 
-RESULTS_TABLE
+## Results
+
+All figures are from the schematic (no block is drawn yet) and come from the whole sign-off run of CI
+(`make ci`, that is `signoff run signoff/talbit.toml`) on commit f21a158, at the five corners of
+the locked limits: tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V,
+85 and -40 C). The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
+
+| row | limit | result | corners | status |
+|---|---|---|---|---|
+| stage_works_typical: window misses, 32 levels and 64 sine samples | 0 | 0 | tt | met |
+| stage_works: the same | 0 | 0 at every corner | all five | met |
+| interp_error: interpolation error after best fit | 0.59 mV | 0.76 (ff_cold) to 4.99 mV (ff_hot), 4.96 mV at tt | all five | open |
+| interp_error_mismatch: mean + 3 sigma, 24 samples | 1.2 mV | 3.46 mV | tt | open |
+| power, converting the sine | 6.0 mW | 6.35 mW | tt | open |
+| th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 81.4 (ss_cold) to 91.4 dB (ff_hot) | all five | met, stretch 68 dB met too |
+| noise, input-referred (estimate) | 220 uV | 337 (ss_cold) to 428 uV (ff_hot) | all five | open |
+| bias_startup | 1000 ns | 23 to 149 ns | all five | met |
+| boot_startup | 1000 ns | under 0.2 ns after the ramp | all five | met |
+| amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 24.6 (ss_cold) to 58.6 mV (ff_hot) | all five | open |
+| amp_offset (own row): V_OFF | 0.315 V | 0.321 (ff_cold) to 0.353 V (ss_hot) | all five | met |
+| bias_working_point (own row) | 10 % | under 0.1 % | all five | met |
+| model, agreement, model tests, logic, flow | | not built yet | | open |
+
+Other figures at tt from the same runs: G = 0.59, cubic coefficient -0.051 V^-2, amplifier power 2.29 mW each,
+settling time constant 452 ps and unit capacitor 55.9 fF (`amp_dc` and `noise`). The comparator decides 1 mV in
+about 200 ps at tt and 370 ps at ss_cold (`make cmp`, schematic, run while it was designed). The open rows stand
+in `signoff/pending` with their reasons; `doc/design_review.rst` and `notes/` say what causes them.
+
+CPU time of each bench at tt, one ngspice thread (wall time on the 8-core CI machine while the other benches ran, from the same CI run):
+
+| bench | time |
+|---|---|
+| stage | about 32 min |
+| mc, one sample of 24 | about 5.5 min |
+| startup | about 4 min |
+| th | about 1 min |
+| cmp | about 1 min |
+| noise | about 10 s |
+| amp_dc | about 5 s |
+
+The whole CI run took 44 minutes (2616 s) on 8 cores, most of it the stage bench at its five corners in parallel,
+which is above the 30 minutes that CI aims at. The operating points of the stage, mc and noise benches converge
+only through ngspice's transient fallback at some corners, which signoff notes in its report.
 
 ## Getting started
 
