@@ -184,7 +184,10 @@ def stage_figures(path, skip, level_count, sine_count):
     if len(holds) < skip + wanted + 1:
         raise MeasureError(f"{len(holds)} holds, fewer than the {skip + wanted + 1} needed")
     holds = holds[skip:skip + wanted + 1]
-    decided = np.array([tops[np.searchsorted(tops, start)] for start in holds[:-1]])
+    after = np.searchsorted(tops, holds[:-1])
+    if np.any(after >= len(tops)):
+        raise MeasureError("a conversion has no falling ck_top after its hold")
+    decided = tops[after]
     if np.any(decided > holds[1:]):
         raise MeasureError("a conversion has no residue sample before the next hold")
     bits = [sample(time, columns[f"code{bit}"], decided) > swing / 2 for bit in range(3)]

@@ -228,6 +228,19 @@ def test_stage_code_is_read_at_the_falling_top_plate_clock(tmp_path):
     assert figures["interp_err_mv"] > 5
 
 
+def test_stage_file_without_top_plate_clock_edges_fails(tmp_path):
+    x = measure.levels()
+    code, ra, rb = ideal_conversion(x)
+    write_stage(tmp_path / "stage.txt", code, ra, rb)
+    lines = (tmp_path / "stage.txt").read_text().splitlines()
+    header, rows = lines[0], [line.split() for line in lines[1:]]
+    for row in rows:
+        row[2] = "1.2"
+    (tmp_path / "stage.txt").write_text(header + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.stage_figures(tmp_path / "stage.txt", 0, 32, 0)
+
+
 def test_missing_file_fails(tmp_path):
     assert measure.main(["stage", "--folder", str(tmp_path)]) == 1
     assert measure.main(["th", "--folder", str(tmp_path)]) == 1
