@@ -1,6 +1,7 @@
 * Talbit residues, codes and clocks for the numpy figures
 .control
 run
+echo "level_sign = $&level_sign"
 let ra = v(rap) - v(ran)
 let rb = v(rbp) - v(rbn)
 let ck_trk = v(ck_trk)

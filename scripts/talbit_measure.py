@@ -146,6 +146,37 @@ def sfdr_db(samples, signal_bin):
     return float(10 * np.log10(power[signal_bin] / largest))
 
 
+def sndr_db(samples, signal_bin):
+    """Signal over everything else but DC, for coherently sampled data."""
+    samples = np.asarray(samples, dtype=float)
+    power = np.abs(np.fft.rfft(samples - samples.mean())) ** 2
+    if not 0 < signal_bin < len(power):
+        raise MeasureError(f"bin {signal_bin} is outside the spectrum")
+    if power[signal_bin] <= 0:
+        raise MeasureError("the signal bin is empty")
+    rest = power[1:].sum() - power[signal_bin]
+    if rest <= power[signal_bin] * 1e-20:
+        raise MeasureError("nothing but the tone: the data cannot be a simulation")
+    return float(10 * np.log10(power[signal_bin] / rest))
+
+
+def span_drift(span, x):
+    """Change of the span ra - rb from the first to the last conversion, in % of its mean.
+
+    The span of mirrored amplifiers is even in x, so a fit on the conversion index and x^2 leaves the
+    index term to what changed with time (settling bias, a drifting reference).
+    """
+    span, x = np.asarray(span, dtype=float), np.asarray(x, dtype=float)
+    if span.size < 4 or span.size != x.size:
+        raise MeasureError("a span drift needs at least four matching conversions")
+    index = np.arange(span.size) - (span.size - 1) / 2
+    basis = np.column_stack([np.ones_like(index), index, x ** 2])
+    (mean, slope, _), *_ = np.linalg.lstsq(basis, span, rcond=None)
+    if mean == 0:
+        raise MeasureError("the span is zero")
+    return float(100 * slope * (span.size - 1) / mean)
+
+
 # noise
 
 def input_noise(temperature_c, amp_out_v, gain, c_unit, c_top, c_hold, count=32, v_off=V_OFF_NOMINAL):
@@ -175,7 +206,7 @@ def input_noise(temperature_c, amp_out_v, gain, c_unit, c_top, c_hold, count=32,
 
 # benches
 
-def stage_figures(path, skip, level_count, sine_count):
+def stage_figures(path, skip, level_count, sine_count, level_sign=1, sine_bin=31):
     time, columns = read_vectors(path, ["ck_trk", "ck_top", "ra", "rb", "code0", "code1", "code2"])
     swing = columns["ck_trk"].max()
     holds = falling_edges(time, columns["ck_trk"], swing / 2)
@@ -195,9 +226,21 @@ def stage_figures(path, skip, level_count, sine_count):
     ends = holds[1:] - 20e-12
     f = interpolate(sample(time, columns["ra"], ends), sample(time, columns["rb"], ends))
     x_hat = reconstruct(code, f)
-    misses = window_misses(f)
-    error = best_fit_error(levels(level_count), x_hat[:level_count])
-    return {"window_misses": misses, "interp_err_mv": error * 1e3}, code, f
+    if level_sign not in (1, -1):
+        raise MeasureError(f"the level order is {level_sign}, neither 1 nor -1")
+    x = level_sign * levels(level_count)
+    span = sample(time, columns["ra"], ends) - sample(time, columns["rb"], ends)
+    change = span_drift(span[:level_count], x)
+    figures = {
+        "window_misses": window_misses(f),
+        "interp_err_mv": best_fit_error(x, x_hat[:level_count]) * 1e3,
+        "span_drift_pct": abs(change),
+        "span_change_pct": change,
+    }
+    if sine_count:
+        figures["sine_sfdr_db"] = sfdr_db(x_hat[level_count:], sine_bin)
+        figures["sine_sndr_db"] = sndr_db(x_hat[level_count:], sine_bin)
+    return figures, code, f
 
 
 def th_figures(path, skip, count, at, signal_bin):
@@ -291,13 +334,14 @@ def main(argv=None):
     parser.add_argument("--sine", type=int, default=64)
     parser.add_argument("--samples", type=int, default=64)
     parser.add_argument("--at-ns", type=float, default=2.5, help="sampling instant after each hold")
-    parser.add_argument("--bin", type=int, default=31)
+    parser.add_argument("--bin", type=int, default=31, help="signal bin of the sine")
     parser.add_argument("--ramp-ns", type=float, default=1000, help="end of the supply ramp")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
     try:
         if args.bench == "stage":
-            figures, code, f = stage_figures(folder / "stage.txt", args.skip, args.levels, args.sine)
+            order = read_values(folder / "run.log", ["level_sign"])["level_sign"]
+            figures, code, f = stage_figures(folder / "stage.txt", args.skip, args.levels, args.sine, order, args.bin)
             print("note: codes by conversion: " + " ".join(str(value) for value in code))
         elif args.bench == "startup":
             figures, stuck = startup_figures(folder / "startup.txt", folder / "run.log", args.ramp_ns * 1e-9)

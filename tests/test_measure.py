@@ -165,6 +165,49 @@ def test_sfdr_of_a_pure_tone_fails():
         measure.sfdr_db(np.cos(2 * np.pi * 16 * np.arange(64) / 64), 16)
 
 
+def test_sndr_of_a_known_spur_and_floor():
+    samples = tone(31, 1.0) + tone(3, 1e-3) + tone(9, 1e-3)
+    assert measure.sndr_db(samples, 31) == pytest.approx(60.0 - 10 * math.log10(2), abs=1e-6)
+    assert measure.sfdr_db(samples, 31) == pytest.approx(60.0, abs=1e-6)
+
+
+def test_sndr_ignores_dc_and_not_the_signal_bin():
+    samples = tone(31, 1.0) + 0.4 + tone(5, 1e-2)
+    assert measure.sndr_db(samples, 31) == pytest.approx(40.0, abs=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(samples, 40)
+
+
+def test_sndr_of_a_pure_tone_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sndr_db(np.cos(2 * np.pi * 16 * np.arange(64) / 64), 16)
+
+
+# span drift
+
+def test_span_drift_of_a_known_ramp():
+    x = measure.levels()
+    span = 0.2 * (1 + 0.004 * np.arange(32) / 31)
+    assert measure.span_drift(span, x) == pytest.approx(0.4 / 1.002, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_span_drift_sign_follows_time_not_x(sign):
+    x = sign * measure.levels()
+    span = 0.2 * (1 - 0.002 * np.arange(32) / 31)
+    assert measure.span_drift(span, x) == pytest.approx(-0.2 / 0.999, rel=1e-9)
+
+
+def test_span_curvature_is_not_drift():
+    x = measure.levels()
+    assert abs(measure.span_drift(0.2 * (1 + 0.05 * x ** 2), x)) < 1e-9
+
+
+def test_span_drift_needs_matching_conversions():
+    with pytest.raises(measure.MeasureError):
+        measure.span_drift(np.ones(32), measure.levels(31))
+
+
 # noise
 
 def test_hold_noise_alone():
@@ -201,12 +244,56 @@ def test_noise_rejects_missing_capacitance():
 
 def test_stage_file_round_trip(tmp_path):
     x = np.concatenate([measure.levels(), 0.29 * np.sin(2 * np.pi * 31 / 64 * np.arange(64) + 0.4)])
-    code, ra, rb = ideal_conversion(x)
+    # a slight cubic, because a sine without any spur cannot come from a simulation
+    code, ra, rb = ideal_conversion(x + 1e-3 * x ** 3)
     write_stage(tmp_path / "stage.txt", code, ra, rb)
     figures, read_code, f = measure.stage_figures(tmp_path / "stage.txt", 0, 32, 64)
     assert figures["window_misses"] == 0
-    assert figures["interp_err_mv"] < 1e-6
+    assert figures["interp_err_mv"] < 0.01
+    assert figures["span_drift_pct"] < 1e-9
+    assert figures["sine_sfdr_db"] == pytest.approx(93.5, abs=0.1)
     assert np.array_equal(read_code, code)
+
+
+def test_stage_sine_distortion_is_measured(tmp_path):
+    x = np.concatenate([measure.levels(), 0.29 * np.sin(2 * np.pi * 31 / 64 * np.arange(64) + 0.4)])
+    code, ra, rb = ideal_conversion(x + 0.1 * x ** 3)
+    write_stage(tmp_path / "stage.txt", code, ra, rb)
+    figures, _, _ = measure.stage_figures(tmp_path / "stage.txt", 0, 32, 64)
+    # HD3 of x + c x^3 is c A^2 / 4 against the tone
+    expected = -20 * math.log10(0.1 * 0.29 ** 2 / 4 / (1 + 0.75 * 0.1 * 0.29 ** 2))
+    assert figures["sine_sfdr_db"] == pytest.approx(expected, abs=0.05)
+    assert figures["sine_sndr_db"] == pytest.approx(expected, abs=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_stage_levels_in_either_order(tmp_path, sign):
+    x = sign * measure.levels()
+    code, ra, rb = ideal_conversion(x)
+    write_stage(tmp_path / "stage.txt", code, ra, rb)
+    figures, _, _ = measure.stage_figures(tmp_path / "stage.txt", 0, 32, 0, level_sign=sign)
+    assert figures["interp_err_mv"] < 1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.stage_figures(tmp_path / "stage.txt", 0, 32, 0, level_sign=-sign)
+
+
+def test_stage_drifting_span_is_measured(tmp_path):
+    x = measure.levels()
+    code, ra, rb = ideal_conversion(x)
+    scale = 1 + 0.001 * np.arange(32) / 31
+    write_stage(tmp_path / "stage.txt", code, ra * scale, rb * scale)
+    figures, _, _ = measure.stage_figures(tmp_path / "stage.txt", 0, 32, 0)
+    assert figures["span_drift_pct"] == pytest.approx(0.1 / 1.0005, rel=1e-6)
+    assert figures["interp_err_mv"] < 1e-6
+
+
+def test_stage_without_level_order_fails(tmp_path):
+    x = measure.levels()
+    code, ra, rb = ideal_conversion(x)
+    write_stage(tmp_path / "stage.txt", code, ra, rb)
+    assert measure.main(["stage", "--folder", str(tmp_path), "--sine", "0"]) == 1
+    (tmp_path / "run.log").write_text("level_sign = 1\n")
+    assert measure.main(["stage", "--folder", str(tmp_path), "--sine", "0", "--skip", "0"]) == 0
 
 
 def test_stage_file_with_a_wrong_code_shows_misses(tmp_path):
