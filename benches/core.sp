@@ -24,9 +24,9 @@ Vvdd vdd 0 {vdd}
 Rsource_p level_p hp 50
 Rsource_n level_n hn 50
 
-Xbias vdd 0 ibias_a ibias_b ioff_a ioff_b vcm vrest talbit_bias
+Xbias vdd 0 ibias_a ibias_b vcm vrest talbit_bias
 
-Xcore vdd 0 hp hn ibias_a ibias_b ioff_a ioff_b
+Xcore vdd 0 hp hn ibias_a ibias_b
 + sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
 + seld0 seld1 seld2 seld3 seld4 seld5 seld6 seld7

@@ -8,7 +8,7 @@ talbit_amp noise with its CDAC load and the next stage
 * supplies and references, with the bias generator's own noise
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Xbias vdd vss ibias nextbias ioff nextoff vcm vrest talbit_bias
+Xbias vdd vss ibias nextbias vcm vrest talbit_bias
 
 * differential input from a held level
 * The 50 ohm source resistors are noiseless because the held input's own kT/C is counted separately.
@@ -18,16 +18,17 @@ Rcn dn vcm 1meg noisy=0
 Rsp dp inp 50 noisy=0
 Rsn dn inn 50 noisy=0
 
-Xamp vdd vss inp inn outp outn ibias ioff talbit_amp
+Xamp vdd vss inp inn outp outn ibias talbit_amp
 
 * load: one array with all 12 units on this amplifier, plates connected, top plates at vcm
 Vtop ck_top 0 {vdd}
 Vbot ck_bot 0 {vdd}
+Xclocks vdd vss ck_top ck_bot cktop cktopb rest_gate connect talbit_cdac_clocks
 Xcdac vdd vss outp outn vrest vrest vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ ck_top ck_bot vcm vrest resp resn talbit_cdac
++ cktop cktopb rest_gate connect vcm vrest resp resn talbit_cdac
 
 * next stage on the top plates, as in the stage testbench
-Xnext vdd vss resp resn nextp nextn nextbias nextoff talbit_amp
+Xnext vdd vss resp resn nextp nextn nextbias talbit_amp
 
 * probes: one unit alone, and a test current into a top plate
 Vunit unit 0 dc 0 ac 0
@@ -45,6 +46,13 @@ Rhold_n vcm hold_inn 50 noisy=0
 Xth vdd vss hold_inp hold_inn ck_trk hold_p hold_n talbit_th
 Ihold vss hold_p dc 0 ac 0
 Rhold_leak hold_p vcm 1G noisy=0
+
+* With the top switches open the plates have no DC path, so a 1 Tohm shunt on every node lets the last operating
+* point converge without the transient fallback (ss_cold).
+.options rshunt=1e12
+* The nodesets start the reference in its working state, so the operating point never needs the
+* transient fallback (the reference also has a zero-current state).
+.nodeset v(xbias.vs)=0.47 v(xbias.gp)={vdd-0.47}
 
 .control
 set num_threads=1

@@ -11,19 +11,15 @@ Rsupply supply vdd 1
 Vck_raw ck_raw 0 pulse(0 1.2 2.2n 40p 40p 2.76n 5n)
 Xck_buf ck_trk ck_raw vdd 0 sg13g2_buf_2
 
-Xbias vdd 0 ibias_a ibias_b ioff_a ioff_b vcm vrest talbit_bias
+Xbias vdd 0 ibias_a ibias_b vcm vrest talbit_bias
 
-* amplifier inputs as loads, with ammeters
+* amplifier tail references as loads, with ammeters
 Vsense_ibias_a ibias_a load_ibias_a 0
-XMload_ibias_a load_ibias_a load_ibias_a 0 0 sg13_lv_nmos w=25u l=0.3u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
+XMload_ibias_a load_ibias_a load_ibias_a source_ibias_a 0 sg13_lv_nmos w=96u l=1u ng=12 as=18.6p ad=18.6p ps=104u pd=104u
+XRload_ibias_a source_ibias_a 0 0 rppd w=4u l=4.35u
 Vsense_ibias_b ibias_b load_ibias_b 0
-XMload_ibias_b load_ibias_b load_ibias_b 0 0 sg13_lv_nmos w=25u l=0.3u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u
-Vsense_ioff_a ioff_a load_ioff_a 0
-XMload_ioff_a load_ioff_a load_ioff_a source_ioff_a 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRload_ioff_a source_ioff_a 0 0 rppd w=1u l=15u
-Vsense_ioff_b ioff_b load_ioff_b 0
-XMload_ioff_b load_ioff_b load_ioff_b source_ioff_b 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRload_ioff_b source_ioff_b 0 0 rppd w=1u l=15u
+XMload_ibias_b load_ibias_b load_ibias_b source_ibias_b 0 sg13_lv_nmos w=96u l=1u ng=12 as=18.6p ad=18.6p ps=104u pd=104u
+XRload_ibias_b source_ibias_b 0 0 rppd w=4u l=4.35u
 
 * track-and-hold on a mid-scale input around vcm
 Ecm drive_cm 0 vcm 0 1
@@ -34,8 +30,11 @@ Cload_hp hp 0 60f
 Cload_hn hn 0 60f
 
 .tran 50p 2.2u
+* The track-and-hold's boost capacitor has no DC path while its switch tracks, and without one the working
+* point at ss_cold fell back to a transient one at zero bias current. A 1 Tohm shunt on every node gives it one.
+.options rshunt=1e12
 .nodeset v(xbias.vs)=0.5 v(xbias.gp)={vdd-0.55}
-.save v(vdd) v(ck_trk) v(vcm) v(vrest) v(inp) v(xth.gp) i(vsense_ibias_a) i(vsense_ibias_b) i(vsense_ioff_a) i(vsense_ioff_b)
+.save v(vdd) v(ck_trk) v(vcm) v(vrest) v(inp) v(xth.gp) i(vsense_ibias_a) i(vsense_ibias_b)
 
 .control
 * working point at the full supply, for the final values to be held against
@@ -44,29 +43,23 @@ Cload_hn hn 0 60f
 op
 let op_ibias_a = i(vsense_ibias_a)
 let op_ibias_b = i(vsense_ibias_b)
-let op_ioff_a = i(vsense_ioff_a)
-let op_ioff_b = i(vsense_ioff_b)
 let op_vcm = v(vcm)
 let op_vrest = v(vrest)
 echo "op_ibias_a = $&op_ibias_a"
 echo "op_ibias_b = $&op_ibias_b"
-echo "op_ioff_a = $&op_ioff_a"
-echo "op_ioff_b = $&op_ioff_b"
 echo "op_vcm = $&op_vcm"
 echo "op_vrest = $&op_vrest"
 
 run
 let ibias_a = i(vsense_ibias_a)
 let ibias_b = i(vsense_ibias_b)
-let ioff_a = i(vsense_ioff_a)
-let ioff_b = i(vsense_ioff_b)
 let vcm = v(vcm)
 let vrest = v(vrest)
 let ck_trk = v(ck_trk)
 let gate_drive = v(xth.gp) - v(inp)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt ck_trk ibias_a ibias_b ioff_a ioff_b vcm vrest gate_drive
+wrdata startup.txt ck_trk ibias_a ibias_b vcm vrest gate_drive
 * quit here, or batch mode runs the .tran line a second time after this section
 quit
 .endc

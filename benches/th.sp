@@ -25,12 +25,10 @@ rclock clock ck_trk 50
 xth vdd 0 inp inn ck_trk hp hn talbit_th
 
 * load: amplifiers A and B, B with its inputs swapped
-xampa vdd 0 hp hn outap outan ibiasa ioffa talbit_amp
-xampb vdd 0 hn hp outbp outbn ibiasb ioffb talbit_amp
-ibiasa 0 ibiasa 100u
-ibiasb 0 ibiasb 100u
-ioffa 0 ioffa 50u
-ioffb 0 ioffb 50u
+xampa vdd 0 hp hn outap outan ibiasa talbit_amp
+xampb vdd 0 hn hp outbp outbn ibiasb talbit_amp
+ibiasa 0 ibiasa 85u
+ibiasb 0 ibiasb 85u
 
 * estimated interpolator load on each output
 cloadap outap 0 0.7p

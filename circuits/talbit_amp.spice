@@ -1,36 +1,32 @@
-* talbit_amp: degenerated NMOS pair with resistor loads and output offset injection
+* talbit_amp: degenerated NMOS pair whose unequal loads make the output offset
 
-.subckt talbit_amp vdd vss inp inn outp outn ibias ioff
+.subckt talbit_amp vdd vss inp inn outp outn ibias
 
 * loads
-XRp vdd outp vss rppd w=4u l=5.1u ; 350 ohm, keeps R_D times the 1 pF load near 400 ps
-XRn vdd outn vss rppd w=4u l=5.1u ; matches XRp
+* (R_n - R_p) times the tail current is the output offset G V_OFF, so the offset needs no current of its own.
+XRp vdd outp vss rppd w=42u l=25.9u ; 162 ohm, large area for sigma(G_A/G_B)
+XRn vdd outn vss rppd w=28u l=42.6u ; 398 ohm, R_n + R_p = 560 ohm sets G with the degeneration
 
 * input pair
-XM1 outn inp s1 vss sg13_lv_nmos w=300u l=0.13u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u ; wide for a low V_GS, which leaves the tails some V_DS at vcm 0.75 V
-XM2 outp inn s2 vss sg13_lv_nmos w=300u l=0.13u ng=60 as=58.5p ad=57p ps=333.4u pd=322.8u ; matches XM1
+XM1 outn inp s1 vss sg13_lv_nmos w=120u l=0.13u ng=24 as=23.4p ad=22.8p ps=134.2u pd=129.1u ; small for the array attenuation, large enough for the cubic at the cold corners
+XM2 outp inn s2 vss sg13_lv_nmos w=120u l=0.13u ng=24 as=23.4p ad=22.8p ps=134.2u pd=129.1u ; matches XM1
 
 * degeneration
-XRs1 s1 mid vss rppd w=2u l=4.2u ; 580 ohm, sets G with XRs2 and the loads
-XRs2 mid s2 vss rppd w=2u l=4.2u ; 580 ohm, matches XRs1
+XRs1 s1 mid vss rppd w=26u l=37.2u ; 375 ohm, 40 % steering at full scale
+XRs2 mid s2 vss rppd w=26u l=37.2u ; matches XRs1
 
 * tails
-* The degeneration sits between the sources and each side has its own tail, because a centre-tapped
-* resistor would drop about 0.4 V below sources that are only 0.3 V above vss at vcm 0.75 V.
-XM3 s1 gtail vss vss sg13_lv_nmos w=175u l=0.3u ng=35 as=34p ad=34p ps=193.6u pd=193.6u ; 7x the reference, 0.2 V V_DS at x = -0.3 V
-XM4 s2 gtail vss vss sg13_lv_nmos w=175u l=0.3u ng=35 as=34p ad=34p ps=193.6u pd=193.6u ; matches XM3
+* Each side has its own tail, because a centre tap would drop I R_s below sources that sit only 0.3 V above vss.
+XM3 s1 gtail t1 vss sg13_lv_nmos w=960u l=1u ng=120 as=186p ad=186p ps=1006u pd=1006u ; 0.85 mA near weak inversion, long for output resistance
+XRt1 t1 vss vss rppd w=40u l=4.35u ; 30 ohm, as much as the headroom at ss_hot allows
+XM4 s2 gtail t2 vss sg13_lv_nmos w=960u l=1u ng=120 as=186p ad=186p ps=1006u pd=1006u ; matches XM3
+XRt2 t2 vss vss rppd w=40u l=4.35u ; matches XRt1
 
 * tail reference and gate filter
-XM0 ibias ibias vss vss sg13_lv_nmos w=25u l=0.3u ng=5 as=5.5p ad=5.5p ps=32.2u pd=32.2u ; 100 uA diode, same fingers as the tails
-XRft ibias gtail vss rppd w=0.5u l=38u ; 20 kohm filter resistor
-XCft gtail vss cap_cmim w=26u l=26u ; 1 pF, filter corner near 8 MHz
-
-* offset current sink
-XM5 outn goff soff vss sg13_lv_nmos w=48u l=1u ng=12 as=10.3p ad=9.12p ps=61.2u pd=52.6u ; 12 units of XM6
-XR5 soff vss vss rppd w=12u l=15u ; 330 ohm, 12 units of XR6, lowers the sink noise
-XM6 ioff ioff sref vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 50 uA diode, long for low flicker noise
-XR6 sref vss vss rppd w=1u l=15u ; 3.95 kohm, 0.2 V keeps the ioff port near 0.7 V
-XRfo ioff goff vss rppd w=0.5u l=38u ; 20 kohm filter resistor
-XCfo goff vss cap_cmim w=52u l=52u ; 4 pF, its kT/C sets the offset noise
+* The mirror ratio is 10, not 20: a smaller XM0 moved G_A/G_B by 0.3 % sigma through the tail current.
+XM0 ibias ibias t0 vss sg13_lv_nmos w=96u l=1u ng=12 as=18.6p ad=18.6p ps=104u pd=104u ; 85 uA diode, a tenth of a tail with the same fingers
+XRt0 t0 vss vss rppd w=4u l=4.35u ; 300 ohm, ten times XRt1 with the same length
+XRft ibias gtail vss rppd w=0.5u l=190u ; 100 kohm filter resistor
+XCft gtail vss cap_cmim w=80u l=80u ; 10 pF, its kT/C moves both tails and with them the offset
 
 .ends talbit_amp

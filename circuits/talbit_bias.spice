@@ -1,52 +1,52 @@
-* talbit_bias: amplifier and offset currents, input and rest levels
+* talbit_bias: amplifier tail references, input and rest levels from one V_GS over R reference
 
-.subckt talbit_bias vdd vss ibias_a ibias_b ioff_a ioff_b vcm vrest
+.subckt talbit_bias vdd vss ibias_a ibias_b vcm vrest
 
-* V_GS over R reference for every current
-* XMV1 runs near the current density where its V_GS has no temperature coefficient, so the tail and offset
-* currents times the rppd loads hold from -40 to 85 C. A constant-gm core was tried first, but its currents
-* spread from 66 to 154 uA over the corners and took the amplifier out of saturation at both ends.
-XMV1 va vs vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 20 uA, near zero TC of V_GS
-XMV2 gp va vs vss sg13_lv_nmos w=20u l=0.5u ng=4 as=3.3p ad=2.9p ps=23.3u pd=20.6u ; wide, so it needs little V_DS under gp
-XRV vs vss vss rppd w=1u l=94.7u ; V_GS of XMV1 over about 25 kohm
-XMV3 va gp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=6.6p ad=5.8p ps=46.6u pd=41.2u ; feeds XMV1
-XMV4 gp gp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=6.6p ad=5.8p ps=46.6u pd=41.2u ; wide for a low V_SG, since vdd must hold it, a V_DS and V_GS of XMV1
+* V_GS over R reference, 10 uA
+* XMV1 runs a little below the density where its V_GS has no temperature coefficient. The current then rises
+* when cold and at the slow corner, which holds V_OFF, because G rises there with the pair's gm.
+XMV1 va vs vss vss sg13_lv_nmos w=1.4u l=1u as=0.5p ad=0.5p ps=3.8u pd=3.8u ; 10 uA, 7 uA/um
+XMV2 gp va vs vss sg13_lv_nmos w=10u l=0.5u ng=2 as=2.4p ad=1.9p ps=13.4u pd=10.8u ; wide, so it needs little V_DS under gp
+XRV vs vss vss rppd w=0.5u l=89u ; V_GS of XMV1 over about 45 kohm
+XMV3 va gp vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=6.8p ad=5.8p ps=46.8u pd=41.2u ; feeds XMV1
+XMV4 gp gp vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=6.8p ad=5.8p ps=46.8u pd=41.2u ; long for the mirrors' matching
 
-* start-up of the offset reference
+* start-up
 XMVU kick_v vss vdd vdd sg13_lv_pmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak pull-up, under 1 uA
 XMVD kick_v vs vss vss sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off until vs rises
 XMVK gp kick_v vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; starts the reference
 
-* amplifier tail references, 100 uA each
-XMVTA ibias_a gp vdd vdd sg13_lv_pmos w=200u l=1u ng=40 as=31p ad=30p ps=224u pd=220u ; 5x the reference
-XMVTB ibias_b gp vdd vdd sg13_lv_pmos w=200u l=1u ng=40 as=31p ad=30p ps=224u pd=220u ; 5x the reference
+* NMOS mirror reference
+XMNP nref gp vdd vdd sg13_lv_pmos w=40u l=2u ng=8 as=6.8p ad=5.8p ps=46.8u pd=41.2u ; 10 uA
+XMND nref nref vss vss sg13_lv_nmos w=1.4u l=1u as=0.5p ad=0.5p ps=3.8u pd=3.8u ; diode at the V_DS of the sinks it feeds
 
-* offset references, 50 uA each
-XMVA ioff_a gp vdd vdd sg13_lv_pmos w=100u l=1u ng=20 as=16p ad=15p ps=113u pd=108u ; 2.5x the reference
-XMVB ioff_b gp vdd vdd sg13_lv_pmos w=100u l=1u ng=20 as=16p ad=15p ps=113u pd=108u ; 2.5x the reference
+* amplifier tail references, 85 uA each
+XMVTA ibias_a gp vdd vdd sg13_lv_pmos w=340u l=2u ng=68 as=56p ad=52p ps=400u pd=384u ; 8.5x the reference, large for sigma(G_A/G_B)
+XMVTB ibias_b gp vdd vdd sg13_lv_pmos w=340u l=2u ng=68 as=56p ad=52p ps=400u pd=384u ; matches XMVTA
 
-* vcm: the reference current over rppd
-* It moves with the V_GS of XMV1 over process, which shares the amplifier's headroom between its pairs
-* and its tails at the slow and fast corners.
-XRCM vcm vss vss rppd w=2u l=72.3u ; 9.4 kohm, 0.75 V at 80 uA
-XMCP vcm gp vdd vdd sg13_lv_pmos w=160u l=1u ng=32 as=26p ad=25p ps=180u pd=176u ; 4x the reference, for a low output resistance
+* vrest: replica of the amplifier's output common mode, under a PMOS follower
+* 40 (R_n + R_p)/2 carries a fortieth of the tail current, so the level is vdd - (R_n + R_p) I_tail / 2 in every
+* corner. XMRD shifts it down by one V_SG and the follower XMRF, at the same current and size, shifts it back up.
+XRRE vdd rest_top vss rppd w=1u l=38.5u ; 10 kohm, 40 (R_n + R_p)/2 less the follower offset
+XMRD rest_top rest_gate rest_gate rest_top sg13_lv_pmos w=80u l=0.5u ng=16 as=13.2p ad=11.6p ps=93.2u pd=82.4u ; level shift, in its own well
+XMRS rest_gate nref vss vss sg13_lv_nmos w=2.975u l=1u as=0.8p ad=0.8p ps=6u pd=6u ; 21 uA, 2.125x XMND
+XMRC vrest gp vdd vdd sg13_lv_pmos w=138u l=2u ng=28 as=23p ad=21p ps=162u pd=155u ; 34.5 uA, the follower's 21 uA and the vcm divider's
+XMRF vss rest_gate vrest vrest sg13_lv_pmos w=80u l=0.5u ng=16 as=13.2p ad=11.6p ps=93.2u pd=82.4u ; follower, about 2 kohm
+XCRE vrest vss cap_cmim w=80u l=80u ; 10 pF against the bottom-plate rests
+
+* vcm: replica of the pair's V_GS over a divider of vrest, under a PMOS follower
+* The pair's sources must sit where its drains and the tails leave the same margin. The replica follows the
+* pair's V_GS, and the divider puts the sources at 0.4 vrest, so the level also rises with vdd and falls with the
+* loads' drop, which the drains see. XMCB takes the replica's current back out of the divider.
+XMCT cm_top gp vdd vdd sg13_lv_pmos w=80u l=2u ng=16 as=13.2p ad=11.6p ps=93.2u pd=82.4u ; 20 uA, half into the replica
+XMCN cm_top cm_top cm_src vss sg13_lv_nmos w=2.5u l=0.13u as=0.6p ad=0.6p ps=4.2u pd=4.2u ; replica of XM1, 10 uA
+XMCB cm_src nref vss vss sg13_lv_nmos w=1.4u l=1u as=0.5p ad=0.5p ps=3.8u pd=3.8u ; 10 uA, matches XMND
+XRCA vrest cm_src vss rppd w=0.5u l=80u ; 42 kohm, with XRCB a divider of 0.405
+XRCB cm_src vss vss rppd w=0.5u l=54.4u ; 28 kohm
+XMCD cm_top cm_gate cm_gate cm_top sg13_lv_pmos w=40u l=0.5u ng=8 as=6.8p ad=5.8p ps=46.8u pd=41.2u ; level shift, in its own well
+XMCK cm_gate nref vss vss sg13_lv_nmos w=1.4u l=1u as=0.5p ad=0.5p ps=3.8u pd=3.8u ; 10 uA, matches XMND
+XMCS vcm gp vdd vdd sg13_lv_pmos w=100u l=2u ng=20 as=16.5p ad=14.5p ps=116.5u pd=103u ; 25 uA follower current
+XMCF vss cm_gate vcm vcm sg13_lv_pmos w=100u l=0.5u ng=20 as=16.5p ad=14.5p ps=116.5u pd=103u ; follower at the density of XMCD, about 2 kohm
 XCCM vcm vss cap_cmim w=80u l=80u ; 10 pF against the top-plate resets
-
-* vrest: replica of the amplifier's load at one tenth of its current
-* ten copies of the 350 ohm load in series, so the ratio to R_D holds in every corner
-XRRE0 vdd rest1 vss rppd w=4u l=5.1u ; one tenth of the replica
-XRRE1 rest1 rest2 vss rppd w=4u l=5.1u ; matched to XRRE0
-XRRE2 rest2 rest3 vss rppd w=4u l=5.1u ; matched to XRRE0
-XRRE3 rest3 rest4 vss rppd w=4u l=5.1u ; matched to XRRE0
-XRRE4 rest4 rest5 vss rppd w=4u l=5.1u ; matched to XRRE0
-XRRE5 rest5 rest6 vss rppd w=4u l=5.1u ; matched to XRRE0
-XRRE6 rest6 rest7 vss rppd w=4u l=5.1u ; matched to XRRE0
-XRRE7 rest7 rest8 vss rppd w=4u l=5.1u ; matched to XRRE0
-XRRE8 rest8 rest9 vss rppd w=4u l=5.1u ; matched to XRRE0
-XRRE9 rest9 vrest vss rppd w=4u l=5.1u ; matched to XRRE0
-XMRP rest_in gp vdd vdd sg13_lv_pmos w=40u l=1u ng=8 as=6.6p ad=5.8p ps=46.6u pd=41.2u ; 20 uA from the reference
-XMRD rest_in rest_in vss vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror input
-XMRO vrest rest_in vss vss sg13_lv_nmos w=17u l=1u ng=4 as=2.8p ad=2.5p ps=21.7u pd=18.5u ; 100 uA, a tenth of a tail plus half of I_off, less the V_DS gain of its drain
-XCRE vrest vss cap_cmim w=80u l=80u ; 10 pF against the bottom-plate resets
 
 .ends talbit_bias

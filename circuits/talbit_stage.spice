@@ -13,9 +13,9 @@
 
 Xth vdd vss inp inn ck_trk hp hn talbit_th
 
-Xbias vdd vss ibias_a ibias_b ioff_a ioff_b vcm vrest talbit_bias
+Xbias vdd vss ibias_a ibias_b vcm vrest talbit_bias
 
-Xcore vdd vss hp hn ibias_a ibias_b ioff_a ioff_b
+Xcore vdd vss hp hn ibias_a ibias_b
 + sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7
 + selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7
 + seld0 seld1 seld2 seld3 seld4 seld5 seld6 seld7
@@ -38,8 +38,6 @@ Cw_t1b t1b vss 2f
 Cw_t2b t2b vss 2f
 Cw_ibias_a ibias_a vss 10f
 Cw_ibias_b ibias_b vss 10f
-Cw_ioff_a ioff_a vss 10f
-Cw_ioff_b ioff_b vss 10f
 Cw_vcm vcm vss 30f
 Cw_vrest vrest vss 30f
 

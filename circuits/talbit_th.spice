@@ -5,13 +5,13 @@
 
 * sampling switch and hold capacitor
 XMS out gate in vss sg13_lv_nmos w=120u l=0.13u ng=24 as=18.85p ad=17.4p ps=137.5u pd=127u ; 9 to 10 ohm at the 0.97 V gate drive, 5 um fingers
-XCH out vss cap_cmim w=31.55u l=31.55u ; 1.50 pF including fringe
+XCH out vss cap_cmim w=44.6u l=44.6u ; 3.0 pF including fringe, 57 uV of differential kT/C noise at 85 C
 
 * common-mode lift
-* The switch leaves about 60 mV of injection and feedthrough on both sides,
+* The switch leaves about 30 mV of injection and feedthrough on both sides,
 * which costs the amplifier tails their headroom at the slow corner. The clear
 * edge arrives after the switch is off and lifts the held value back.
-XCK clear out cap_cmim w=8.1u l=8.1u ; 0.1 pF, 60 mV against about 1.9 pF on the node
+XCK clear out cap_cmim w=8.1u l=8.1u ; 0.1 pF, 30 mV against about 3.4 pF on the node
 
 * boost capacitor
 XCB top bottom cap_cmim w=36.45u l=36.45u ; 2.0 pF, about 5x the gate node, keeps the drive near 0.8 vdd

@@ -282,7 +282,7 @@ def period_average(time, values, period=PERIOD, step=50e-12):
     return grid[width - 1:], averaged
 
 
-BIAS_OUTPUTS = ["ibias_a", "ibias_b", "ioff_a", "ioff_b", "vcm", "vrest"]
+BIAS_OUTPUTS = ["ibias_a", "ibias_b", "vcm", "vrest"]
 
 
 def startup_figures(path, log, ramp_end, tail=100e-9, tolerance=0.02, working=0.10):

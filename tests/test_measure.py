@@ -384,7 +384,7 @@ def test_th_file_round_trip(tmp_path):
 
 # start-up
 
-WORKING = {"ibias_a": 100e-6, "ibias_b": 100e-6, "ioff_a": 50e-6, "ioff_b": 50e-6, "vcm": 0.75, "vrest": 0.87}
+WORKING = {"ibias_a": 85e-6, "ibias_b": 85e-6, "vcm": 0.88, "vrest": 0.95}
 
 
 def write_startup(folder, delays, stuck=(), boot_tau=50e-9, boot_level=0.95):
@@ -405,7 +405,7 @@ def write_startup(folder, delays, stuck=(), boot_tau=50e-9, boot_level=0.95):
 
 
 def test_startup_time_of_the_slowest_output(tmp_path):
-    write_startup(tmp_path, {"ioff_b": 300e-9})
+    write_startup(tmp_path, {"ibias_b": 300e-9})
     figures, stuck = measure.startup_figures(tmp_path / "startup.txt", tmp_path / "run.log", 1e-6)
     # averaged over a 5 ns period, 10 ns x ln(0.5 / (0.02 (e^0.5 - 1))) = 41.7 ns after the start
     assert figures["bias_ready_ns"] == pytest.approx(300 + 41.7, abs=0.3)
@@ -420,9 +420,9 @@ def test_startup_takes_the_later_output_in_either_order(tmp_path, delays):
 
 
 def test_a_stuck_reference_fails_although_it_is_settled(tmp_path):
-    write_startup(tmp_path, {}, stuck=("ioff_a",))
+    write_startup(tmp_path, {}, stuck=("ibias_a",))
     figures, stuck = measure.startup_figures(tmp_path / "startup.txt", tmp_path / "run.log", 1e-6)
-    assert stuck == ["ioff_a"]
+    assert stuck == ["ibias_a"]
     assert figures["bias_ready_ns"] == 1e6
     assert figures["bias_final_err_pct"] > 90
 
