@@ -4,8 +4,12 @@ CONFIG := signoff/talbit.toml
 PYTHON ?= python3
 CORNERS := tt ss_hot ss_cold ff_hot ff_cold
 RUNS := build/runs
+JOBS ?= 4
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all decoder test stage corners mc th noise startup amp_dc cmp signoff ci pending layout extract logic model enob clean
+.PHONY: all decoder test stage corners mc stage_reverse stage_cm stage_skew crossed th noise startup amp_dc cmp signoff ci pending \
+	layout extract layout_png logic model enob clean
 
 all: decoder
 
@@ -43,21 +47,73 @@ mc: decoder
 	mkdir -p $(RUNS)
 	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 24 --out $(RUNS)/mc
 
-signoff: decoder
-	$(SIGNOFF) run $(CONFIG)
+# the stage at tt with the levels in reverse order
+stage_reverse: decoder
+	mkdir -p $(RUNS)
+	$(SIGNOFF) sim $(CONFIG) stage --corner tt --at level_sign=-1 --out $(RUNS)/stage_reverse \
+		| tee $(RUNS)/stage_reverse.log
+
+# the stage at tt with the input driver's common mode 30 mV below and above vcm
+stage_cm: decoder
+	mkdir -p $(RUNS)
+	$(SIGNOFF) sim $(CONFIG) stage --corner tt --at drive_cm_mv=-30,30 -j 2 --out $(RUNS)/stage_cm \
+		| tee $(RUNS)/stage_cm.log
+
+# the stage at tt with each clock phase moved 50 ps early and late, both its edges together
+PHASES := trk top cmp bot
+stage_skew: decoder
+	mkdir -p $(RUNS)
+	for phase in $(PHASES); do \
+		$(SIGNOFF) sim $(CONFIG) stage --corner tt --at $${phase}_shift_ps=-50,50 -j 2 --out $(RUNS)/stage_skew_$$phase \
+			> $(RUNS)/stage_skew_$$phase.log 2>&1 & \
+	done; \
+	status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	grep -H "^stage\|^row" $(RUNS)/stage_skew_*.log; exit $$status
+
+# block benches at the crossed corners of benches/crossed.toml, outside CI
+CROSSED := ff_hot_low ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs ss_cold_high
+crossed: decoder
+	mkdir -p $(RUNS)
+	$(SIGNOFF) sim benches/crossed.toml amp_dc noise th cmp startup mc --samples 0 \
+		--corner $(subst $(space),$(comma),$(CROSSED)) -j $(JOBS) --out $(RUNS)/crossed | tee $(RUNS)/crossed.log
+
+# input levels of the stage, mc and core benches
+benches/levels.inc: scripts/make_levels.py
+	$(PYTHON) scripts/make_levels.py $@
+
+signoff: decoder layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# what CI runs: the whole sign-off, then the open items, whatever its verdict
-ci: test
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+# what CI runs: the whole sign-off of each configuration, then the open items, whatever the verdicts
+CONFIGS := $(CONFIG) signoff/talbit_core.toml
+ci: test layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
-layout extract logic model enob:
+logic model enob:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
+
+# core layout from the kit's PCells, its extraction and a picture of it
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/talbit_core.gds
+
+build/layout/talbit_core.gds: layout/talbit_core.py layout/talbit_rows.py circuits/talbit_core.spice \
+		circuits/talbit_amp.spice circuits/talbit_cdac.spice
+	mkdir -p build/layout
+	klayout -zz -r layout/talbit_core.py
+
+extract: layout
+	$(SIGNOFF) extract signoff/talbit_core.toml talbit_core
+
+layout_png: layout
+	klayout -zz -rd png=doc/talbit_core_layout.png -r layout/talbit_core.py
 
 clean:
 	rm -rf build

@@ -14,6 +14,9 @@ Vvdd vdd 0 {vdd}
 * makes it converge; the plates then take their clocked values within the two conversions that the
 * measurement skips.
 .options rshunt=1e12
+* The top plates are held near vcm while the working point is found, so the next stage's inputs do not start
+* at ground.
+.ic v(rap)=0.88 v(ran)=0.88 v(rbp)=0.88 v(rbn)=0.88
 * truncation tolerance
 * XSPICE devices would otherwise cut trtol to 1. At 25 the core deck at tt took 31 % less CPU time than at 7,
 * and its residues moved by at most 7.5 uV.

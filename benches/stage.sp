@@ -13,6 +13,12 @@ Vvdd vdd 0 {vdd}
 * every node (2 s with a 2 pF plate) makes it converge; the plates then take their clocked values within the
 * two conversions that the measurement skips.
 .options rshunt=1e12
+* The shunt alone leaves the boost capacitors empty, so the working point had the hold switches off and the
+* amplifier inputs at ground. The first track phase then kicked the tail gates, whose 1 us filters carried the
+* kick through every level. These initial conditions hold the boost plates and the top plates near their
+* tracking values while the working point is found, and are released when the transient starts.
+.ic v(xstage.xth.xsp.top)={0.85+0.8*vdd} v(xstage.xth.xsn.top)={0.85+0.8*vdd}
+.ic v(rap)=0.88 v(ran)=0.88 v(rbp)=0.88 v(rbn)=0.88
 * truncation tolerance
 * XSPICE devices would otherwise cut trtol to 1. At 25 the core deck at tt took 31 % less CPU time than at 7,
 * and its residues moved by at most 7.5 uV.

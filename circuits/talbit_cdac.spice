@@ -105,9 +105,4 @@ XMcp ck_botb ck_bot vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=3.48p ad=1.74p ps
 XMdn connect ck_botb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u ; 48 NAND inputs and the wire, about 0.3 pF
 XMdp connect ck_botb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u ; twice the NMOS
 
-* estimated wiring
-Cw_cktop cktop vss 40f ; along both arrays
-Cw_cktopb cktopb vss 40f ; along both arrays
-Cw_rest_gate rest_gate vss 60f ; along 24 units
-Cw_connect connect vss 60f ; along 24 units
 .ends talbit_cdac_clocks
