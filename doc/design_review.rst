@@ -116,3 +116,107 @@ Second review
        taking half of the dummies that A needs. The ``mc`` bench drives the core through the decoder, so it cannot
        pass with selects the decoder never gives.
      - ``tests/test_decoder.py`` (A always drives 12 units); ``mc`` and ``stage`` through the decoder
+
+Review of the first cut
+-----------------------
+
+The first cut was read with its netlists, its benches and the waveforms of a whole sign-off run, by one reviewer
+hunting faults in circuits and benches and one checking whether noise, power and headroom can meet together. A
+third reviewer then read the revised plan (cases 20 to 24). The numbers follow the plan's own table. Figures named
+here are schematic unless the row says otherwise; the README gives each figure with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - what was done
+     - covered by
+   * - 11
+     - The stage started unsettled: its operating point converged only through the transient fallback, and vcm
+       and the offset-sink gate settled during the first levels (level 0 off by 5 mV at tt).
+     - blocks
+     - The stage and core decks converge without the fallback (a 1 Tohm shunt gives the floating plates a DC
+       path, and initial conditions hold the boost and top plates near their tracking values). The span drift
+       that remains comes from vcm, whose clocked average sits about 22 mV above its DC value and reaches it
+       with about 25 ns, and from the amplifier's offset, which follows the input common mode. Still open.
+     - ``stage.span_drift_pct`` (own row ``span_drift``); ``make stage_reverse``; note
+       ``bench-working-point-shunt``
+   * - 12
+     - x_hat = V_OFF (A + B)/(A - B) in every window, so the settled error is the amplifier's odd-over-even
+       ratio; c3 = -0.051 V^-2 alone gave 0.45 mV.
+     - blocks
+     - Offset from unequal loads and a smaller pair: |c3 - c2/V_OFF| of 0.0015 to 0.030 V^-2 over the corners.
+     - ``amp_dc.xhat_cubic_per_v2``, own row ``amp_linearity``
+   * - 13
+     - The stage's sine x_hat had 53.9 dB SFDR at ss_cold, a dynamic cubic with 0.5 % of the previous sample;
+       slow-corner decisions took 370 ps and the selects led the switches by only 70 ps.
+     - blocks
+     - Wider top-plate and vrest switches remove the previous-sample share (0.77 % to -0.02 % at ss_cold), and a
+       stronger select inverter gives at least 110 ps of select margin at every corner. The comparator still
+       needs 420 ps at ss_cold, and the sine SFDR at ss_cold is still below 60 dB. Still open.
+     - ``stage.sine_sfdr_db`` (own row ``stage_sine_sfdr``); ``cmp.delay_thr_ps`` (own row
+       ``cmp_decision``); notes ``cdac-plate-reset-memory``, ``cdac-select-margin``,
+       ``cmp-regeneration-at-ss-cold``
+   * - 14
+     - Noise and power cannot both be met at G of about 0.6.
+     - blocks
+     - Tails degenerated and filtered, offset without its own source, k raised to 0.71 to 0.76, C_H 3 pF. The
+       estimate fell from 337 to 428 uV to 320 to 403 uV. Open with its best figure after two recorded attempts.
+     - ``noise.in_noise_uv``; note ``noise-attempts``
+   * - 15
+     - sigma(G_A/G_B) of about 0.6 % from small resistors.
+     - blocks
+     - Loads and degeneration of large area, tail mirror ratio 10: 0.133 % at tt over 60 fixed seeds.
+     - ``mc``; note ``amp-gain-match``
+   * - 16
+     - 6.35 mW: offset sinks 1.4 mW, array clocks 0.66 mW, bias 0.65 mW.
+     - blocks
+     - No offset current, one shared array clock block, bias at 0.33 to 0.40 mW. The arrays' switch gates now
+       take more (0.89 mW at tt), because the select and plate switches were widened for case 13.
+     - ``stage.power_mw`` (row ``power``)
+   * - 17
+     - The stage and mismatch benches drove the clock phases from ideal sources.
+     - costs margin
+     - Every clock phase reaches the IP through a kit buffer on its own supply.
+     - ``benches/clocks.inc``
+   * - 18
+     - The benches took 213 CPU-minutes.
+     - blocks landing
+     - Converged working points, trtol of 25 and the shared clock block bring the stage at tt from 34 to about
+       15 CPU-minutes, but the extracted core and the mismatch run keep the sum above 180 CPU-minutes. Open.
+     - README table, from the CI run
+   * - 19
+     - ra - rb stepped by about 0.2 % at the window changes 0 to 1 and 2 to 3.
+     - costs margin
+     - Traced to the load (the next stage's input capacitance depends on the size of each residue), not to the
+       arrays; a smaller pair makes it smaller.
+     - note ``cdac-window-step``; ``stage`` residues by conversion
+   * - 20
+     - rppd tails do not fit at 1.14 V.
+     - blocks
+     - Split MOS tails over 30 ohm; least V_DS - V_DSAT 53 to 144 mV over the corners.
+     - ``amp_dc.headroom_mv``, own row ``amp_headroom``
+   * - 21
+     - Tails without common-mode rejection move V_OFF with the held common mode.
+     - blocks
+     - Still the largest term: with the driver's common mode held at the DC value of vcm, the core's error at
+       tt fell from 3.8 to 0.64 mV.
+     - ``make stage_cm``; note ``bench-working-point-shunt``
+   * - 22
+     - Unequal loads need an equalising capacitor that costs power.
+     - blocks
+     - None used; the settling is linear and mirrored in B.
+     - ``amp_dc``; note ``amp-offset-arrangement``
+   * - 23
+     - A V_GS replica for vcm at a mirror ratio of 20 settles with 133 ns.
+     - costs margin
+     - vcm and vrest from PMOS followers of about 2 kohm on 10 pF; the span drift is measured.
+     - ``stage.span_drift_pct``
+   * - 24
+     - Both plates and both T/H sides are sampled, so the noise floor is near 300 uV.
+     - costs margin
+     - C_H raised to 3 pF; the estimate counts both plates.
+     - ``noise``

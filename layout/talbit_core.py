@@ -32,6 +32,15 @@ def m4_line(canvas, cell, x, y1, y2):
     canvas.box(cell, "m4", x - 130, min(y1, y2) - 150, x + 130, max(y1, y2) + 150)
 
 
+def spines(canvas, cell, spine_x, rows):
+    """A Metal4 spine a net, landing on that net's track in every row that has one."""
+    for net, x in spine_x.items():
+        ys = [row.track_y[net] for row in rows if net in row.track_y]
+        m4_line(canvas, cell, x, min(ys), max(ys))
+        for track in ys:
+            canvas.square(cell, "via3", x, track, 190)
+
+
 # ---- amplifier ------------------------------------------------------------------------------------
 
 def amplifier(canvas, subckts):
@@ -143,11 +152,7 @@ def amplifier(canvas, subckts):
         row.y0 = y
         row.finish(reach, quiet=["outp", "outn", "inp", "inn"])
         y = row.top + 500
-    for net, x in spine_x.items():
-        ys = [row.track_y[net] for row in rows if net in row.track_y]
-        m4_line(canvas, cell, x, min(ys), max(ys))
-        for track in ys:
-            canvas.square(cell, "via3", x, track, 190)
+    spines(canvas, cell, spine_x, rows)
     return cell, rows, edge, stubs, y
 
 
@@ -263,11 +268,7 @@ def array(canvas, subckts):
         y = row.top + 500
 
     # internal spines
-    for net, x in spine_x.items():
-        ys = [row.track_y[net] for row in rows if net in row.track_y]
-        m4_line(canvas, cell, x, min(ys), max(ys))
-        for track in ys:
-            canvas.square(cell, "via3", x, track, 190)
+    spines(canvas, cell, spine_x, rows)
 
     # jog region: one Metal5 line a net
     jog_base = y + 1500

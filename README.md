@@ -69,19 +69,24 @@ only through ngspice's transient fallback at some corners, which signoff notes i
 
 ## Getting started
 
-The project needs ngspice 45 with Verilator (`ngspice vlnggen`), Icarus Verilog, Python 3 with numpy and pytest,
-the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose last line
-reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the list of open items in
-`signoff/pending`.
+The project needs ngspice 45 with Verilator (`ngspice vlnggen`), Icarus Verilog, KLayout, Magic and Netgen,
+Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
+failed is on the list of open items in `signoff/pending`.
 
 ```
 make stage      # the whole stage at typical, with its CPU time
-make ci         # what CI runs: tests, the whole sign-off, the open items
+make layout     # the core's layout, build/layout/talbit_core.gds
+make ci         # what CI runs: tests, the layout, the whole sign-off of both configurations, the open items
 ```
 
 `.ci/run` installs what is missing and then calls `make ci`. Other targets run one bench at typical (`make th`,
-`make noise`, `make startup`, `make amp_dc`), the stage at all five corners (`make corners`) and the mismatch run
-(`make mc`). `make layout extract logic model enob` are not built yet and stop with an error.
+`make noise`, `make startup`, `make amp_dc`, `make cmp`), the stage at all five corners (`make corners`), the
+mismatch run (`make mc`), the core's extraction (`make extract`) and its picture (`make layout_png`). Sweeps that
+CI does not run, with their results in `notes/`: `make stage_reverse` (levels in reverse order), `make stage_cm`
+(driver common mode 30 mV off vcm), `make stage_skew` (each clock phase 50 ps early and late) and `make crossed`
+(the block benches at crossed corners, `benches/crossed.toml`). `make logic model enob` are not built yet and stop
+with an error.
 
 ## How it works
 
@@ -118,28 +123,45 @@ that A and B share, and the interpolation cancels it. The next stage reconstruct
 x_hat = V_OFF (-1 + d/4 + f) with f = ra / (ra - rb); the benches do the same in numpy, clip f to 0..1, and count
 every f outside 0..1 as a window miss.
 
-The amplifier is a resistor-loaded NMOS pair with rppd degeneration between split tails; the offset is injected at
-the output by a degenerated, filtered sink that pulls I_off from one load. Both the tails and I_off mirror one
-self-biased V_GS over R reference whose NMOS runs near the current density where V_GS has no temperature
-coefficient, so the currents times the rppd loads hold over temperature and V_OFF stays between 0.321 and 0.353 V
-at the five corners. The same reference sets vcm, which then rises with the NMOS V_GS at the slow corners, and a
-replica of the load at a tenth of its current sets vrest. The gain G is only 0.59: at 1.14 V the loads, the pair
-and the tails cannot share more swing, and even so the headroom is short of 50 mV at four corners.
+The amplifier is a resistor-loaded NMOS pair with rppd degeneration between split, degenerated MOS tails. Its
+loads are unequal (162 and 398 ohm), so the tail current times their difference is the output offset G V_OFF, and
+the offset costs no current and has no noise source of its own. B is the same cell with its inputs and outputs
+swapped. Both tails mirror one V_GS over R reference through a 1 us gate filter. The reference's NMOS runs a little
+below its zero-temperature-coefficient density, so V_OFF stays between 0.32 and 0.36 V at the five corners. The
+same reference sets vrest, a replica of the amplifiers' output common mode, and vcm, a replica of the pair's V_GS
+standing on a divider of vrest, each behind a PMOS follower on 10 pF. The gain G is about 0.59, which is what the
+loads, the pair and the tails can share at 1.14 V.
+
+Both interpolators share one clock block (the ck_top chain and the phase generator of ck_bot), so both residues
+are released by the same edge. Every path to a bottom plate is one PMOS, and the A and B switches have the same
+size on both plates, so the charge they draw is common mode.
 
 The decoder (`rtl/talbit_decoder.sv`) counts the ones of the thermometer, so a bubble picks a neighbouring
 window, which the redundancy absorbs. In the benches it runs in ngspice through d_cosim and Verilator, between
 bridges with 100 ps of delay and 40 ps edges; its inputs are loaded like a kit cell's, and its outputs drive the
 interpolators' own inverters.
 
+## Layout
+
+The core (both amplifiers and both interpolators) is drawn by `layout/talbit_core.py` from the kit's PCells. It
+reads every device, size and connection from the core's netlists, so the layout follows a change of sizes. A and B
+are mirror images about the vertical axis, with the shared nets on spines along it. The loads and the degeneration
+resistors are interleaved as half-width slices, the tails are split into groups of fingers in common-centroid
+order, and the unit capacitors sit in a common-centroid grid inside a ring of dummies. `notes/layout-talbit-core.md`
+gives the floorplan.
+
+![core layout](doc/talbit_core_layout.png)
+
 ## Files
 
 | path | contents |
 |---|---|
 | `circuits/` | one block a file; `talbit_stage.spice` is the top level that the benches include |
+| `layout/` | the KLayout script that draws the core from the kit's PCells, and its netlist reader |
 | `rtl/talbit_decoder.sv` | sub-ADC decoder; `talbit_decoder_cosim.sv` wraps it for d_cosim |
-| `benches/` | ngspice decks, one a figure group, and the shared parts they include |
-| `scripts/talbit_measure.py` | numpy figures: reconstruction, best-fit error, window misses, SFDR, noise sum |
-| `tests/` | pytest tests of the measurements and of the decoder |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and the open items |
+| `benches/` | ngspice decks, one a figure group, the shared parts they include, and the crossed corners |
+| `scripts/` | `talbit_measure.py`, the numpy figures; `make_levels.py`, which writes `benches/levels.inc` |
+| `tests/` | pytest tests of the measurements and of the decoder; `tests/cases/faults/` holds the planted faults |
+| `signoff/` | the two sign-off configurations, the copies of the locked limits, and the open items |
 | `notes/` | one note for each design failure met on the way, with its cause and fix |
-| `doc/design_review.rst` | the review's findings and the runs that cover them |
+| `doc/` | the review's findings and the runs that cover them, and the picture of the core's layout |
