@@ -9,9 +9,11 @@ Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vddh vddh 0 {vdd}
 
-* strobe, rising at 0.15 ns and 5.15 ns
+* strobe, rising at 0.15 ns and 5.15 ns, through a kit buffer for each bank of three, as in the stage
 Vck ckd 0 PWL(0 0 0.15n 0 0.19n {vdd} 2.8n {vdd} 2.84n 0 5.15n 0 5.19n {vdd} 7.8n {vdd} 7.84n 0)
-Rck ckd ck 50
+Vddk vddk 0 {vdd}
+Xdrive_ck ck ckd vddk 0 sg13g2_buf_8
+Xdrive_ckh ckh ckd vddk 0 sg13g2_buf_8
 
 * amplifier outputs
 * Each output is a DC level, set by alter in the searches below, in series with a step that puts
@@ -57,9 +59,9 @@ Rbph sbph obph 600
 Rbnh sbnh obnh 600
 
 * the same bank started from the other state, to separate hysteresis from offset
-X31h vddh 0 oaph oanh obph obnh ck q31h qb31h talbit_cmp wa=3 wb=1
-X22h vddh 0 oaph oanh obph obnh ck q22h qb22h talbit_cmp wa=2 wb=2
-X13h vddh 0 oaph oanh obph obnh ck q13h qb13h talbit_cmp wa=1 wb=3
+X31h vddh 0 oaph oanh obph obnh ckh q31h qb31h talbit_cmp wa=3 wb=1
+X22h vddh 0 oaph oanh obph obnh ckh q22h qb22h talbit_cmp wa=2 wb=2
+X13h vddh 0 oaph oanh obph obnh ckh q13h qb13h talbit_cmp wa=1 wb=3
 
 * decoder inputs of the second bank
 XL31h l31h q31h vdd 0 sg13g2_inv_1

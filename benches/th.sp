@@ -3,7 +3,7 @@ talbit_th SFDR at 96.875 MHz, 64 coherent samples at 200 MS/s
 .include ../circuits/talbit_amp.spice
 
 .param vdd=1.2
-.param vcm=0.75
+.param vcm=0.88
 .param amp=0.15
 .param fin=96.875e6
 .param period=5n
@@ -18,9 +18,10 @@ vinn sourcen 0 sin({vcm} {-amp} {fin})
 rsourcep sourcep inp 50
 rsourcen sourcen inn 50
 
-* ck_trk falls at first + n*period and rises 2.8 ns later
+* ck_trk falls at first + n*period and rises 2.8 ns later, through a kit buffer on its own supply
 vclock clock 0 pwl(0 {vdd} {first} {vdd} {first+40p} 0 {first+2.8n} 0 {first+2.84n} {vdd} {first+period} {vdd}) r={first}
-rclock clock ck_trk 50
+vsupply_clock vdd_clock 0 {vdd}
+xdrive_trk ck_trk clock vdd_clock 0 sg13g2_buf_4
 
 xth vdd 0 inp inn ck_trk hp hn talbit_th
 
@@ -37,6 +38,10 @@ cloadbp outbp 0 0.7p
 cloadbn outbn 0 0.7p
 
 .options method=gear reltol=1e-4
+* The boost capacitors have no DC path while the switches track. A 1 Tohm shunt gives them one, and the initial
+* conditions hold their top plates near their tracking value while the working point is found.
+.options rshunt=1e12
+.ic v(xth.xsp.top)={vcm+0.8*vdd} v(xth.xsn.top)={vcm+0.8*vdd}
 .csparam first={first}
 .csparam period={period}
 .save v(hp) v(hn) v(ck_trk)
