@@ -25,47 +25,52 @@ Pipeline ADC using Low-Gain Open-Loop Amplifiers", section 2.1).
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) and come from the whole sign-off run of CI
-(`make ci`, that is `signoff run signoff/talbit.toml`) on commit f21a158, at the five corners of
-the locked limits: tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V,
-85 and -40 C). The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
+The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit 929cf6c, which runs
+`signoff run` on `signoff/talbit.toml` and `signoff/talbit_core.toml`) at the five locked corners: tt (1.2 V,
+27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and -40 C). The stage, the
+mismatch run and the block benches simulate the core's schematic; only `core_interp_error` simulates the extracted
+core. The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
 
-| row | limit | result | corners | status |
+| row | limit | result | source | status |
 |---|---|---|---|---|
-| stage_works_typical: window misses, 32 levels and 64 sine samples | 0 | 0 | tt | met |
-| stage_works: the same | 0 | 0 at every corner | all five | met |
-| interp_error: interpolation error after best fit | 0.59 mV | 0.76 (ff_cold) to 4.99 mV (ff_hot), 4.96 mV at tt | all five | open |
-| interp_error_mismatch: mean + 3 sigma, 24 samples | 1.2 mV | 3.46 mV | tt | open |
-| power, converting the sine | 6.0 mW | 6.35 mW | tt | open |
-| th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 81.4 (ss_cold) to 91.4 dB (ff_hot) | all five | met, stretch 68 dB met too |
-| noise, input-referred (estimate) | 220 uV | 337 (ss_cold) to 428 uV (ff_hot) | all five | open |
-| bias_startup | 1000 ns | 23 to 149 ns | all five | met |
-| boot_startup | 1000 ns | under 0.2 ns after the ramp | all five | met |
-| amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 24.6 (ss_cold) to 58.6 mV (ff_hot) | all five | open |
-| amp_offset (own row): V_OFF | 0.315 V | 0.321 (ff_cold) to 0.353 V (ss_hot) | all five | met |
-| bias_working_point (own row) | 10 % | under 0.1 % | all five | met |
+| stage_works_typical, stage_works: window misses, 32 levels and 64 sine samples | 0 | 0 at every corner | schematic | met |
+| interp_error: interpolation error after best fit | 0.59 mV | 1.02 (ff_hot) to 8.61 mV (ss_cold), 4.03 mV at tt | schematic | open |
+| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 5.86 mV | schematic | open |
+| power, converting the sine at tt | 6.0 mW | 5.92 mW | schematic | met |
+| th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 87.3 (ss_hot) to 95.9 dB | schematic | met, stretch 68 dB met too |
+| noise, input-referred (estimate) | 220 uV | 320 to 403 uV (ff_hot) | schematic | open |
+| bias_startup | 1000 ns | 14 to 624 ns (ff_hot) | schematic | met |
+| boot_startup | 1000 ns | 0.07 to 175 ns (ss_hot) | schematic | met |
+| core_interp_error: the core alone, 32 levels | 0.59 mV | CORE_FIGURE | extracted | open |
+| amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 53.1 (ss_hot) to 144 mV | schematic | met |
+| amp_offset (own row): V_OFF | 0.315 V | 0.322 (ff_cold) to 0.357 V | schematic | met |
+| amp_linearity (own row): \|c3 - c2/V_OFF\| | 0.034 V^-2 | 0.0015 to 0.0298 V^-2 (ff_cold) | schematic | met |
+| bias_working_point (own row) | 10 % | 0.02 to 0.42 % | schematic | met |
+| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 53.5 (ss_cold) to 56.8 dB (tt) | schematic | open |
+| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.33 (ss_hot) to 3.35 % (ss_cold) | schematic | open |
+| cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 469 ps | schematic | open |
 | model, agreement, model tests, logic, flow | | not built yet | | open |
 
-Other figures at tt from the same runs: G = 0.59, cubic coefficient -0.051 V^-2, amplifier power 2.29 mW each,
-settling time constant 452 ps and unit capacitor 55.9 fF (`amp_dc` and `noise`). The comparator decides 1 mV in
-about 200 ps at tt and 370 ps at ss_cold (`make cmp`, schematic, run while it was designed). The open rows stand
-in `signoff/pending` with their reasons; `doc/design_review.rst` and `notes/` say what causes them.
+The core's layout passes the kit's KLayout DRC with no violation and matches its schematic in LVS (492 devices and
+42 ports) in the same run. It measures 408 x 450 um (183,627 um2), and the planted layout fault (a Via3 left out on
+the amplifier inputs) fails LVS. The planted T/H fault fails th_sfdr. The stage's sine at tt has SNDR 56.5 dB, with
+the second harmonic as its largest spur. Every open row stands in `signoff/pending` with its reason, and the notes
+in `notes/` give the runs behind each, among them the sweeps of the level order, the driver's common mode and the
+clock phases (`notes/stage-sweeps.md`) and the crossed corners (`notes/crossed-corners.md`).
 
-CPU time of each bench at tt, one ngspice thread (wall time on the 8-core CI machine while the other benches ran, from the same CI run):
+The interpolation error and the span drift have one main cause. The benches start from a converged working point,
+but once the clocks run, the period average of vcm rises by about 22 mV with about 25 ns, and the amplifiers' offset
+follows their input common mode. With the driver's common mode held at the working-point value of vcm, the core's
+error at tt fell from 3.8 to 0.64 mV (`notes/bench-working-point-shunt.md`). In the mismatch run one of the 24
+samples (sample 17) still reached its operating point only through ngspice's transient fallback, which signoff
+notes.
 
-| bench | time |
-|---|---|
-| stage | about 32 min |
-| mc, one sample of 24 | about 5.5 min |
-| startup | about 4 min |
-| th | about 1 min |
-| cmp | about 1 min |
-| noise | about 10 s |
-| amp_dc | about 5 s |
+Run time of each bench in the same CI run, one ngspice thread a run, 8 cores (wall time of each run, which is its
+CPU time because no more runs than cores were started):
 
-The whole CI run took 44 minutes (2616 s) on 8 cores, most of it the stage bench at its five corners in parallel,
-which is above the 30 minutes that CI aims at. The operating points of the stage, mc and noise benches converge
-only through ngspice's transient fallback at some corners, which signoff notes in its report.
+| bench | runs | each | together |
+|---|---|---|---|
+CPU_TABLE
 
 ## Getting started
 
