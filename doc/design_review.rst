@@ -156,7 +156,8 @@ here are schematic unless the row says otherwise; the README gives each figure w
      - blocks
      - Wider top-plate and vrest switches remove the previous-sample share (0.77 % to -0.02 % at ss_cold), and a
        stronger select inverter gives at least 110 ps of select margin at every corner. The comparator still
-       needs 420 ps at ss_cold, and the sine SFDR at ss_cold is still below 60 dB. Still open.
+       needs 469 ps at ss_cold with its strobe through a kit buffer, and the stage's sine SFDR is 53.5 to 56.8 dB,
+       with a second harmonic at tt. Still open.
      - ``stage.sine_sfdr_db`` (own row ``stage_sine_sfdr``); ``cmp.delay_thr_ps`` (own row
        ``cmp_decision``); notes ``cdac-plate-reset-memory``, ``cdac-select-margin``,
        ``cmp-regeneration-at-ss-cold``
@@ -185,8 +186,8 @@ here are schematic unless the row says otherwise; the README gives each figure w
    * - 18
      - The benches took 213 CPU-minutes.
      - blocks landing
-     - Converged working points, trtol of 25 and the shared clock block bring the stage at tt from 34 to about
-       15 CPU-minutes, but the extracted core and the mismatch run keep the sum above 180 CPU-minutes. Open.
+     - Converged working points, trtol of 25 and the shared clock block bring the stage at tt from 34 to 13.7
+       CPU-minutes, but the extracted core and the mismatch run keep the sum at 219 CPU-minutes. Open.
      - README table, from the CI run
    * - 19
      - ra - rb stepped by about 0.2 % at the window changes 0 to 1 and 2 to 3.

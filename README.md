@@ -41,7 +41,7 @@ core. The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no
 | noise, input-referred (estimate) | 220 uV | 320 to 403 uV (ff_hot) | schematic | open |
 | bias_startup | 1000 ns | 14 to 624 ns (ff_hot) | schematic | met |
 | boot_startup | 1000 ns | 0.07 to 175 ns (ss_hot) | schematic | met |
-| core_interp_error: the core alone, 32 levels | 0.59 mV | CORE_FIGURE | extracted | open |
+| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.63 (ff_hot) to 11.2 mV (ss_cold), 5.08 mV at tt | extracted | open |
 | amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 53.1 (ss_hot) to 144 mV | schematic | met |
 | amp_offset (own row): V_OFF | 0.315 V | 0.322 (ff_cold) to 0.357 V | schematic | met |
 | amp_linearity (own row): \|c3 - c2/V_OFF\| | 0.034 V^-2 | 0.0015 to 0.0298 V^-2 (ff_cold) | schematic | met |
@@ -70,7 +70,21 @@ CPU time because no more runs than cores were started):
 
 | bench | runs | each | together |
 |---|---|---|---|
-CPU_TABLE
+| stage (`talbit.toml`) | 5 | 13.7 min | 68.6 min |
+| mc, mismatch | 24 | 3.0 min | 73.2 min |
+| core, extracted (`talbit_core.toml`) | 5 | 9.7 min | 48.5 min |
+| startup | 5 | 3.7 min | 18.4 min |
+| th | 5 | 0.8 min | 4.1 min |
+| th under the planted fault | 5 | 1.0 min | 5.0 min |
+| cmp (ss_cold only) | 1 | 1.0 min | 1.0 min |
+| noise, amp_dc | 10 | under 0.1 min | 0.6 min |
+| sum | | | 219 min |
+
+The whole CI run took 35 minutes on 8 cores and 220 CPU-minutes (user time of `.ci/run`), above the 180
+CPU-minutes that keep CI within 120 minutes on a 2-core machine, so the budget is listed as open. The stage at tt
+took 34 CPU-minutes in the first cut and 13.7 now. The extracted core holds 1,331 MOS instances, one a finger,
+against 492 in its schematic, so the core bench on the extracted netlist takes about 2.5 times as long, which is
+why the stage and mc benches still simulate the core's schematic.
 
 ## Getting started
 
