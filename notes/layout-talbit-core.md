@@ -76,10 +76,10 @@ From `signoff run signoff/talbit_core.toml --only drc,lvs,pex,faults` (signoff 1
 | area | 183,630 um2 (figure talbit_core.area_um2) |
 | fault core_input_via_missing | caught by lvs |
 
-The match needs the estimated wire loads out of the netlists. Those of talbit_core.spice are deleted; the four in
-talbit_cdac_clocks (Cw_cktop, Cw_cktopb, Cw_rest_gate, Cw_connect in talbit_cdac.spice) still make `lvs` fail
-with "ideal elements", so the match above came from the same layout against a copy of the netlists without
-those lines.
+The match needs the estimated wire loads out of the netlists. Those of talbit_core.spice and the four in
+talbit_cdac_clocks (Cw_cktop, Cw_cktopb, Cw_rest_gate, Cw_connect) are deleted, since the extraction replaces them.
+The whole CI run on commit 929cf6c gives the same result on the project's own netlists: drc with no violation, lvs
+with 492 devices and 42 ports, and the fault caught by lvs.
 
 Extracted wiring of the nets that matter, in fF (build/extracted/talbit_core.spice):
 
@@ -108,6 +108,9 @@ before the first counted conversion, or initial conditions on the bias nodes, wo
 is left. The wiring itself
 lowers the settled span by about 10 % (-130 against -145 mV), which is the extra load on the amplifier outputs.
 The extracted deck holds 1,331 MOS instances, one a finger, and took 647 s of CPU against 240 s for the schematic.
+The benches now hold the top plates at 0.88 V while the working point is found, and the same CI run gave 0.63
+(ff_hot) to 11.2 mV (ss_cold), 5.08 mV at tt, for core_interp_error on the extracted core. The start-up of vcm is
+still in those figures (notes/bench-working-point-shunt.md).
 
 ## Fault
 
