@@ -30,6 +30,9 @@ The figures below come from one whole CI run (`bash .ci/run` on a clean clone of
 27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and -40 C). The stage, the
 mismatch run and the block benches simulate the core's schematic; only `core_interp_error` simulates the extracted
 core. The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
+That run ended with exit 2, because the core's row is also judged as "core_interp_error/schematic" while the bias
+generator, which the core bench needs, has no layout, and that item was missing from `signoff/pending`. Commit
+5e8bef2 adds it, and the whole CI rerun on that commit ended with exit 0 (both configurations SIGNOFF OPEN, 57 tests passed, 2440 s on 8 cores) and the same figures.
 
 | row | limit | result | source | status |
 |---|---|---|---|---|
