@@ -8,19 +8,7 @@ Vvdd vdd 0 {vdd}
 
 .include clocks.inc
 
-* working point
-* The top plates have no DC path while their switches are open, so the operating point has no unique
-* solution and ngspice falls back to a transient one with the clocks frozen. A 1 Tohm shunt on every node
-* makes it converge; the plates then take their clocked values within the two conversions that the
-* measurement skips.
-.options rshunt=1e12
-* The top plates are held near vcm while the working point is found, so the next stage's inputs do not start
-* at ground.
-.ic v(rap)=0.88 v(ran)=0.88 v(rbp)=0.88 v(rbn)=0.88
-* truncation tolerance
-* XSPICE devices would otherwise cut trtol to 1. At 25 the core deck at tt took 31 % less CPU time than at 7,
-* and its residues moved by at most 7.5 uV.
-.options trtol=25 xtrtol=25
+.include working_point.inc
 
 * held levels straight onto the amplifier inputs, 50 ohm per side
 .include levels.inc
@@ -51,7 +39,7 @@ Vt2 t2 0 pwl(0 0 137.53n 0 137.57n {vdd})
 
 .include next_stage.inc
 
-.tran 100p 173n
+.tran 200p 173n
 .save v(ck_trk) v(ck_top) v(rap) v(ran) v(rbp) v(rbn) v(code0) v(code1) v(code2)
 
 .include residues.inc

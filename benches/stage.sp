@@ -7,22 +7,14 @@ Vvdd vdd 0 {vdd}
 
 .include clocks.inc
 
-* working point
-* The boost capacitors and the top plates have no DC path while the switches are open, so the operating point
-* has no unique solution and ngspice falls back to a transient one with the clocks frozen. A 1 Tohm shunt on
-* every node (2 s with a 2 pF plate) makes it converge; the plates then take their clocked values within the
-* two conversions that the measurement skips.
-.options rshunt=1e12
+.include working_point.inc
+
+* boost plates
 * The shunt alone leaves the boost capacitors empty, so the working point had the hold switches off and the
 * amplifier inputs at ground. The first track phase then kicked the tail gates, whose 1 us filters carried the
-* kick through every level. These initial conditions hold the boost plates and the top plates near their
-* tracking values while the working point is found, and are released when the transient starts.
+* kick through every level. The boost plates are held near their tracking values while the working point is
+* found.
 .ic v(xstage.xth.xsp.top)={0.85+0.8*vdd} v(xstage.xth.xsn.top)={0.85+0.8*vdd}
-.ic v(rap)=0.88 v(ran)=0.88 v(rbp)=0.88 v(rbn)=0.88
-* truncation tolerance
-* XSPICE devices would otherwise cut trtol to 1. At 25 the core deck at tt took 31 % less CPU time than at 7,
-* and its residues moved by at most 7.5 uV.
-.options trtol=25 xtrtol=25
 
 * input driver, 50 ohm per side
 * The sine starts at 170 ns, after the held levels, so conversions 32 to 95 sample it coherently
@@ -48,7 +40,7 @@ Xload_t2 load_t2 t2 vdd 0 sg13g2_inv_1
 
 .include next_stage.inc
 
-.tran 100p 493n
+.tran 200p 493n
 .save v(ck_trk) v(ck_top) v(rap) v(ran) v(rbp) v(rbn) v(code0) v(code1) v(code2) i(vvdd)
 
 * supply power over the sine, conversions 32 to 95

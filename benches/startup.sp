@@ -29,7 +29,7 @@ Xth vdd 0 inp inn ck_trk hp hn talbit_th
 Cload_hp hp 0 60f
 Cload_hn hn 0 60f
 
-.tran 50p 2.2u
+.tran 200p 2.2u
 * The track-and-hold's boost capacitor has no DC path while its switch tracks, and without one the working
 * point at ss_cold fell back to a transient one at zero bias current. A 1 Tohm shunt on every node gives it one.
 .options rshunt=1e12

@@ -224,12 +224,14 @@ def stage_figures(path, skip, level_count, sine_count, level_sign=1, sine_bin=31
     bits = [sample(time, columns[f"code{bit}"], decided) > swing / 2 for bit in range(3)]
     code = bits[0] * 1 + bits[1] * 2 + bits[2] * 4
     ends = holds[1:] - 20e-12
-    f = interpolate(sample(time, columns["ra"], ends), sample(time, columns["rb"], ends))
+    ra = sample(time, columns["ra"], ends)
+    rb = sample(time, columns["rb"], ends)
+    f = interpolate(ra, rb)
     x_hat = reconstruct(code, f)
     if level_sign not in (1, -1):
         raise MeasureError(f"the level order is {level_sign}, neither 1 nor -1")
     x = level_sign * levels(level_count)
-    span = sample(time, columns["ra"], ends) - sample(time, columns["rb"], ends)
+    span = ra - rb
     change = span_drift(span[:level_count], x)
     figures = {
         "window_misses": window_misses(f),

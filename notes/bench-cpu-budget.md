@@ -1,0 +1,25 @@
+# CPU time of the benches
+
+The whole CI run of the second cut took 219 CPU-minutes over its benches, above the 180 that keep CI within
+120 minutes on a 2-core machine. The stage (68.6), the mismatch run (73.2) and the extracted core (48.5) made up
+most of it, and the start-up bench took 18.4.
+
+The simulator settings were the cause, not the decks' length. Each run below is one bench at one corner on the
+schematic, the same deck with one setting changed, on this machine.
+
+| run | setting | CPU time | change of the figures |
+|---|---|---|---|
+| core deck, tt | reltol 1e-4, tstep 100 ps (before) | 167 s | |
+| core deck, tt | reltol 3e-4 | 135 s | interp_err_mv +2 uV, residues within 75 uV |
+| core deck, tt | reltol 1e-3 | 109 s | interp_err_mv -61 uV, residues within 176 uV |
+| core deck, tt | reltol 3e-4, tstep 200 ps | 128 s | interp_err_mv +12 uV |
+| stage deck, five corners | reltol 1e-4, tstep 100 ps (before) | 822 s a corner on average, CI run | |
+| stage deck, tt | reltol 3e-4, tstep 200 ps | 586 s | interp_err_mv +12 uV, sine_sfdr_db -0.4 dB |
+| start-up deck, tt | reltol 1e-4, tstep 50 ps (before) | 251 s | |
+| start-up deck, tt | reltol 1e-4, tstep 200 ps | 167 s | bias_ready_ns +0.6 ns |
+| start-up deck, tt | reltol 3e-4, tstep 200 ps | 114 s | bias_ready_ns +0.6 ns, bias_final_err_pct +0.03 |
+
+ngspice limits its largest step to the .tran step when none is given, so a 50 ps step held the start-up deck's
+2.2 us to at least 44,000 points although its supply ramp needs far fewer. Now every transient deck takes a
+200 ps step and reltol is 3e-4. A reltol of 1e-3 would save another fifth, but moves the interpolation error by a
+tenth of its limit, so it was not taken.
