@@ -23,7 +23,7 @@ Xcore vdd vss hp hn ibias_a ibias_b
 
 * sub-ADC, thresholds at -V_OFF/2, 0 and +V_OFF/2
 Xcmp0 vdd vss oap oan obp obn ck_cmp t0 t0b talbit_cmp wa=3 wb=1
-Xcmp1 vdd vss oap oan obp obn ck_cmp t1 t1b talbit_cmp wa=1 wb=1
+Xcmp1 vdd vss oap oan obp obn ck_cmp t1 t1b talbit_cmp wa=2 wb=2
 Xcmp2 vdd vss oap oan obp obn ck_cmp t2 t2b talbit_cmp wa=1 wb=3
 
 * wire loads, estimated

@@ -20,3 +20,7 @@ The next stage's two inputs already bracket the input, so its amplifiers need no
 benches/next_stage.inc now holds that input amplifier (talbit_amp's pair, degeneration and tails, loads of
 (R_n + R_p)/2). Its sizes must follow talbit_amp's. With the driver following vcm, as it does in the benches,
 the same deck gave 3.17 mV, which is now the start-up settling of vcm alone (notes/bench-working-point-shunt.md).
+
+The input amplifier's tail gates are tied to its diode without the 1 us filter of talbit_amp. With the filter,
+its tail gate moved by 1.6 mV over the run from the working point, and span_drift_pct in the same deck with vcm
+and vrest held by 1 uF fell from 0.046 to 0.037 without it. A next stage in a running converter has long settled.
