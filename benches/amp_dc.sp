@@ -12,10 +12,11 @@ XMother_bias ibias_other ibias_other other_source vss sg13_lv_nmos w=96u l=1u ng
 XRother_source other_source vss vss rppd w=4u l=4.35u
 
 * differential input
-* One floating source sets x, and two equal resistors hold its midpoint at vcm.
+* One floating source sets x, and two equal resistors hold its midpoint at vcm plus Vcm_shift.
 Vx dp dn 0
-Rcp dp vcm 1meg noisy=0
-Rcn dn vcm 1meg noisy=0
+Vcm_shift drive_cm vcm 0
+Rcp dp drive_cm 1meg noisy=0
+Rcn dn drive_cm 1meg noisy=0
 Rsp dp inp 50
 Rsn dn inn 50
 
@@ -119,5 +120,24 @@ echo "vcm_out_v = $&vcm_out_v"
 echo "vcm_in_v = $&vcm_in_v"
 echo "vrest_v = $&vrest_v"
 echo "power_mw = $&power_mw"
+
+* offset against the input common mode, from zero crossings with the driver 10 mV above and below vcm
+* The sweeps span only 20 mV either side of the zero crossing found above, to keep the bench short.
+let cm_low = -($voff_value)-0.02
+let cm_high = -($voff_value)+0.02
+set cm_low_value = "$&cm_low"
+set cm_high_value = "$&cm_high"
+alter vcm_shift dc = 0.01
+dc vx $cm_low_value $cm_high_value 0.002
+let vo = v(outp)-v(outn)
+meas dc xzero_cm_up when vo=0
+set cm_up_value = "$&xzero_cm_up"
+alter vcm_shift dc = -0.01
+dc vx $cm_low_value $cm_high_value 0.002
+let vo = v(outp)-v(outn)
+meas dc xzero_cm_down when vo=0
+alter vcm_shift dc = 0
+let voff_per_vcm = (xzero_cm_down-($cm_up_value))/0.02
+echo "voff_per_vcm = $&voff_per_vcm"
 .endc
 .end

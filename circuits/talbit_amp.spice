@@ -4,16 +4,16 @@
 
 * loads
 * (R_n - R_p) times the tail current is the output offset G V_OFF, so the offset needs no current of its own.
-XRp vdd outp vss rppd w=42u l=25.9u ; 162 ohm, large area for sigma(G_A/G_B)
-XRn vdd outn vss rppd w=28u l=42.6u ; 398 ohm, R_n + R_p = 560 ohm sets G with the degeneration
+XRp vdd outp vss rppd w=42u l=24.55u ; 154 ohm, low for V_OFF with fast transistors and the largest rppd, wide for sigma(G_A/G_B)
+XRn vdd outn vss rppd w=28u l=42.6u ; 398 ohm, R_n + R_p = 552 ohm sets G with the degeneration
 
 * input pair
 XM1 outn inp s1 vss sg13_lv_nmos w=120u l=0.13u ng=24 as=23.4p ad=22.8p ps=134.2u pd=129.1u ; small for the array attenuation, large enough for the cubic at the cold corners
 XM2 outp inn s2 vss sg13_lv_nmos w=120u l=0.13u ng=24 as=23.4p ad=22.8p ps=134.2u pd=129.1u ; matches XM1
 
 * degeneration
-XRs1 s1 mid vss rppd w=26u l=37.2u ; 375 ohm, 40 % steering at full scale
-XRs2 mid s2 vss rppd w=26u l=37.2u ; matches XRs1
+XRs1 s1 mid vss rppd w=26u l=36.4u ; 367 ohm, 41 % steering at full scale, holds G at 0.585 with the lower XRp
+XRs2 mid s2 vss rppd w=26u l=36.4u ; matches XRs1
 
 * tails
 * Each side has its own tail, because a centre tap would drop I R_s below sources that sit only 0.3 V above vss.

@@ -32,14 +32,66 @@ th bench its 0.88 V common mode. Figures against the project's rows:
 
 ## What failed
 
-Two rows that the locked corners meet fail at a crossing. Both are listed in `signoff/pending` and not yet mended:
+Two rows that the locked corners meet failed at a crossing in that run:
 
 - amp_headroom at ss_hot_bcs, 34.9 mV: slow and hot transistors with the smallest resistors. The pair is the
   device short of margin (headroom_pair_mv 34.9, tails 40.7).
 - amp_offset at ff_cold_wcs and ff_hot_wcs, 0.307 and 0.306 V: fast transistors with the largest resistors, below
   the 0.315 V that the end windows need at full scale. The core bench still had no window miss there, because its
-  largest level is 0.29 V. Why the offset, a resistor difference times a current from a V_GS over rppd, does not
-  hold its value across the resistor corner was not traced.
+  largest level is 0.29 V.
 
 The rest behaves as at the locked corners: noise, the comparator's decision time and the interpolation error fail
 at every corner already.
+
+## Why the amplifier moves with the resistor corner
+
+Both failures have one cause. The tail current is a mirror of the bias generator's reference, the V_GS of XMV1
+over an rppd, so the product of tail current and rppd follows that V_GS. XMV1 runs in moderate inversion, where its
+V_GS rises by about 35 mV when the smallest rppd raises its current by 30 %. The output offset (R_n - R_p) I, the
+load drop and the degeneration drop all scale with that product. From an exploration copy of amp_dc with the tail
+and reference saved (schematic, second cut):
+
+| corner | tail current | XMV1 V_GS | tail current times rppd, against the locked corner beside it | V_OFF |
+|---|---|---|---|---|
+| ss_hot (wcs) | 833 uA | 0.484 V | | 0.357 V |
+| ss_hot_bcs | 1077 uA | 0.519 V | +5.8 % | 0.379 V |
+| ff_hot (bcs) | 891 uA | 0.390 V | | 0.329 V |
+| ff_hot_wcs | 681 uA | 0.357 V | -6.6 % | 0.306 V |
+| ff_cold (bcs) | 927 uA | 0.414 V | | 0.322 V |
+| ff_cold_wcs | 728 uA | 0.393 V | -4.0 % | 0.307 V |
+
+## Amplifier offset, mended
+
+V_OFF is raised by 3.5 % at the same G. XRp went from 162 to 154 ohm (l 25.9 to 24.55 um), which raises
+(R_n - R_p)/(R_n + R_p), and the degeneration from 375 to 367 ohm (XRs1 and XRs2, l 37.2 to 36.4 um), which brings G
+back to 0.585 at tt. Lowering XRp alone would have cost 1.4 % of G and 1.3 % of noise (368.2 against 363.4 uV at
+tt). The locked corners stay met and the noise estimate falls slightly at every corner (Noise attempts,
+attempt 3). The cost is linearity: |c3 - c2/V_OFF| at ff_cold goes from 0.0298 to 0.0332 1/V^2 (limit 0.034) and
+amp_dc's predicted x_hat error there from 0.26 to 0.30 mV, because less degeneration steers more and a larger V_OFF
+cancels less of c3. The core bench (mc, no mismatch, schematic) gave 6.42 mV at tt and 6.19 mV at ff_cold against
+6.50 and 6.28 mV with the old loads in the same deck, still the start-up settling of vcm, with no window misses.
+
+amp_dc at the crossed corners after the change (schematic):
+
+| figure | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_cold_wcs | ff_hot_wcs | ss_cold_high |
+|---|---|---|---|---|---|---|
+| headroom_mv (at least 50) | 69.7 | 56.1 | **33.6** | 151.6 | 119.8 | 130.5 |
+| voff_v (at least 0.315) | 0.335 | 0.369 | 0.392 | 0.317 | 0.317 | 0.364 |
+| xhat_cubic_per_v2 (at most 0.034) | 0.020 | 0.026 | 0.005 | 0.025 | 0.022 | 0.017 |
+
+## Amplifier headroom at ss_hot_bcs, not met
+
+The least margin at ss_hot_bcs is now 33.6 mV, on the pair (tails 41.3 mV). Against ss_hot, the tail current is
+30 % higher while the loads are 18 % lower, so the low drain at x = +0.3 V sits 20 mV lower and the pair's V_DSAT
+is 9 mV larger. The two margins together are 75 mV, and 100 mV are needed whatever vcm does.
+
+An exploration copy of amp_dc at ss_hot_bcs, with XM0 widened only to set the tail current, shows what is needed:
+at 1006 uA (tail current times rppd 1.6 % below its value at ss_hot) the margins are 56.6 mV (pair) and 52.0 mV
+(tails), and at 1077 uA (5.4 % above) they are 33.6 and 41.3 mV. Both reach 50 mV near the ss_hot value, so the
+crossing needs a reference whose current times rppd does not rise at the smallest rppd, which is a change to the
+bias generator.
+
+The amplifier alone cannot close it without losing a locked row or noise. Tails twice as wide (1920 um by 1 um)
+lower their V_DSAT and give the tails 11 to 14 mV more at every corner, but leave the pair at 33.5 mV. Less load
+drop or less steering at the pair lowers G, which raises the noise row, and a smaller tail current costs G V_OFF
+and V_OFF at ff_hot_wcs.
