@@ -16,6 +16,11 @@ Vvdd vdd 0 {vdd}
 * found.
 .ic v(xstage.xth.xsp.top)={0.85+0.8*vdd} v(xstage.xth.xsn.top)={0.85+0.8*vdd}
 
+* dummy top plates
+* Their switches are open while the working point is found, and one mismatch sample of the core deck failed to
+* converge with them left to the shunt.
+.ic v(xstage.xcore.xca.dtopp)=0.88 v(xstage.xcore.xca.dtopn)=0.88 v(xstage.xcore.xcb.dtopp)=0.88 v(xstage.xcore.xcb.dtopn)=0.88
+
 * input driver, 50 ohm per side
 * The sine starts at 170 ns, after the held levels, so conversions 32 to 95 sample it coherently
 * (31 cycles in 64 samples).

@@ -3,10 +3,10 @@
 * DC path for floating plates
 * The boost capacitors and the interpolators' top plates have no DC path while their switches are open, so the
 * operating point has no unique solution and ngspice falls back to a transient one with the clocks frozen. A
-* shunt on every node makes it converge. At 1 Tohm one mismatch sample still fell back, because the dummy units'
-* top plates were left almost undefined; 100 Gohm gives them a DC level and leaks 9 pA, under 1 uV on a 100 fF
-* plate over a hold.
-.options rshunt=1e11
+* 1 Tohm shunt on every node (2 s with a 2 pF plate) makes it converge and changes nothing in the transient.
+* A 100 Gohm shunt put the stage's working point at ss_cold into a state that drew 1.6 mA more and held the 3:1
+* comparator high.
+.options rshunt=1e12
 
 * top plates near vcm
 * Held while the working point is found and released when the transient starts, so the next stage's inputs do

@@ -27,14 +27,47 @@ bias of the second cut) was rerun with vcm, vrest and the tail gates saved:
 | vrest | 0.958 | 0.964 | 0.961 | 0.959 | 0.957 | 0.958 |
 | tail gate of A | 0.3025 | 0.3022 | 0.3027 | 0.3030 | 0.3032 | 0.3031 |
 
-Once the clocks run, the period average of vcm rises by about 22 mV, which it reaches with about 25 ns. The
-switched loads on vcm (the top-plate resets) are the likely cause, which was not traced further. The input driver follows vcm, and the amplifiers' offset follows their input common mode, so the
-span ra - rb moves by 2.4 % over the first fifteen levels. That run gave 3.8 mV of interpolation error and
-1.8 % of span drift. The same deck with the driver's common mode held at the working-point value of vcm gave
-0.64 mV and 0.63 %, so most of the error is this start-up, not the amplifiers' curvature.
+Once the clocks ran, the period average of vcm rose by about 22 mV, which it reached with about 25 ns. The input
+driver follows vcm, and the amplifiers' offset follows their input common mode, so the span ra - rb moved by 2.4 %
+over the first fifteen levels. That run gave 3.8 mV of interpolation error and 1.8 % of span drift. The same deck
+with the driver's common mode held at the working-point value of vcm gave 0.64 mV and 0.63 %, so most of the error
+was this start-up, not the amplifiers' curvature. Two quick changes to the bias generator did not help: 2 pF instead
+of 10 pF on vcm and vrest gave 5.1 mV, and four times the follower current gave 4.2 and 4.0 mV.
 
-Two quick changes to the bias generator did not help (same deck): 2 pF instead of 10 pF on vcm and vrest gave
-5.1 mV, and four times the follower current in vcm, and in vrest too, gave 4.2 and 4.0 mV, with vcm now
-overshooting to 0.893 V at 40 ns, probably through the larger follower's gate capacitance (not traced).
-Neither was kept. What is left to do is to give vcm an output that the resets do not move (a
-buffer with a stability row), or an amplifier offset that does not follow the input common mode.
+The cause was not a net current drawn by the resets but the bias generator's PMOS followers, which the top-plate
+switches cut off during every reset, so they rectified the kicks (see "vcm pumped up by the top-plate switches
+through a one-sided follower"). vcm and vrest now come out of flipped voltage followers whose loops have their own
+stability row (see "Loops of the vcm and vrest buffers"). The same core deck at tt, with the benches' shared working
+point and the next stage's own input model, now gives:
+
+| period average (V) | 0 ns | 5 ns | 10 ns | 20 ns | 40 ns | 80 ns | 165 ns |
+|---|---|---|---|---|---|---|---|
+| vcm | 0.837 | 0.858 | 0.884 | 0.884 | 0.884 | 0.883 | 0.882 |
+| vrest | 0.977 | 0.974 | 0.957 | 0.950 | 0.951 | 0.951 | 0.952 |
+
+The first two periods still move both levels, because the plates' first resets and rests start from the working
+point, and the buffers pull them back within two periods. After 10 ns vcm is within 2.8 mV of its final value and
+drifts by that much over the rest of the run, which is the lag network of its loop. vrest is within 2.2 mV from
+15 ns on. The interpolation error and the span drift of the mc bench (schematic) are now:
+
+| corner | second-cut followers | flipped voltage followers |
+|---|---|---|
+| tt | 6.42 mV, 2.68 % | 0.421 mV, 0.182 % |
+| ss_cold | 10.29 mV, 4.99 % | 3.50 mV, 0.061 % |
+| ff_hot | 0.427 mV, 0.221 % | 0.227 mV, 0.075 % |
+
+At ss_cold the plates start at 0.88 V while vcm is 0.945 V, and the first counted conversion still sees vcm 15 mV
+low, so the first level is off by -3.2 mV. The last level is off by about -2 mV with either bias generator, probably
+because the driver leaves the last level at 170 ns, about 0.25 ns after the nominal release of the top plates, which
+the clock chain delays at ss_cold (not traced). Without those two levels the error at ss_cold is 0.415 mV.
+
+## Dummy top plates
+
+One mismatch sample of the core deck (sample 17 at tt) still reached its working point only through the transient
+fallback. An op-only copy of that sample showed the dummy units' top plates at 0.91 V where sample 1 had them at
+0.78 V; their switches are open at the working point, so only the shunt and the junctions define them. A 100 Gohm
+shunt made that sample converge, but in the stage deck at ss_cold it put the track-and-hold's boost gate at 0.54 V
+instead of 0.95 V, the amplifier inputs 0.35 V low, the 3:1 comparator high for the whole run and the supply
+1.6 mA higher (stage bench at ss_cold, schematic, and a 20 ns copy of it with either shunt). The shunt stays at
+1 Tohm, and the stage and core decks hold the dummy top plates at 0.88 V with initial conditions as well, which
+makes sample 17 converge by gmin stepping.
