@@ -12,10 +12,8 @@ Vvdd vdd 0 {vdd}
 
 * dummy top plates
 * Their switches are open while the working point is found, and one mismatch sample failed to converge with them
-* left to the shunt. The extracted core names these nets xca_dtopp and so on, so both spellings are given and
-* ngspice ignores the one that the netlist lacks.
+* left to the shunt.
 .ic v(xcore.xca.dtopp)=0.88 v(xcore.xca.dtopn)=0.88 v(xcore.xcb.dtopp)=0.88 v(xcore.xcb.dtopn)=0.88
-.ic v(xcore.xca_dtopp)=0.88 v(xcore.xca_dtopn)=0.88 v(xcore.xcb_dtopp)=0.88 v(xcore.xcb_dtopn)=0.88
 
 * held levels straight onto the amplifier inputs, 50 ohm per side
 .include levels.inc
