@@ -24,17 +24,27 @@ XMND nref nref vss vss sg13_lv_nmos w=1.4u l=1u as=0.5p ad=0.5p ps=3.8u pd=3.8u 
 XMVTA ibias_a gp vdd vdd sg13_lv_pmos w=340u l=2u ng=68 as=56p ad=52p ps=400u pd=384u ; 8.5x the reference, large for sigma(G_A/G_B)
 XMVTB ibias_b gp vdd vdd sg13_lv_pmos w=340u l=2u ng=68 as=56p ad=52p ps=400u pd=384u ; matches XMVTA
 
-* vrest: replica of the amplifier's output common mode, under a PMOS follower
+* vrest: replica of the amplifier's output common mode, under a flipped voltage follower
 * 40 (R_n + R_p)/2 carries a fortieth of the tail current, so the level is vdd - (R_n + R_p) I_tail / 2 in every
-* corner. XMRD shifts it down by one V_SG and the follower XMRF, at the same current and size, shifts it back up.
-XRRE vdd rest_top vss rppd w=1u l=38.5u ; 10 kohm, 40 (R_n + R_p)/2 less the follower offset
+* corner. XMRD shifts it down by one V_SG and the buffer's sense device XMRE shifts it back up. XMRE runs at 0.8 of
+* the density of XMRD, which makes up for its smaller V_SD, so vrest lands where XRRE was sized for.
+XRRE vdd rest_top vss rppd w=1u l=38.5u ; 10 kohm, 40 (R_n + R_p)/2 less the sense device's offset
 XMRD rest_top rest_gate rest_gate rest_top sg13_lv_pmos w=80u l=0.5u ng=16 as=13.2p ad=11.6p ps=93.2u pd=82.4u ; level shift, in its own well
 XMRS rest_gate nref vss vss sg13_lv_nmos w=2.975u l=1u as=0.8p ad=0.8p ps=6u pd=6u ; 21 uA, 2.125x XMND
-XMRC vrest gp vdd vdd sg13_lv_pmos w=138u l=2u ng=28 as=23p ad=21p ps=162u pd=155u ; 34.5 uA, the follower's 21 uA and the vcm divider's
-XMRF vss rest_gate vrest vrest sg13_lv_pmos w=80u l=0.5u ng=16 as=13.2p ad=11.6p ps=93.2u pd=82.4u ; follower, about 2 kohm
-XCRE vrest vss cap_cmim w=80u l=80u ; 10 pF against the bottom-plate rests
 
-* vcm: replica of the pair's V_GS over a divider of vrest, under a PMOS follower
+* vrest buffer
+* The sense device's gate is filtered, so the plate kicks that reach it through its C_GS do not pump the
+* diode XMRD. The lag network sets the phase margin and keeps the full loop gain at DC.
+XRRF rest_gate rest_sense vss rppd w=0.5u l=96u ; 50 kohm, with XCRF about 100 ns
+XCRF rest_sense vss cap_cmim w=36.5u l=36.5u ; 2 pF, well above the sense device's C_GS
+XMRE rest_drive rest_sense vrest vrest sg13_lv_pmos w=96u l=0.5u ng=16 as=15.8p ad=13.9p ps=111.8u pd=98.9u ; sense, 20 uA
+XMRI rest_drive nref vss vss sg13_lv_nmos w=2.8u l=1u as=0.75p ad=0.75p ps=5.7u pd=5.7u ; 20 uA, 2x XMND
+XMRP vrest rest_drive vdd vdd sg13_lv_pmos w=7u l=0.5u as=2.38p ad=2.38p ps=14.68u pd=14.68u ; pass, 34 uA at V_SG near 0.6 V, so the sense device keeps V_SD
+XRRZ rest_drive rest_lag vss rppd w=0.5u l=48u ; 25 kohm, the loop's gain above 6 MHz
+XCRZ rest_lag vss cap_cmim w=25.8u l=25.8u ; 1 pF
+XCRE vrest vss cap_cmim w=57u l=57u ; 5 pF against the bottom-plate rests
+
+* vcm: replica of the pair's V_GS over a divider of vrest, under a flipped voltage follower
 * The pair's sources must sit where its drains and the tails leave the same margin. The replica follows the
 * pair's V_GS, and the divider puts the sources at 0.4 vrest, so the level also rises with vdd and falls with the
 * loads' drop, which the drains see. XMCB takes the replica's current back out of the divider.
@@ -45,8 +55,19 @@ XRCA vrest cm_src vss rppd w=0.5u l=80u ; 42 kohm, with XRCB a divider of 0.405
 XRCB cm_src vss vss rppd w=0.5u l=54.4u ; 28 kohm
 XMCD cm_top cm_gate cm_gate cm_top sg13_lv_pmos w=40u l=0.5u ng=8 as=6.8p ad=5.8p ps=46.8u pd=41.2u ; level shift, in its own well
 XMCK cm_gate nref vss vss sg13_lv_nmos w=1.4u l=1u as=0.5p ad=0.5p ps=3.8u pd=3.8u ; 10 uA, matches XMND
-XMCS vcm gp vdd vdd sg13_lv_pmos w=100u l=2u ng=20 as=16.5p ad=14.5p ps=116.5u pd=103u ; 25 uA follower current
-XMCF vss cm_gate vcm vcm sg13_lv_pmos w=100u l=0.5u ng=20 as=16.5p ad=14.5p ps=116.5u pd=103u ; follower at the density of XMCD, about 2 kohm
-XCCM vcm vss cap_cmim w=80u l=80u ; 10 pF against the top-plate resets
+
+* vcm buffer
+* XMCF sinks the charge that the top-plate switches give back when they open, and XMCP sources what they take
+* when they close, so neither edge cuts the buffer off. A one-sided follower here rectified those kicks and
+* moved vcm by 22 mV over the first 40 ns.
+XRCF cm_gate cm_sense vss rppd w=0.5u l=96u ; 50 kohm, with XCCF about 100 ns
+XCCF cm_sense vss cap_cmim w=36.5u l=36.5u ; 2 pF, well above the C_GS of XMCE and XMCF
+XMCE cm_drive cm_sense vcm vcm sg13_lv_pmos w=92u l=0.5u ng=16 as=15.2p ad=13.3p ps=107.2u pd=94.8u ; sense, 20 uA at 0.87 of the density of XMCD, which puts vcm where the replica wants it
+XMCI cm_drive nref vss vss sg13_lv_nmos w=2.8u l=1u as=0.75p ad=0.75p ps=5.7u pd=5.7u ; 20 uA, 2x XMND
+XMCP vcm cm_drive vdd vdd sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; pass, 25 uA at V_SG near 0.6 V, so the sense device keeps V_SD
+XMCF vss cm_sense vcm vcm sg13_lv_pmos w=23u l=0.5u ng=4 as=5p ad=3.3p ps=37u pd=24.7u ; sink, 5 uA at the density of XMCE
+XRCZ cm_drive cm_lag vss rppd w=0.5u l=120u ; 62 kohm, the loop's gain above 2.5 MHz
+XCCZ cm_lag vss cap_cmim w=25.8u l=25.8u ; 1 pF
+XCCM vcm vss cap_cmim w=57u l=57u ; 5 pF against the top-plate resets
 
 .ends talbit_bias

@@ -61,6 +61,12 @@ low, so the first level is off by -3.2 mV. The last level is off by about -2 mV 
 because the driver leaves the last level at 170 ns, about 0.25 ns after the nominal release of the top plates, which
 the clock chain delays at ss_cold (not traced). Without those two levels the error at ss_cold is 0.415 mV.
 
+The stage bench at tt (schematic, 1 Tohm shunt and the dummy top plates held) gives 0.328 mV of interpolation error
+and 0.128 % of span drift with the buffers, at 5.94 mW and 76.1 dB of sine SFDR (1.02 mV and 0.49 % at ss_cold,
+0.253 mV and 0.076 % at ff_hot). With the old followers it gave
+6.71 mV and 2.86 % at 5.92 mW (100 Gohm shunt). With the 100 Gohm shunt the buffers' stage deck at tt also landed
+in the bad working point described below (5.35 mA instead of 4.8 mA over the first levels, 50 dB of SFDR).
+
 ## Dummy top plates
 
 One mismatch sample of the core deck (sample 17 at tt) still reached its working point only through the transient
