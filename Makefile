@@ -74,7 +74,7 @@ stage_skew: decoder
 CROSSED := ff_hot_low ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs ss_cold_high
 crossed: decoder
 	mkdir -p $(RUNS)
-	$(SIGNOFF) sim benches/crossed.toml amp_dc noise th cmp startup mc --samples 0 \
+	$(SIGNOFF) sim benches/crossed.toml amp_dc noise th cmp startup bias_loop mc --samples 0 \
 		--corner $(subst $(space),$(comma),$(CROSSED)) -j $(JOBS) --out $(RUNS)/crossed | tee $(RUNS)/crossed.log
 
 # input levels of the stage, mc and core benches

@@ -1,0 +1,22 @@
+# Sine error after its onset at ss_cold
+
+With the vcm and vrest buffers in place, the stage's sine has 76 dB SFDR at tt and 73.5 dB at ff_hot, but 54.2 dB
+at ss_cold (stage bench, schematic). With the earlier follower bias the same corner gave 72.9 dB. The error of
+x_hat against a fitted sine is not a harmonic. It alternates in sign from one sample to the next, starts near
+1.2 mV and decays over the first 12 samples, so it is a gain change of about 0.4 % that recovers in about 60 ns
+after the input changes from the slow levels to the full-scale sine. Its spectrum sits next to the signal bin
+(bins 30, 29 and 28).
+
+| stage bench at ss_cold, schematic, one change each | interp_err_mv | span_drift_pct | sine_sfdr_db |
+|---|---|---|---|
+| as built | 1.02 | 0.49 | 54.2 |
+| ck_top high at the working point, no initial conditions on the plates | 1.49 | 0.35 | 54.4 |
+| the same with 10 pF on vcm and vrest | 0.42 | 0.48 | 54.4 |
+| the buffers' gate filters at 10 kohm instead of 50 kohm | 0.88 | 0.67 | 53.0 |
+| the buffers' gate filter capacitors at 8 pF instead of 2 pF | 1.22 | 0.49 | 54.1 |
+
+A copy of the first deck with vcm, vrest, the buffers' sense and gate nodes, the tail gates and the held inputs
+saved shows the period averages of vcm and vrest still within 0.2 mV across the onset, and the tail gates within
+0.2 mV. The common mode of the held inputs rises by 1.6 mV at the onset and falls back over about 80 ns, which
+points at the track-and-hold's charge into its hold capacitors rather than at the bias generator. That was not
+separated by a run of its own, and the row stays open.
