@@ -139,9 +139,10 @@ here are schematic unless the row says otherwise; the README gives each figure w
        and the offset-sink gate settled during the first levels (level 0 off by 5 mV at tt).
      - blocks
      - The stage and core decks converge without the fallback (a 1 Tohm shunt gives the floating plates a DC
-       path, and initial conditions hold the boost and top plates near their tracking values). The span drift
-       that remains comes from vcm, whose clocked average sits about 22 mV above its DC value and reaches it
-       with about 25 ns, and from the amplifier's offset, which follows the input common mode. Still open.
+       path, and initial conditions hold the boost plates, the top plates and the dummy top plates near their
+       tracking values), in all 24 mismatch samples too. vcm and vrest now come from flipped voltage followers:
+       the one-sided PMOS followers had rectified the top-plate switches' charge and moved vcm by 22 mV. The
+       stage's span drift at tt fell from 1.9 % to 0.13 %, still above 0.02 %. Still open.
      - ``stage.span_drift_pct`` (own row ``span_drift``); ``make stage_reverse``; note
        ``bench-working-point-shunt``
    * - 12
@@ -155,17 +156,20 @@ here are schematic unless the row says otherwise; the README gives each figure w
        slow-corner decisions took 370 ps and the selects led the switches by only 70 ps.
      - blocks
      - Wider top-plate and vrest switches remove the previous-sample share (0.77 % to -0.02 % at ss_cold), and a
-       stronger select inverter gives at least 110 ps of select margin at every corner. The comparator still
-       needs 469 ps at ss_cold with its strobe through a kit buffer, and the stage's sine SFDR is 53.5 to 56.8 dB,
-       with a second harmonic at tt. Still open.
+       stronger select inverter gives at least 110 ps of select margin at every corner. The second harmonic of
+       the sine came from the benches' next-stage load, a copy of the amplifier whose unequal loads made its input
+       asymmetric; with the next stage's input as an amplifier with equal loads the sine has 76 dB at tt. At
+       ss_cold an error after the sine's onset leaves 54 dB. The comparator needs 469 ps at ss_cold after three
+       recorded attempts. Still open.
      - ``stage.sine_sfdr_db`` (own row ``stage_sine_sfdr``); ``cmp.delay_thr_ps`` (own row
        ``cmp_decision``); notes ``cdac-plate-reset-memory``, ``cdac-select-margin``,
-       ``cmp-regeneration-at-ss-cold``
+       ``cmp-regeneration-at-ss-cold``, ``bench-next-stage-load``, ``stage-sine-onset-at-ss-cold``
    * - 14
      - Noise and power cannot both be met at G of about 0.6.
      - blocks
      - Tails degenerated and filtered, offset without its own source, k raised to 0.71 to 0.76, C_H 3 pF. The
-       estimate fell from 337 to 428 uV to 320 to 403 uV. Open with its best figure after two recorded attempts.
+       estimate fell from 337 to 428 uV to 320 to 403 uV. A third attempt (G 0.60, or a larger pair) gained 2 to
+       3 % and cost the offset, linearity or headroom rows. Open with its best figure after three attempts.
      - ``noise.in_noise_uv``; note ``noise-attempts``
    * - 15
      - sigma(G_A/G_B) of about 0.6 % from small resistors.
@@ -203,9 +207,11 @@ here are schematic unless the row says otherwise; the README gives each figure w
    * - 21
      - Tails without common-mode rejection move V_OFF with the held common mode.
      - blocks
-     - Still the largest term: with the driver's common mode held at the DC value of vcm, the core's error at
-       tt fell from 3.8 to 0.64 mV.
-     - ``make stage_cm``; note ``bench-working-point-shunt``
+     - The tails set 90 % of dV_OFF/dV_CM, which is 0.15 to 0.19 V/V; longer or more degenerated tails cost noise
+       or headroom. The vcm buffers remove most of the common-mode movement that it turned into error, and the
+       stage's interpolation error at tt is 0.33 mV.
+     - ``amp_dc.voff_per_vcm``; ``make stage_cm``; notes ``amp-common-mode-offset``,
+       ``bench-working-point-shunt``
    * - 22
      - Unequal loads need an equalising capacitor that costs power.
      - blocks
@@ -214,8 +220,9 @@ here are schematic unless the row says otherwise; the README gives each figure w
    * - 23
      - A V_GS replica for vcm at a mirror ratio of 20 settles with 133 ns.
      - costs margin
-     - vcm and vrest from PMOS followers of about 2 kohm on 10 pF; the span drift is measured.
-     - ``stage.span_drift_pct``
+     - vcm and vrest from flipped voltage followers on 5 pF, whose loops are kept at 60 degrees of phase margin
+       or more at every corner (65 to 80 degrees), with the plates released and connected.
+     - ``bias_loop.pm_deg`` (own row ``bias_loop_pm``); ``stage.span_drift_pct``; note ``bias-buffer-loops``
    * - 24
      - Both plates and both T/H sides are sampled, so the noise floor is near 300 uV.
      - costs margin

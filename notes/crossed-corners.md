@@ -95,3 +95,23 @@ The amplifier alone cannot close it without losing a locked row or noise. Tails 
 lower their V_DSAT and give the tails 11 to 14 mV more at every corner, but leave the pair at 33.5 mV. Less load
 drop or less steering at the pair lowers G, which raises the noise row, and a smaller tail current costs G V_OFF
 and V_OFF at ff_hot_wcs.
+
+## Rerun with the vcm and vrest buffers
+
+After the bias generator got its vcm and vrest buffers, `make crossed` was run once more (schematic, the six
+crossings, the loop-gain bench added).
+
+| row or figure | result at the crossings | where worst |
+|---|---|---|
+| amp_headroom | 36.9 to 160 mV, missed at one crossing | ss_hot_bcs |
+| amp_offset | 0.319 to 0.391 V, met | ff_cold_wcs |
+| amp_linearity | 0.0023 to 0.0264 V^-2, met | ss_cold_bcs |
+| bias_loop_pm | 61.2 to 79.2 degrees, met | ss_cold_high |
+| bias_startup, boot_startup, bias_working_point | met | |
+| th_sfdr | 89.8 to 96.1 dB, met | ff_hot_low |
+| noise | 300 to 422 uV, missed as at the locked corners | ss_hot_bcs |
+| cmp delay_thr_ps | 206 to 469 ps, missed at four crossings as at ss_cold | ss_cold_bcs |
+| core deck interp_err_mv | 0.21 to 5.76 mV | ss_hot_bcs (5.76), ss_cold_bcs (3.22) |
+
+The headroom at ss_hot_bcs stays listed (crossed-amp-headroom). The core deck's error at the slow corners with the
+smallest passives is larger than at the locked slow corners, and was not traced further.
