@@ -5,10 +5,12 @@
 .param trk_shift_ps=0 top_shift_ps=0 cmp_shift_ps=0 bot_shift_ps=0
 
 * sources
+* ck_top and ck_bot fall 340 ps and 220 ps before ck_trk rises. With 100 ps less each, the track-and-hold's
+* step at the start of tracking reached the residues at the slow corners (notes/core-residue-release-timing.md).
 Vck_trk ck_trk_source 0 pulse({vdd} 0 {2.18n+trk_shift_ps*1p} 40p 40p 2.76n 5n)
-Vck_top ck_top_source 0 pulse(0 {vdd} {2.23n+top_shift_ps*1p} 40p 40p 2.47n 5n)
+Vck_top ck_top_source 0 pulse(0 {vdd} {2.23n+top_shift_ps*1p} 40p 40p 2.37n 5n)
 Vck_cmp ck_cmp_source 0 pulse(0 {vdd} {2.33n+cmp_shift_ps*1p} 40p 40p 2.61n 5n)
-Vck_bot ck_bot_source 0 pulse(0 {vdd} {2.73n+bot_shift_ps*1p} 40p 40p 2.09n 5n)
+Vck_bot ck_bot_source 0 pulse(0 {vdd} {2.73n+bot_shift_ps*1p} 40p 40p 1.99n 5n)
 
 * drivers
 Vvdd_clock vdd_clock 0 {vdd}

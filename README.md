@@ -114,7 +114,7 @@ with an error.
 
 Each conversion takes one 5 ns period. The track-and-hold follows the input for 2.2 ns and holds it for 2.8 ns.
 During the hold the comparators decide 0.15 ns in, the decoder sets the interpolators within 0.5 ns, and the
-interpolators' bottom plates sit on the amplifier outputs for 2.0 ns before the top plates are released (ck_top)
+interpolators' bottom plates sit on the amplifier outputs for 1.9 ns before the top plates are released (ck_top)
 and the bottom plates are returned to vrest (ck_bot). The residues then stay valid until the next hold starts.
 
 | time after hold (ns) | event |
@@ -123,13 +123,13 @@ and the bottom plates are returned to vrest (ck_bot). The residues then stay val
 | 0.05 | ck_top rises, top plates to vcm |
 | 0.15 | ck_cmp rises, the comparators decide |
 | 0.55 | ck_bot rises, bottom plates onto the selected amplifiers |
-| 2.56 | ck_top falls, the residue is sampled |
-| 2.68 | ck_bot falls, bottom plates to vrest, the residue appears |
+| 2.46 | ck_top falls, the residue is sampled |
+| 2.58 | ck_bot falls, bottom plates to vrest, the residue appears |
 | 2.80 | ck_trk rises, ck_cmp falls |
 
 Amplifier A has an input-referred offset of +V_OFF and B, the same cell with its inputs and outputs swapped, has
 -V_OFF. An interpolator with m of its 8 units on A and 8 - m on B gives a residue that crosses zero at
-x = V_OFF (1 - m/4). The comparators weigh A and B by 3:1, 1:1 and 1:3 and so find x against -V_OFF/2, 0 and
+x = V_OFF (1 - m/4). The comparators weigh A and B by 3:1, 2:2 and 1:3 and so find x against -V_OFF/2, 0 and
 +V_OFF/2. The number of ones k picks the window and the code:
 
 | k | units on A (a, b) | dummies on A | window | code d |
@@ -143,16 +143,19 @@ Each interpolator also has four dummy units per side, and the decoder sends to A
 short, half from each interpolator, so each amplifier always drives 12 units. Incomplete settling is then a gain
 that A and B share, and the interpolation cancels it. The next stage reconstructs the input as
 x_hat = V_OFF (-1 + d/4 + f) with f = ra / (ra - rb); the benches do the same in numpy, clip f to 0..1, and count
-every f outside 0..1 as a window miss.
+every f outside 0..1 as a window miss. In the benches each residue drives the next stage's input amplifier
+(`benches/next_stage.inc`): the pair, degeneration and tails of talbit_amp with equal loads, because the next
+stage's two inputs already bracket the input and its amplifiers need no offset.
 
 The amplifier is a resistor-loaded NMOS pair with rppd degeneration between split, degenerated MOS tails. Its
-loads are unequal (162 and 398 ohm), so the tail current times their difference is the output offset G V_OFF, and
+loads are unequal (154 and 398 ohm), so the tail current times their difference is the output offset G V_OFF, and
 the offset costs no current and has no noise source of its own. B is the same cell with its inputs and outputs
 swapped. Both tails mirror one V_GS over R reference through a 1 us gate filter. The reference's NMOS runs a little
-below its zero-temperature-coefficient density, so V_OFF stays between 0.32 and 0.36 V at the five corners. The
+below its zero-temperature-coefficient density, so V_OFF stays between 0.33 and 0.37 V at the five corners. The
 same reference sets vrest, a replica of the amplifiers' output common mode, and vcm, a replica of the pair's V_GS
-standing on a divider of vrest, each behind a PMOS follower on 10 pF. The gain G is about 0.59, which is what the
-loads, the pair and the tails can share at 1.14 V.
+standing on a divider of vrest. Each comes out of a flipped voltage follower on 5 pF, which sources and sinks the
+charge of the plate switches, so the switching does not move the level. The gain G is about 0.59, which is what
+the loads, the pair and the tails can share at 1.14 V.
 
 Both interpolators share one clock block (the ck_top chain and the phase generator of ck_bot), so both residues
 are released by the same edge. Every path to a bottom plate is one PMOS, and the A and B switches have the same
