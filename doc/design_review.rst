@@ -190,8 +190,8 @@ here are schematic unless the row says otherwise; the README gives each figure w
    * - 18
      - The benches took 213 CPU-minutes.
      - blocks landing
-     - Converged working points, trtol of 25 and the shared clock block bring the stage at tt from 34 to 13.7
-       CPU-minutes, but the extracted core and the mismatch run keep the sum at 219 CPU-minutes. Open.
+     - Converged working points, trtol of 25, the shared clock block, reltol 3e-4 and 200 ps transient steps
+       bring the stage from 34 to 9.9 CPU-minutes a corner and the whole CI run to 164 CPU-minutes.
      - README table, from the CI run
    * - 19
      - ra - rb stepped by about 0.2 % at the window changes 0 to 1 and 2 to 3.

@@ -25,69 +25,74 @@ Pipeline ADC using Low-Gain Open-Loop Amplifiers", section 2.1).
 
 ## Results
 
-The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit 929cf6c, which runs
+The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit e03f7d9, which runs
 `signoff run` on `signoff/talbit.toml` and `signoff/talbit_core.toml`) at the five locked corners: tt (1.2 V,
-27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and -40 C). The stage, the
-mismatch run and the block benches simulate the core's schematic; only `core_interp_error` simulates the extracted
-core. The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
-That run ended with exit 2, because the core's row is also judged as "core_interp_error/schematic" while the bias
-generator, which the core bench needs, has no layout, and that item was missing from `signoff/pending`. Commit
-5e8bef2 adds it, and the whole CI rerun on that commit ended with exit 0 (both configurations SIGNOFF OPEN, 57 tests passed, 2440 s on 8 cores) and the same figures.
+27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and -40 C). It ended with
+exit 0, both configurations SIGNOFF OPEN with every miss on `signoff/pending`, and 57 tests passed. The stage,
+the mismatch run and the block benches simulate the core's schematic; only `core_interp_error` simulates the
+extracted core, with the bias generator as a schematic. The noise figure is an estimate from `.noise` plus kT/C,
+as ngspice has no periodic noise analysis.
 
 | row | limit | result | source | status |
 |---|---|---|---|---|
 | stage_works_typical, stage_works: window misses, 32 levels and 64 sine samples | 0 | 0 at every corner | schematic | met |
-| interp_error: interpolation error after best fit | 0.59 mV | 1.02 (ff_hot) to 8.61 mV (ss_cold), 4.03 mV at tt | schematic | open |
-| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 5.86 mV | schematic | open |
-| power, converting the sine at tt | 6.0 mW | 5.92 mW | schematic | met |
-| th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 87.3 (ss_hot) to 95.9 dB | schematic | met, stretch 68 dB met too |
-| noise, input-referred (estimate) | 220 uV | 320 to 403 uV (ff_hot) | schematic | open |
-| bias_startup | 1000 ns | 14 to 624 ns (ff_hot) | schematic | met |
-| boot_startup | 1000 ns | 0.07 to 175 ns (ss_hot) | schematic | met |
-| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.63 (ff_hot) to 11.2 mV (ss_cold), 5.08 mV at tt | extracted | open |
-| amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 53.1 (ss_hot) to 144 mV | schematic | met |
-| amp_offset (own row): V_OFF | 0.315 V | 0.322 (ff_cold) to 0.357 V | schematic | met |
-| amp_linearity (own row): \|c3 - c2/V_OFF\| | 0.034 V^-2 | 0.0015 to 0.0298 V^-2 (ff_cold) | schematic | met |
-| bias_working_point (own row) | 10 % | 0.02 to 0.42 % | schematic | met |
-| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 53.5 (ss_cold) to 56.8 dB (tt) | schematic | open |
-| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.33 (ss_hot) to 3.35 % (ss_cold) | schematic | open |
-| cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 469 ps | schematic | open |
+| interp_error: interpolation error after best fit | 0.59 mV | 0.21 (ff_hot) to 1.77 mV (ss_cold), 0.31 mV at tt | schematic | open at ss_cold |
+| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 1.87 mV | schematic | open |
+| power, converting the sine at tt | 6.0 mW | 5.94 mW | schematic | met |
+| th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 87.2 (ss_hot) to 95.9 dB (tt) | schematic | met, stretch 68 dB met too |
+| noise, input-referred (estimate) | 220 uV | 318 (ff_cold) to 402 uV (ff_hot) | schematic | open after three attempts |
+| bias_startup | 1000 ns | 262 (ff_cold) to 618 ns (ss_cold) | schematic | met |
+| boot_startup | 1000 ns | 0.07 (ff_cold) to 0.11 ns (ss_hot) | schematic | met |
+| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.53 (ss_hot) to 0.70 mV (ff_cold), 0.56 mV at tt | extracted core, schematic bias | open |
+| amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 51.9 (ss_hot) to 152.0 mV (ff_cold) | schematic | met |
+| amp_offset (own row): V_OFF | 0.315 V | 0.334 (ff_cold) to 0.369 V (ss_hot) | schematic | met |
+| amp_linearity (own row): \|c3 - c2/V_OFF\| | 0.034 V^-2 | 0.0010 (ss_hot) to 0.0328 V^-2 (ff_cold) | schematic | met |
+| bias_working_point (own row) | 10 % | 0.03 (ss_hot) to 0.32 % (tt) | schematic | met |
+| bias_loop_pm (own row): phase margin of the vcm and vrest buffers | 60 deg | 65.3 (ss_cold) to 80.3 deg (ff_hot) | schematic | met |
+| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 54.3 (ss_cold) to 75.1 dB (tt) | schematic | open at ss_cold |
+| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.072 (ff_hot) to 0.428 % (ss_cold) | schematic | open |
+| cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 469 ps | schematic | open after three attempts |
 | model, agreement, model tests, logic, flow | | not built yet | | open |
 
-The core's layout passes the kit's KLayout DRC with no violation and matches its schematic in LVS (492 devices and
-42 ports) in the same run. It measures 408 x 450 um (183,627 um2), and the planted layout fault (a Via3 left out on
-the amplifier inputs) fails LVS. The planted T/H fault fails th_sfdr. The stage's sine at tt has SNDR 56.5 dB, with
-the second harmonic as its largest spur. Every open row stands in `signoff/pending` with its reason, and the notes
-in `notes/` give the runs behind each, among them the sweeps of the level order, the driver's common mode and the
-clock phases (`notes/stage-sweeps.md`) and the crossed corners (`notes/crossed-corners.md`).
+The core's layout passes the kit's KLayout DRC with no violation and matches its schematic in LVS in the same run,
+and measures 408 x 450 um (183,627 um2). The planted layout fault (a Via3 left out on the amplifier inputs) fails
+LVS, and the planted T/H fault fails th_sfdr. The stage's sine has an SNDR of 69.4 dB at tt and 50.9 dB at
+ss_cold. Every open row stands in `signoff/pending` with its reason, and the notes in `notes/` give the runs behind
+each, among them the sweeps of the level order, the driver's common mode and the clock phases
+(`notes/stage-sweeps.md`, made before the changes below) and the crossed corners (`notes/crossed-corners.md`).
 
-The interpolation error and the span drift have one main cause. The benches start from a converged working point,
-but once the clocks run, the period average of vcm rises by about 22 mV with about 25 ns, and the amplifiers' offset
-follows their input common mode. With the driver's common mode held at the working-point value of vcm, the core's
-error at tt fell from 3.8 to 0.64 mV (`notes/bench-working-point-shunt.md`). In the mismatch run one of the 24
-samples (sample 17) still reached its operating point only through ngspice's transient fallback, which signoff
-notes.
+Three changes since the second cut brought the interpolation error at tt from 4.0 to 0.31 mV. The benches' next
+stage was a copy of the amplifier, whose unequal loads made its input asymmetric and gave x_hat an error of
+-0.0104 x^2; it is now the next stage's input amplifier with equal loads (`notes/bench-next-stage-load.md`), which
+also removed the second harmonic of the sine. vcm and vrest come out of flipped voltage followers, because the
+one-sided PMOS followers rectified the plate switches' charge and moved vcm by 22 mV after the working point
+(`notes/bias-vcm-follower-rectification.md`). And ck_top and ck_bot now end 100 ps sooner, so the residues are
+released clear of the track-and-hold's step at the start of tracking, which had put up to 4.6 mV on the last level
+of the extracted core at the slow corners (`notes/core-residue-release-timing.md`). What is left at ss_cold is one
+level at the edge of windows 0 and 1, which the comparators put in window 1 and which lies 1.8 mV off, and an error
+that decays over the first 12 samples of the sine (`notes/stage-sine-onset-at-ss-cold.md`). Every bench's working
+point converges without ngspice's transient fallback, all 24 mismatch samples included.
 
-Run time of each bench in the same CI run, one ngspice thread a run, 8 cores (wall time of each run, which is its
+CPU time of each bench in the same CI run, one ngspice thread a run, 8 cores (wall time of each run, which is its
 CPU time because no more runs than cores were started):
 
 | bench | runs | each | together |
 |---|---|---|---|
-| stage (`talbit.toml`) | 5 | 13.7 min | 68.6 min |
-| mc, mismatch | 24 | 3.0 min | 73.2 min |
-| core, extracted (`talbit_core.toml`) | 5 | 9.7 min | 48.5 min |
-| startup | 5 | 3.7 min | 18.4 min |
-| th | 5 | 0.8 min | 4.1 min |
-| th under the planted fault | 5 | 1.0 min | 5.0 min |
+| stage (`talbit.toml`) | 5 | 9.9 min | 49.5 min |
+| mc, mismatch | 24 | 2.3 min | 55.4 min |
+| core, extracted (`talbit_core.toml`) | 5 | 7.1 min | 35.7 min |
+| startup | 5 | 2.1 min | 10.3 min |
+| th | 5 | 1.0 min | 4.9 min |
+| th under the planted fault | 5 | 1.0 min | 4.8 min |
 | cmp (ss_cold only) | 1 | 1.0 min | 1.0 min |
-| noise, amp_dc | 10 | under 0.1 min | 0.6 min |
-| sum | | | 219 min |
+| noise, amp_dc, bias_loop | 15 | under 0.1 min | 0.7 min |
+| sum | | | 162 min |
 
-The whole CI run took 35 minutes on 8 cores and 220 CPU-minutes (user time of `.ci/run`), above the 180
-CPU-minutes that keep CI within 120 minutes on a 2-core machine, so the budget is listed as open. The stage at tt
-took 34 CPU-minutes in the first cut and 13.7 now. The extracted core holds 1,331 MOS instances, one a finger,
-against 492 in its schematic, so the core bench on the extracted netlist takes about 2.5 times as long, which is
-why the stage and mc benches still simulate the core's schematic.
+The whole CI run took 25 minutes on 8 cores and 164 CPU-minutes (user time of `.ci/run`), under the 180
+CPU-minutes that keep CI within 120 minutes on a 2-core machine. A reltol of 3e-4 instead of 1e-4 and a 200 ps
+transient step made the difference (`notes/bench-cpu-budget.md`). The extracted core holds 1,331 MOS
+instances, one a finger, against 492 in its schematic, so the stage and mc benches still simulate the core's
+schematic: on the extracted core they would take the sum far past 180 CPU-minutes.
 
 ## Getting started
 

@@ -23,3 +23,7 @@ ngspice limits its largest step to the .tran step when none is given, so a 50 ps
 2.2 us to at least 44,000 points although its supply ramp needs far fewer. Now every transient deck takes a
 200 ps step and reltol is 3e-4. A reltol of 1e-3 would save another fifth, but moves the interpolation error by a
 tenth of its limit, so it was not taken.
+
+The next whole CI run (README) took 164 CPU-minutes, with the stage at 9.9, a mismatch sample at 2.3 and the
+extracted core at 7.1 CPU-minutes a run. The vcm and vrest buffers and the 2:2 middle comparator came in between
+and cost about a tenth of the mismatch run's time.
