@@ -18,5 +18,6 @@ after the input changes from the slow levels to the full-scale sine. Its spectru
 A copy of the first deck with vcm, vrest, the buffers' sense and gate nodes, the tail gates and the held inputs
 saved shows the period averages of vcm and vrest still within 0.2 mV across the onset, and the tail gates within
 0.2 mV. The common mode of the held inputs rises by 1.6 mV at the onset and falls back over about 80 ns, which
-points at the track-and-hold's charge into its hold capacitors rather than at the bias generator. That was not
-separated by a run of its own, and the row stays open.
+points at the track-and-hold's charge into its hold capacitors. The earlier follower bias did not show the error
+with the same track-and-hold, though, so the two interact in a way that no run has separated yet. After the clock
+change of notes/core-residue-release-timing.md the CI run gave 54.3 dB at ss_cold, and the row stays open.
