@@ -31,3 +31,24 @@ from 4.0 to 2.75 mV in reverse order. Why the two parts partly cancel in that or
 
 A static shift of the driver's common mode by 30 mV moves the error by less than 0.03 mV. The common-mode
 sensitivity that hurts is the dynamic one, while vcm itself moves (notes/bench-working-point-shunt.md).
+
+## Rerun with the vcm buffers, the equal-load next stage and the shorter ck_top and ck_bot
+
+The same targets were run once more on commit cb68428 (stage bench at tt, schematic, one run each).
+
+| run | window misses | interp_err_mv | span_drift_pct | sine_sfdr_db | sine_sndr_db | power_mw |
+|---|---|---|---|---|---|---|
+| levels in reverse order | 0 | 0.311 | 0.117 | 74.4 | 68.6 | 5.94 |
+| driver common mode 30 mV below vcm | 0 | 0.846 | 0.799 | 52.9 | 49.9 | 6.20 |
+| driver common mode 30 mV above vcm | 0 | 1.072 | 0.984 | 51.0 | 48.0 | 6.39 |
+| ck_trk 50 ps early / late | 0 / 0 | 0.313 / 0.328 | 0.119 / 0.117 | 74.9 / 74.3 | 69.2 / 67.5 | 5.94 / 5.94 |
+| ck_top 50 ps early / late | 0 / 0 | 0.315 / 0.289 | 0.124 / 0.110 | 74.3 / 76.5 | 67.8 / 69.7 | 5.93 / 5.94 |
+| ck_cmp 50 ps early / late | 0 / 0 | 0.317 / 0.319 | 0.116 / 0.121 | 76.1 / 74.1 | 69.5 / 69.2 | 5.94 / 5.94 |
+| ck_bot 50 ps early / late | 0 / 0 | 0.305 / 0.306 | 0.111 / 0.122 | 76.5 / 77.0 | 69.8 / 70.1 | 5.94 / 5.93 |
+
+The nominal run of the CI gave 0.31 mV, 0.117 % and 75.1 dB. Level order and clock skew now move the error by at
+most 0.03 mV, so the drift in time that the first sweep showed is gone. The driver's common mode is a new
+weakness: 30 mV either way raises the error to 0.85 and 1.07 mV, costs 20 dB of sine SFDR and adds 0.27 to
+0.46 mW of supply power. With the old followers the same shift moved nothing. The extra power in both directions
+suggests that one of the new buffers, or the track-and-hold's input, leaves its intended operating point when the
+held common mode is off vcm. This was not traced in this run and is a case for the next review.
