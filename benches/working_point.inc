@@ -10,8 +10,8 @@
 
 * top plates near vcm
 * Held while the working point is found and released when the transient starts, so the next stage's inputs do
-* not start at ground. Over the corners vcm lies between 0.82 and 0.99 V, close enough for the plates to take
-* their clocked values within the two conversions that the measurement skips.
+* not start at ground. Over the corners vcm lies between 0.82 and 0.99 V. At ss_cold, where it is 0.945 V, the
+* first counted level was still about 3 mV off, so the two skipped conversions are not enough there.
 .ic v(rap)=0.88 v(ran)=0.88 v(rbp)=0.88 v(rbn)=0.88
 
 * truncation tolerance

@@ -77,3 +77,7 @@ instead of 0.95 V, the amplifier inputs 0.35 V low, the 3:1 comparator high for 
 1.6 mA higher (stage bench at ss_cold, schematic, and a 20 ns copy of it with either shunt). The shunt stays at
 1 Tohm, and the stage and core decks hold the dummy top plates at 0.88 V with initial conditions as well, which
 makes sample 17 converge by gmin stepping.
+
+The core deck first held the dummy plates under both their schematic names and the extracted core's (xca_dtopp).
+ngspice warned about the name that the netlist lacked, and signoff voided the mismatch run for it. signoff maps
+schematic probe names onto the extracted nets itself, so the deck now gives the schematic names only.
