@@ -28,6 +28,9 @@ test: decoder
 	$(PYTHON) -m pytest -q tests
 
 # one bench at typical, with its CPU time
+# benches whose decks hold the core simulate its extraction
+stage corners mc stage_reverse stage_cm stage_skew crossed: extract
+
 stage th noise startup amp_dc cmp: decoder
 	mkdir -p $(RUNS)
 	/usr/bin/time -f "$@ at tt: %U s user, %S s system, %e s wall" \
@@ -90,7 +93,7 @@ pending:
 
 # what CI runs: the whole sign-off of each configuration, then the open items, whatever the verdicts
 CONFIGS := $(CONFIG) signoff/talbit_core.toml
-ci: test layout
+ci: test extract
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -109,8 +112,13 @@ build/layout/talbit_core.gds: layout/talbit_core.py layout/talbit_rows.py circui
 	mkdir -p build/layout
 	klayout -zz -r layout/talbit_core.py
 
-extract: layout
-	$(SIGNOFF) extract signoff/talbit_core.toml talbit_core
+# Magic's netlist (the configuration's own extraction set empty for this one run), then its equal parallel fingers
+# written once with m, which both configurations simulate
+extract: build/extracted/talbit_core.m.spice
+
+build/extracted/talbit_core.m.spice: build/layout/talbit_core.gds scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/talbit_core.toml talbit_core -D core_extracted=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/talbit_core.spice $@
 
 layout_png: layout
 	klayout -zz -rd png=doc/talbit_core_layout.png -r layout/talbit_core.py
