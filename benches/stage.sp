@@ -9,25 +9,26 @@ Vvdd vdd 0 {vdd}
 
 .include working_point.inc
 
-* boost plates
+* boost plates and switch gates
 * The shunt alone leaves the boost capacitors empty, so the working point had the hold switches off and the
 * amplifier inputs at ground. The first track phase then kicked the tail gates, whose 1 us filters carried the
 * kick through every level. The boost plates are held near their tracking values while the working point is
-* found.
+* found. With the plates alone the bootstrap loop still has two working points, gate at the plate or gate low
+* with the switch off, and which one ngspice found changed with unrelated .ic lines, so the gates are held too.
 .ic v(xstage.xth.xsp.top)={0.85+0.8*vdd} v(xstage.xth.xsn.top)={0.85+0.8*vdd}
+.ic v(xstage.xth.gp)={0.85+0.8*vdd} v(xstage.xth.gn)={0.85+0.8*vdd}
 
-* dummy top plates
-* Their switches are open while the working point is found, and one mismatch sample of the core deck failed to
-* converge with them left to the shunt.
-.ic v(xstage.xcore.xca.dtopp)=0.88 v(xstage.xcore.xca.dtopn)=0.88 v(xstage.xcore.xcb.dtopp)=0.88 v(xstage.xcore.xcb.dtopn)=0.88
+* The dummy top plates are left to the shunt here. The core deck holds them (a mismatch sample failed to converge
+* without), but in this deck the core sits one level down, and signoff renames only a top instance's inner nets
+* for its extracted netlist, so xstage.xcore.xca.dtopp would name no node.
 
 * input driver, 50 ohm per side
-* The sine starts at 170 ns, after the held levels, so conversions 32 to 95 sample it coherently
+* The sine starts at 175 ns, after the held levels, so conversions 32 to 95 sample it coherently
 * (31 cycles in 64 samples).
 .include levels.inc
-Vsine_p sine_p level_p sin(0 0.15 96.875meg 170n 0 0)
+Vsine_p sine_p level_p sin(0 0.15 96.875meg 175n 0 0)
 Rsource_p sine_p inp 50
-Vsine_n sine_n level_n sin(0 -0.15 96.875meg 170n 0 0)
+Vsine_n sine_n level_n sin(0 -0.15 96.875meg 175n 0 0)
 Rsource_n sine_n inn 50
 
 Xstage vdd 0 inp inn ck_trk ck_cmp ck_top ck_bot vcm t0 t1 t2
@@ -45,11 +46,11 @@ Xload_t2 load_t2 t2 vdd 0 sg13g2_inv_1
 
 .include next_stage.inc
 
-.tran 200p 493n
+.tran 200p 498n
 .save v(ck_trk) v(ck_top) v(rap) v(ran) v(rbp) v(rbn) v(code0) v(code1) v(code2) i(vvdd)
 
 * supply power over the sine, conversions 32 to 95
-.meas tran supply_a avg i(vvdd) from=172.2n to=492.2n
+.meas tran supply_a avg i(vvdd) from=177.2n to=497.2n
 .meas tran power_mw param='-supply_a*vdd*1000'
 
 .include residues.inc

@@ -39,9 +39,11 @@ cloadbn outbn 0 0.7p
 
 .options method=gear reltol=1e-4
 * The boost capacitors have no DC path while the switches track. A 1 Tohm shunt gives them one, and the initial
-* conditions hold their top plates near their tracking value while the working point is found.
+* conditions hold their top plates near their tracking value while the working point is found. The switch gates
+* are held there too, because the bootstrap loop also has a working point with the gate low.
 .options rshunt=1e12
 .ic v(xth.xsp.top)={vcm+0.8*vdd} v(xth.xsn.top)={vcm+0.8*vdd}
+.ic v(xth.gp)={vcm+0.8*vdd} v(xth.gn)={vcm+0.8*vdd}
 .csparam first={first}
 .csparam period={period}
 .save v(hp) v(hn) v(ck_trk)

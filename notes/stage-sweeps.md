@@ -52,3 +52,20 @@ weakness: 30 mV either way raises the error to 0.85 and 1.07 mV, costs 20 dB of 
 0.46 mW of supply power. With the old followers the same shift moved nothing. The extra power in both directions
 suggests that one of the new buffers, or the track-and-hold's input, leaves its intended operating point when the
 held common mode is off vcm. This was not traced in this run and is a case for the next review.
+
+## The common-mode runs were a wrong start
+
+Both common-mode runs above had started with the T/H's switch gates low, a second working point of the bootstrap
+loop that the stage deck did not rule out (notes/bench-th-bootstrap-working-point.md). With the gates held at the
+working point, `make stage_cm` was run once more (stage bench at tt, core extracted, T/H and bias as schematics,
+two skipped conversions as before).
+
+| run | window misses | interp_err_mv | span_drift_pct | sine_sfdr_db | sine_sndr_db | power_mw |
+|---|---|---|---|---|---|---|
+| driver common mode at vcm (the stage at tt, same settings) | 0 | 0.725 | 0.379 | 64.6 | 59.9 | 6.16 |
+| driver common mode 30 mV below vcm | 0 | 0.718 | 0.369 | 65.1 | 59.8 | 6.11 |
+| driver common mode 30 mV above vcm | 0 | 0.749 | 0.384 | 64.4 | 59.9 | 6.21 |
+
+The driver's common mode now moves the error by 0.03 mV and the power by 0.05 mW either way. The power follows
+the held common mode, which sets the amplifiers' tail voltage. The misses of these runs are those of the nominal
+run on the extracted core (notes/extraction-finger-devices.md).
