@@ -1,4 +1,4 @@
-* Talbit bench working point and time step
+* Talbit bench working point, time step and solver
 
 * DC path for floating plates
 * The boost capacitors and the interpolators' top plates have no DC path while their switches are open, so the
@@ -11,10 +11,15 @@
 * top plates near vcm
 * Held while the working point is found and released when the transient starts, so the next stage's inputs do
 * not start at ground. Over the corners vcm lies between 0.82 and 0.99 V. At ss_cold, where it is 0.945 V, the
-* first counted level was still about 3 mV off, so the two skipped conversions are not enough there.
+* first counted level was still about 3 mV off after two conversions, so three come before it.
 .ic v(rap)=0.88 v(ran)=0.88 v(rbp)=0.88 v(rbn)=0.88
 
 * truncation tolerance
 * XSPICE devices would otherwise cut trtol to 1. At 25 the core deck at tt took 31 % less CPU time than at 7,
 * and its residues moved by at most 7.5 uV.
 .options trtol=25 xtrtol=25
+
+* sparse solver
+* KLU took 17 % less CPU time than the default solver in the stage deck at tt with the extracted core, with the
+* same figures to the last printed digit. It is kept out of the noise deck, where it breaks .noise.
+.options klu
