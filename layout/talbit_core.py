@@ -216,7 +216,8 @@ def array(canvas, subckts):
     size = nm(value(caps[0].params["w"]))
     pitch = -(-(size + 1950) // 500) * 500
     xa = min(6000, edge - 1500 - (11 * pitch + size + 600))
-    descender = xa - 2500
+    descender = xa - 4500
+    link = descender - 3000      # outp rises here and crosses to the P bar on TopMetal1
     used = []
     targets = {}      # net -> (x, cap row or None, kind)
     lookup = {(d.name.split(".")[0], d.short): d for d in caps}
@@ -224,19 +225,32 @@ def array(canvas, subckts):
     column_net = {}
     for (c, r), key in grid.items():
         xc = xa + c * pitch
-        # bottom-plate lines stay on the left of the plate, away from the top-plate strap on the right
-        x = xc - 350 + r * 900
+        # The strap runs down the middle of its column and the two bottom-plate lines sit either side of
+        # it, well inside the plate, so both see the same strap. A unit has both its lines on the same
+        # side, and in this column order that gives every unit exactly one line facing a column of the
+        # other top net. Dummy columns keep their lines away from the unit columns and the outer paths.
+        offsets = {0: (1000, 1900), 1: (-1900, -1000), 10: (1000, 1900), 11: (-1000, -1900)}
+        x = xc + size // 2 + offsets.get(c, (-1900, 1900))[r]
         used.append(x)
         targets[lookup[key].nets[1]] = (x, r, "plate")
         column_net[c] = lookup[key].nets[0]
-    for c in (0, 2, 11):
-        x = xa + c * pitch + size - 1300
-        used += [x - 2000, x - 1000, x, x + 1000, x + 2000]
+    for c in (0, 11):
+        x = xa + c * pitch + size // 2
+        used.append(x)
         targets[column_net[c]] = (x, None, "bar")
-    used += [descender - 2000, descender - 1000, descender, descender + 1000, descender + 2000]
+    targets[column_net[2]] = (link, None, "link")
     targets[column_net[3]] = (descender, None, "descender")
+    used += [x + dx for x in (link, descender) for dx in (-2000, -1000, 0, 1000, 2000)]
 
     # stubs from logic tracks: top-plate nets rise straight to their bars, bottom plates jog over
+    # Both array top-plate nets rise on the outer side, and every bottom-plate stub lies beyond the
+    # top-plate switches, so no stub crosses an outp or outn track and no jog crosses a riser.
+    switches = 0
+    for side in ("upper", "lower"):
+        placed = [entry for entry in rows[-1].instances if entry[0] == side]
+        for device, (_, pcell, x) in zip(rows[-1].sides[side], placed):
+            if {"outp", "outn"} & set(device.nets[:3]):
+                switches = max(switches, x + pcell.bbox().right + 1000)
     stubs = {}
     for row in rows:
         for net in sorted(row.nets()):
@@ -244,7 +258,10 @@ def array(canvas, subckts):
                 stubs[net] = targets[net][0]
             elif net in targets:
                 low, high = row.span(net)
-                stubs[net] = free_x(used, 500, edge - 1500, near=(low + high) // 2)
+                stubs[net] = free_x(used, switches + 1500, edge - 1500, near=(low + high) // 2)
+
+    # outp and outn tracks over the same span
+    top_span = [x for net in ("outp", "outn") for x in rows[-1].span(net) + (stubs[net],)]
 
     # finish rows bottom to top
     y = 0
@@ -259,12 +276,22 @@ def array(canvas, subckts):
                 reach[net] = [spine_x[net]]
             elif net in stubs:
                 reach[net] = [stubs[net]]
+            if net in ("outp", "outn"):
+                reach[net] = [min(top_span), max(top_span)]
         row.y0 = y
+        # vss on to the outp riser's shields
+        if row is rows[-1]:
+            reach["vss"] = reach.get("vss", []) + [link - 1000]
         # A and B outputs interleaved, so a track's nearest neighbour mostly moves the same way;
         # the order turns round from row to row, for balance
         quiet = ["oap", "obp", "oan", "obn"] if index % 2 == 0 else ["obn", "oan", "obp", "oap"]
         quiet += ["vrest", "vcm", "rest_gate", "connect", "cktop", "cktopb"]
-        row.finish(reach, quiet=quiet)
+        # quiet nets met only by the upper (PMOS) row take the tracks next to it
+        sides = {}
+        for side, port in row.ports:
+            sides.setdefault(port.net, set()).add(side)
+        top = [n for n in quiet if sides.get(n) == {"upper"}]
+        row.finish(reach, quiet=quiet, top=top)
         y = row.top + 500
 
     # internal spines
@@ -274,7 +301,12 @@ def array(canvas, subckts):
     jog_base = y + 1500
     order = sorted((n for n in stubs if targets[n][2] == "plate"), key=lambda n: (targets[n][0], n))
     jog_y = {net: jog_base + k * 1000 for k, net in enumerate(order)}
-    ya = jog_base + len(order) * 1000 + 8500
+    ya = jog_base + len(order) * 1000 + 10500
+    ring_top = ya + 3 * pitch + size
+
+    # a vss line on Metal5 between the jogs and the top-plate paths
+    axis = xa + (11 * pitch + size) // 2
+    canvas.box(cell, "m5", descender - 1500, ya - 10930, 2 * axis - descender + 1500, ya - 10670)
     for row in rows:
         for net in row.nets():
             if net not in stubs:
@@ -292,12 +324,22 @@ def array(canvas, subckts):
             else:
                 yj = track
             if kind == "plate":
+                # lines of both cap rows run on to the far row, past the same plates and gaps
                 end = ya + (r + 1) * pitch - 300
-                m4_line(canvas, cell, xt, yj, end)
+                m4_line(canvas, cell, xt, yj, ya + 2 * pitch - 300)
                 canvas.square(cell, "via4", xt, end, 190)
             else:
-                end = ya - 4600 if kind == "bar" else ya - 6500
+                end = {"bar": ya - 4600, "descender": ya - 5200, "link": ya - 8900}[kind]
                 m4_line(canvas, cell, xt, yj, end)
+                # vss lines beside the outp and outn risers; the descender's inner one goes on up beside
+                # the dummy column, away from the TopMetal1 bar
+                shields = {"link": [(xt - 1000, ya - 11000), (xt + 1000, ya - 11000)],
+                           "descender": [(xt - 1000, end), (xt + 2000, ring_top)]}.get(kind, [])
+                for x, high in shields:
+                    m4_line(canvas, cell, x, row.track_y["vss"], high)
+                    canvas.square(cell, "via3", x, row.track_y["vss"], 190)
+                    if kind == "descender":
+                        canvas.square(cell, "via4", x, ya - 10800, 190)
                 canvas.square(cell, "via4", xt, end, 190)
                 canvas.square(cell, "m5", xt, end, 620)
                 canvas.square(cell, "topvia1", xt, end, 420)
@@ -306,7 +348,6 @@ def array(canvas, subckts):
     # A ring dummy has its plates joined through a TopVia1 just outside the MIM, so LVS drops it, and takes
     # the net of the strap over it. Every unit thus has the same strap over it and its own top net beside it.
     pcell = canvas.pcell("cmim", {"w": caps[0].params["w"], "l": caps[0].params["l"]})
-    ring_top = ya + 3 * pitch + size
     for c in range(12):
         xc = xa + c * pitch
         for r in range(4):
@@ -321,15 +362,28 @@ def array(canvas, subckts):
             canvas.box(cell, "tm1", middle - 820, y + size // 2, middle + 820, via + outward * 820)
         low = ya - 5600 if kinds[c] != "N" else ya - 1920
         high = ring_top + 5600 if kinds[c] == "N" else ring_top + 1920
-        canvas.box(cell, "tm1", xc + size - 2305, low, xc + size - 505, high)
+        canvas.box(cell, "tm1", xc + size // 2 - 900, low, xc + size // 2 + 900, high)
 
     # bars: P, Dp and Dn below the ring, N above it and down the outer side
-    for first, last in ((0, 1), (2, 9), (10, 11)):
-        canvas.box(cell, "tm1", xa + first * pitch + size - 2305, ya - 5600,
-                   xa + last * pitch + size - 505, ya - 3600)
-    canvas.box(cell, "tm1", descender - 1000, ring_top + 3600, xa + 8 * pitch + size - 505, ring_top + 5600)
-    canvas.box(cell, "tm1", descender - 1000, ya - 7500, descender + 1000, ring_top + 5600)
-    plates = {"outp": (xa + 2 * pitch + size - 1300, ya - 4600), "outn": (descender, ya - 6500)}
+    # the P bar spans its columns in full, so every unit's two lines pass under it
+    for first, last, margin in ((0, 1, 900), (2, 9, size // 2), (10, 11, 900)):
+        canvas.box(cell, "tm1", xa + first * pitch + size // 2 - margin, ya - 5600,
+                   xa + last * pitch + size // 2 + margin, ya - 3600)
+    # The outp and outn paths on the outer side have dead-end mirror images on the inner side, so each top
+    # plate couples to dtopp and dtopn alike. The dummy top plates move with the window, in opposite
+    # directions.
+    def mirrored(layer, x1, y1, x2, y2):
+        canvas.box(cell, layer, x1, y1, x2, y2)
+        canvas.box(cell, layer, 2 * axis - x1, y1, 2 * axis - x2, y2)
+
+    middle = xa + 2 * pitch + size // 2
+    mirrored("tm1", descender - 1000, ring_top + 3600, axis, ring_top + 5600)
+    mirrored("tm1", descender - 1000, ya - 6000, descender + 1000, ring_top + 5600)
+    mirrored("tm1", link - 850, ya - 9800, middle + 850, ya - 8000)
+    mirrored("tm1", middle - 850, ya - 9800, middle + 850, ya - 5600)
+    m4_line(canvas, cell, 2 * axis - descender - 2000, ya - 10800, ring_top)
+    canvas.square(cell, "via4", 2 * axis - descender - 2000, ya - 10800, 190)
+    plates = {"outp": (link, ya - 8900), "outn": (descender, ya - 5200)}
     return cell, rows, edge, external, plates
 
 

@@ -336,11 +336,12 @@ class Row:
 
     # ---- channel ----
 
-    def finish(self, reach=None, quiet=()):
+    def finish(self, reach=None, quiet=(), top=()):
         """Assign tracks, then draw. reach maps a net to x positions its track must also cover.
 
         Quiet nets come first, each with an empty track on either side, which halves their
-        coupling to the neighbours.
+        coupling to the neighbours. Nets in top are quiet nets that go last instead, next to the
+        upper row, so the jumpers of a net whose ports are all in the upper row stay short.
         """
         reach = reach or {}
         spans = {}
@@ -354,12 +355,13 @@ class Row:
         # left-edge packing
         ends = []
         self.track_of = {}
-        for net in [n for n in quiet if n in spans]:
+        top = [n for n in top if n in spans]
+        for net in [n for n in quiet if n in spans and n not in top]:
             self.track_of[net] = len(ends) + 1
             ends += [float("inf")] * 2
         if ends:
             ends.append(float("inf"))
-        for net in sorted(set(spans) - set(self.track_of), key=lambda n: (spans[n][0], n)):
+        for net in sorted(set(spans) - set(self.track_of) - set(top), key=lambda n: (spans[n][0], n)):
             low, high = spans[net]
             for index, end in enumerate(ends):
                 if end + 700 < low:
@@ -369,6 +371,11 @@ class Row:
             else:
                 self.track_of[net] = len(ends)
                 ends.append(high)
+        for net in top:
+            self.track_of[net] = len(ends) + 1
+            ends += [float("inf")] * 2
+        if top:
+            ends.append(float("inf"))
         self.spans = spans
 
         # vertical positions
