@@ -383,6 +383,14 @@ def array(canvas, subckts):
     mirrored("tm1", middle - 850, ya - 9800, middle + 850, ya - 5600)
     m4_line(canvas, cell, 2 * axis - descender - 2000, ya - 10800, ring_top)
     canvas.square(cell, "via4", 2 * axis - descender - 2000, ya - 10800, 190)
+
+    # vss under both ends of the N bar
+    # Without them outn carries 1.6 fF less wiring than outp, and unequal top plates let the window's common
+    # mode into the residue. The plate length sets the balance.
+    mirrored("m5", descender - 500, ring_top + 3800, descender + 9100, ring_top + 5400)
+    for x in (descender + 2000, 2 * axis - descender - 2000):
+        m4_line(canvas, cell, x, ring_top, ring_top + 4600)
+        canvas.square(cell, "via4", x, ring_top + 4600, 190)
     plates = {"outp": (link, ya - 8900), "outn": (descender, ya - 5200)}
     return cell, rows, edge, external, plates
 

@@ -30,10 +30,20 @@ changes with the window, leaks into the residue. Most of the difference was a Me
 crossing and its mirror image (6 fF on outp alone). The plate is now a 0.26 um vss line below the crossing, and
 outp and outn carry 79 and 78 fF. The core bench at tt (extracted core) then gave 0.43 mV.
 
+The remaining 1.6 fF still mattered. With the benches as they now are, the core bench at tt (extracted core) gave
+0.391 mV, and the same run with 1.6 fF added from outn to vss in the extracted netlist gave 0.315 mV, with a
+smaller error in every window. A dead-end load on outn is the simplest change that leaves the unit weights and
+the dummy tops alone, so outn now has a Metal5 vss plate under each end of the N bar above the ring (1.6 um by
+9.6 um, mirrored about the array's axis, tied to the vss lines beside the descenders). The plates sit 2 um beyond
+the ring dummies' top-plate contacts and change no unit weight, and no coupling to dtopp or dtopn by more than
+0.02 fF. outp and outn now carry 79.40 and 79.41 fF, and the core bench at tt (extracted core) gave 0.318 mV.
+
 | layout | outp - outn total (fF) | dummy-top sum (fF) | interp_err_mv, core bench, tt, extracted |
 |---|---|---|---|
 | first cut | 0.5 | 0.08 | 0.56 |
 | unit weights evened out | 0 | 1.24 | 1.27 |
 | mirrored outer paths, plate under the crossing | 7 | 0.15 | 0.65 |
 | the same with the track order of notes/layout-clock-track-order.md | 8 | 0.10 | 0.71 |
-| vss line instead of the plate | 1 | 0.10 | 0.43 |
+| vss line instead of the plate | 1.6 | 0.10 | 0.43 |
+| the same, with the benches as they are now | 1.6 | 0.10 | 0.391 |
+| vss plates under both ends of the N bar | 0.0 | 0.10 | 0.318 |
