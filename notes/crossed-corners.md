@@ -115,3 +115,20 @@ crossings, the loop-gain bench added).
 
 The headroom at ss_hot_bcs stays listed (crossed-amp-headroom). The core deck's error at the slow corners with the
 smallest passives is larger than at the locked slow corners, and was not traced further.
+
+## Rerun with the core extracted
+
+`make crossed` was run once more after the mismatch bench moved to the extracted core (one device a set of equal
+fingers, notes/extraction-finger-devices.md) and the clocks' shorter ck_top and ck_bot, on the layout before the
+unit weights were evened out and with two skipped conversions. The block benches gave the figures of the table
+above to the printed digit. The core deck (mc bench, no mismatch) gave:
+
+| crossing | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_cold_wcs | ff_hot_wcs | ss_cold_high |
+|---|---|---|---|---|---|---|
+| interp_err_mv | 1.24 | 0.76 | 0.64 | 0.54 | 0.59 | 0.61 |
+
+The 5.76 mV at ss_hot_bcs is gone, which puts it on the clock change, not on the passives. The worst is now
+ff_hot_low, where the first counted level lies 1.24 mV off while the rest stay within 0.71 mV. That is the start
+of the bench, which now has one conversion more before the first counted level. The rest is the step between
+windows 0 and 1 of that layout (notes/layout-unit-cross-coupling.md). The crossings were not run again on the new
+layout.

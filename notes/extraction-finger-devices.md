@@ -13,7 +13,7 @@ transistors came out as 1,331 devices (the four tails alone are 480 fingers). Ea
 | same deck | equal fingers written once with m | 178 s | 0.5578, 0.2662 |
 | stage deck (talbit.toml) | schematic | 586 s (earlier run) | |
 | stage deck | Magic's, one device a finger | 1546 s | voided, see below |
-| stage deck | equal fingers written once with m | 695 s | 0.928 mV, see notes/layout-extracted-unit-weights.md |
+| stage deck | equal fingers written once with m | 695 s | its T/H started wrong (notes/bench-th-bootstrap-working-point.md) |
 
 The ng form is not the same circuit. A tail of 120 fingers simulated as drawn and as one ng = 120 device
 (a plain deck with both, `op` and a 100 MHz `ac`) gave the same drain current but 5 % less gate and 6 % less

@@ -57,7 +57,8 @@ top-plate switches.
 | capacitor grid | twelve columns Dp Dp P N N P P N N P Dn Dn, rows 1 and 2 hold the 24 units |
 | common centroid | the P and N columns share their centroid; unit k takes a P column and the N column beside it, and units 2j and 2j+1 sit on opposite sides of the middle, so each pair of consecutive units is centred |
 | dummy ring | rows 0 and 3 are 24 extra MIMs whose plates are joined through a TopVia1 (LVS drops them); with D0 to D3 in the outer columns they ring the units |
-| top-plate straps | every column's TopMetal1 strap runs through both dummy rows, so every unit has the same strap over it and a dummy of its own top net beside it |
+| top-plate straps | every column's TopMetal1 strap runs down the middle of the column through both dummy rows; both bottom-plate lines of a unit sit on one side of it (notes/layout-unit-cross-coupling.md) |
+| outer top-plate paths | the outp riser and crossing and the outn descender on the outer side have dead-end mirror images on the inner side (notes/layout-dummy-top-coupling.md) |
 
 Parallel slices keep a resistor's value exactly, contact heads included (notes/layout-split-resistor-heads.md).
 The amplifier outputs get their own tracks in every logic row with an empty track on each side, interleaved A
