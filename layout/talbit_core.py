@@ -384,13 +384,17 @@ def array(canvas, subckts):
     m4_line(canvas, cell, 2 * axis - descender - 2000, ya - 10800, ring_top)
     canvas.square(cell, "via4", 2 * axis - descender - 2000, ya - 10800, 190)
 
-    # vss under both ends of the N bar
-    # Without them outn carries 1.6 fF less wiring than outp, and unequal top plates let the window's common
-    # mode into the residue. The plate length sets the balance.
-    mirrored("m5", descender - 500, ring_top + 3800, descender + 9100, ring_top + 5400)
-    for x in (descender + 2000, 2 * axis - descender - 2000):
-        m4_line(canvas, cell, x, ring_top, ring_top + 4600)
-        canvas.square(cell, "via4", x, ring_top + 4600, 190)
+    # dummy-top plates under both ends of the N bar
+    # Only the P columns stand beside the dummy columns, and outp couples 2.6 fF more to the dummy tops than
+    # outn does. The dummy tops follow the window, and that excess turns the outputs' common mode into residue
+    # error. These plates, joined to the corner dummies, give outn the same coupling. Their length sets the
+    # balance.
+    corner = xa + size // 2
+    mirrored("m5", descender - 500, ring_top + 3600, descender + 13300, ring_top + 5600)
+    mirrored("m5", corner - 250, ring_top + 1700, corner + 250, ring_top + 3800)
+
+    # vss under the inner end of the crossing, so outp carries as much wiring as outn again
+    canvas.box(cell, "m5", 2 * axis - descender - 5000, ya - 10930, 2 * axis - link + 500, ya - 8000)
     plates = {"outp": (link, ya - 8900), "outn": (descender, ya - 5200)}
     return cell, rows, edge, external, plates
 

@@ -38,6 +38,30 @@ the dummy tops alone, so outn now has a Metal5 vss plate under each end of the N
 the ring dummies' top-plate contacts and change no unit weight, and no coupling to dtopp or dtopn by more than
 0.02 fF. outp and outn now carry 79.40 and 79.41 fF, and the core bench at tt (extracted core) gave 0.318 mV.
 
+## Common-mode coupling to the dummy tops
+
+The sum above cancels only when dtopp and dtopn move in opposite directions. They also share the common mode of
+whichever amplifier the window connects them to, and the common modes of A and B differ with the input. What
+that common mode sends into the residue is
+
+    C(outp, dtopp) + C(outp, dtopn) - C(outn, dtopp) - C(outn, dtopn)
+
+which was +2.63 fF on the layout above (outp 3.39 and 3.28 fF, outn 2.02 and 2.01 fF). Only the P columns stand
+beside the dummy columns, and outp sees more of them. The core bench at tt (extracted core) showed the bow this
+predicts, about -0.2 mV in the outer windows and up to +0.3 mV in the inner ones.
+
+The vss plates under both ends of the N bar are now dummy-top plates. Each is joined by a short Metal5 strip to
+the ring dummy in the corner below it, dtopp on the outer end and dtopn on the inner end, and is as wide as the N
+bar and 13.8 um long. That gives outn 3.34 and 3.33 fF to the dummy tops and brings the sum to -0.02 fF. Since
+they replace the vss plates, outn gains only 0.7 fF in all. A Metal5 vss plate under the inner end of the
+crossing's dead-end mirror image (8.5 um by 2.9 um, merged with the vss line below it) adds the same to outp.
+outp and outn now carry 80.10 and 80.13 fF, the differential sum is +0.11 fF, and the unit weights are unchanged
+(3.45 to 3.47 fF). The core bench (extracted core) gave 0.194 mV at tt and 0.298 mV at ss_cold,
+against 0.318 and 0.411 mV before, and the bow shrank to about -0.15 and +0.18 mV. The schematic core gives
+0.173 mV at tt.
+
+## Runs
+
 | layout | outp - outn total (fF) | dummy-top sum (fF) | interp_err_mv, core bench, tt, extracted |
 |---|---|---|---|
 | first cut | 0.5 | 0.08 | 0.56 |
@@ -47,3 +71,4 @@ the ring dummies' top-plate contacts and change no unit weight, and no coupling 
 | vss line instead of the plate | 1.6 | 0.10 | 0.43 |
 | the same, with the benches as they are now | 1.6 | 0.10 | 0.391 |
 | vss plates under both ends of the N bar | 0.0 | 0.10 | 0.318 |
+| dummy-top plates under the N bar, vss under the crossing | 0.0 | 0.11 | 0.194 |
