@@ -130,5 +130,15 @@ above to the printed digit. The core deck (mc bench, no mismatch) gave:
 The 5.76 mV at ss_hot_bcs is gone, which puts it on the clock change, not on the passives. The worst is now
 ff_hot_low, where the first counted level lies 1.24 mV off while the rest stay within 0.71 mV. That is the start
 of the bench, which now has one conversion more before the first counted level. The rest is the step between
-windows 0 and 1 of that layout (notes/layout-unit-cross-coupling.md). The crossings were not run again on the new
-layout.
+windows 0 and 1 of that layout (notes/layout-unit-cross-coupling.md).
+
+The core deck was run once more at the six crossings on the layout with even unit weights and balanced top plates
+(notes/layout-dummy-top-coupling.md), with three conversions before the first counted level (`signoff sim
+benches/crossed.toml mc --samples 0`, extracted core):
+
+| crossing | ff_hot_low | ss_cold_bcs | ss_hot_bcs | ff_cold_wcs | ff_hot_wcs | ss_cold_high |
+|---|---|---|---|---|---|---|
+| interp_err_mv | 0.43 | 0.23 | 0.35 | 0.39 | 0.44 | 0.28 |
+
+Every crossing is within the 0.59 mV of interp_error. The block benches were not run again on this layout, which
+does not touch them.
