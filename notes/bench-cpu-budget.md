@@ -27,3 +27,10 @@ tenth of its limit, so it was not taken.
 The next whole CI run (README) took 164 CPU-minutes, with the stage at 9.9, a mismatch sample at 2.3 and the
 extracted core at 7.1 CPU-minutes a run. The vcm and vrest buffers and the 2:2 middle comparator came in between
 and cost about a tenth of the mismatch run's time.
+
+## The extracted core in every level bench
+
+The stage and mismatch benches now simulate the core as drawn. Magic's netlist, one device a finger, took the
+stage at tt to 1546 s; with the equal fingers written once with m it took 695 s, and KLU brought it to 567 s
+(notes/extraction-finger-devices.md). The mismatch run costs about 3 CPU-minutes a sample, against 2.3 on the
+schematic. The README gives the CI run's table.
