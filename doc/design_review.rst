@@ -142,9 +142,12 @@ here are schematic unless the row says otherwise; the README gives each figure w
        path, and initial conditions hold the boost plates, the top plates and the dummy top plates near their
        tracking values), in all 24 mismatch samples too. vcm and vrest now come from flipped voltage followers:
        the one-sided PMOS followers had rectified the top-plate switches' charge and moved vcm by 22 mV. The
-       stage's span drift at tt fell from 1.9 % to 0.13 %, still above 0.02 %. Still open.
+       T/H's switch gates are held too, because the bootstrap loop has a second working point with the gate low,
+       in which three corners of an earlier run had started. One more conversion comes before the first counted
+       level. The span drift is 0.06 to 0.36 % over the corners with the core drawn, still above 0.02 %. Still
+       open.
      - ``stage.span_drift_pct`` (own row ``span_drift``); ``make stage_reverse``; note
-       ``bench-working-point-shunt``
+       ``bench-working-point-shunt``, ``bench-th-bootstrap-working-point``
    * - 12
      - x_hat = V_OFF (A + B)/(A - B) in every window, so the settled error is the amplifier's odd-over-even
        ratio; c3 = -0.051 V^-2 alone gave 0.45 mV.
@@ -158,12 +161,15 @@ here are schematic unless the row says otherwise; the README gives each figure w
      - Wider top-plate and vrest switches remove the previous-sample share (0.77 % to -0.02 % at ss_cold), and a
        stronger select inverter gives at least 110 ps of select margin at every corner. The second harmonic of
        the sine came from the benches' next-stage load, a copy of the amplifier whose unequal loads made its input
-       asymmetric; with the next stage's input as an amplifier with equal loads the sine has 76 dB at tt. At
-       ss_cold an error after the sine's onset leaves 54 dB. The comparator needs 469 ps at ss_cold after three
-       recorded attempts. Still open.
+       asymmetric; with the next stage's input as an amplifier with equal loads the sine has 76 dB at tt on the
+       schematic. The 54 dB at ss_cold came from a run whose T/H had started wrong at that corner. With the core drawn, the layout's coupling to
+       the dummies' top plates made a second harmonic of its own until it was balanced; the sine now has 61.8 to
+       70.8 dB over the corners (extracted core). The comparator needs 469 ps at ss_cold after three recorded
+       attempts, which leaves one level at ss_cold 1.04 mV off. Still open for the comparator.
      - ``stage.sine_sfdr_db`` (own row ``stage_sine_sfdr``); ``cmp.delay_thr_ps`` (own row
        ``cmp_decision``); notes ``cdac-plate-reset-memory``, ``cdac-select-margin``,
-       ``cmp-regeneration-at-ss-cold``, ``bench-next-stage-load``, ``stage-sine-onset-at-ss-cold``
+       ``cmp-regeneration-at-ss-cold``, ``bench-next-stage-load``, ``stage-sine-onset-at-ss-cold``,
+       ``layout-dummy-top-coupling``
    * - 14
      - Noise and power cannot both be met at G of about 0.6.
      - blocks
@@ -180,8 +186,9 @@ here are schematic unless the row says otherwise; the README gives each figure w
      - 6.35 mW: offset sinks 1.4 mW, array clocks 0.66 mW, bias 0.65 mW.
      - blocks
      - No offset current, one shared array clock block, bias at 0.33 to 0.40 mW. The arrays' switch gates now
-       take more (0.89 mW at tt), because the select and plate switches were widened for case 13.
-     - ``stage.power_mw`` (row ``power``)
+       take more (0.89 mW at tt), because the select and plate switches were widened for case 13. 5.94 mW on the
+       schematic; the drawn core adds 0.22 mW of wiring, mostly on the arrays' clock nets, so 6.16 mW. Open.
+     - ``stage.power_mw`` (row ``power``); note ``layout-clock-track-order``
    * - 17
      - The stage and mismatch benches drove the clock phases from ideal sources.
      - costs margin
@@ -190,15 +197,16 @@ here are schematic unless the row says otherwise; the README gives each figure w
    * - 18
      - The benches took 213 CPU-minutes.
      - blocks landing
-     - Converged working points, trtol of 25, the shared clock block, reltol 3e-4 and 200 ps transient steps
-       bring the stage from 34 to 9.9 CPU-minutes a corner and the whole CI run to 164 CPU-minutes.
+     - Converged working points, trtol of 25, the shared clock block, reltol 3e-4, 200 ps transient steps and
+       KLU, with the drawn core's fingers merged into one device a set, keep the benches under 180 CPU-minutes.
      - README table, from the CI run
    * - 19
      - ra - rb stepped by about 0.2 % at the window changes 0 to 1 and 2 to 3.
      - costs margin
      - Traced to the load (the next stage's input capacitance depends on the size of each residue), not to the
-       arrays; a smaller pair makes it smaller.
-     - note ``cdac-window-step``; ``stage`` residues by conversion
+       arrays; a smaller pair makes it smaller. The drawn arrays had a step of their own, about 1 mV at the change
+       from window 0 to 1, from unequal unit weights in the wiring; the units now match within 0.013 fF.
+     - note ``cdac-window-step``, ``layout-unit-cross-coupling``; ``stage`` residues by conversion
    * - 20
      - rppd tails do not fit at 1.14 V.
      - blocks
@@ -209,7 +217,7 @@ here are schematic unless the row says otherwise; the README gives each figure w
      - blocks
      - The tails set 90 % of dV_OFF/dV_CM, which is 0.15 to 0.19 V/V; longer or more degenerated tails cost noise
        or headroom. The vcm buffers remove most of the common-mode movement that it turned into error, and the
-       stage's interpolation error at tt is 0.33 mV.
+       stage's interpolation error at tt is 0.29 mV with the core drawn.
      - ``amp_dc.voff_per_vcm``; ``make stage_cm``; notes ``amp-common-mode-offset``,
        ``bench-working-point-shunt``
    * - 22

@@ -25,74 +25,56 @@ Pipeline ADC using Low-Gain Open-Loop Amplifiers", section 2.1).
 
 ## Results
 
-The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit e03f7d9, which runs
+The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit 76443a8, which runs
 `signoff run` on `signoff/talbit.toml` and `signoff/talbit_core.toml`) at the five locked corners: tt (1.2 V,
-27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and -40 C). It ended with
-exit 0, both configurations SIGNOFF OPEN with every miss on `signoff/pending`, and 57 tests passed. The stage,
-the mismatch run and the block benches simulate the core's schematic; only `core_interp_error` simulates the
-extracted core, with the bias generator as a schematic. The noise figure is an estimate from `.noise` plus kT/C,
-as ngspice has no periodic noise analysis.
+27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and -40 C). Its open items
+were then brought in line with its figures (commit 1728d47), and the CPU table comes from the CI run of that
+commit. The stage and the mismatch run simulate the core as drawn: Magic's extraction, capacitance only, with
+equal parallel fingers written once with m (`notes/extraction-finger-devices.md`), beside the track-and-hold,
+comparators and bias generator as schematics. The block benches simulate schematics. The noise figure is an
+estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
 
 | row | limit | result | source | status |
 |---|---|---|---|---|
-| stage_works_typical, stage_works: window misses, 32 levels and 64 sine samples | 0 | 0 at every corner | schematic | met |
-| interp_error: interpolation error after best fit | 0.59 mV | 0.21 (ff_hot) to 1.77 mV (ss_cold), 0.31 mV at tt | schematic | open at ss_cold |
-| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 1.87 mV | schematic | open |
-| power, converting the sine at tt | 6.0 mW | 5.94 mW | schematic | met |
-| th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 87.2 (ss_hot) to 95.9 dB (tt) | schematic | met, stretch 68 dB met too |
+| stage_works_typical, stage_works: window misses, 32 levels and 64 sine samples | 0 | 0 at every corner | extracted core | met |
+| interp_error: interpolation error after best fit | 0.59 mV | 0.29 (tt) to 1.04 mV (ss_cold); 0.41 to 0.50 mV at ss_hot, ff_hot and ff_cold | extracted core | open at ss_cold |
+| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 1.21 mV (mean 0.49, sigma 0.24 mV) | extracted core, schematic bias | open |
+| power, converting the sine at tt | 6.0 mW | 6.16 mW | extracted core | open |
+| th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 87.9 (ss_hot) to 96.1 dB (tt) | schematic | met, stretch 68 dB met too |
 | noise, input-referred (estimate) | 220 uV | 318 (ff_cold) to 402 uV (ff_hot) | schematic | open after three attempts |
 | bias_startup | 1000 ns | 262 (ff_cold) to 618 ns (ss_cold) | schematic | met |
 | boot_startup | 1000 ns | 0.07 (ff_cold) to 0.11 ns (ss_hot) | schematic | met |
-| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.53 (ss_hot) to 0.70 mV (ff_cold), 0.56 mV at tt | extracted core, schematic bias | open |
+| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.14 (ff_hot) to 0.50 mV (ss_hot), 0.19 mV at tt | extracted core, schematic bias | met there; open while the bias generator is not drawn |
 | amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 51.9 (ss_hot) to 152.0 mV (ff_cold) | schematic | met |
 | amp_offset (own row): V_OFF | 0.315 V | 0.334 (ff_cold) to 0.369 V (ss_hot) | schematic | met |
 | amp_linearity (own row): \|c3 - c2/V_OFF\| | 0.034 V^-2 | 0.0010 (ss_hot) to 0.0328 V^-2 (ff_cold) | schematic | met |
 | bias_working_point (own row) | 10 % | 0.03 (ss_hot) to 0.32 % (tt) | schematic | met |
 | bias_loop_pm (own row): phase margin of the vcm and vrest buffers | 60 deg | 65.3 (ss_cold) to 80.3 deg (ff_hot) | schematic | met |
-| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 54.3 (ss_cold) to 75.1 dB (tt) | schematic | open at ss_cold |
-| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.072 (ff_hot) to 0.428 % (ss_cold) | schematic | open |
+| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 61.8 (ff_cold) to 70.8 dB (ff_hot), 69.4 dB at tt | extracted core | met |
+| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.061 (ss_hot) to 0.360 % (ff_cold) | extracted core | open |
 | cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 469 ps | schematic | open after three attempts |
 | model, agreement, model tests, logic, flow | | not built yet | | open |
 
 The core's layout passes the kit's KLayout DRC with no violation and matches its schematic in LVS in the same run,
-and measures 408 x 450 um (183,627 um2). The planted layout fault (a Via3 left out on the amplifier inputs) fails
-LVS, and the planted T/H fault fails th_sfdr. The stage's sine has an SNDR of 69.4 dB at tt and 50.9 dB at
-ss_cold. Every open row stands in `signoff/pending` with its reason, and the notes in `notes/` give the runs behind
-each, among them the sweeps of the level order, the driver's common mode and the clock phases
-(`notes/stage-sweeps.md`, made before the changes below) and the crossed corners (`notes/crossed-corners.md`).
+and measures 186,075 um2. The planted layout fault (a Via3 left out on the amplifier inputs) fails LVS, and the
+planted T/H fault fails th_sfdr. The stage's sine has an SNDR of 64.8 dB at tt and 60.1 dB at ss_cold. Every open
+row stands in `signoff/pending` with its reason, and the notes in `notes/` give the runs behind each, among them
+the sweeps of the level order, the driver's common mode and the clock phases (`notes/stage-sweeps.md`) and the
+crossed corners (`notes/crossed-corners.md`).
 
-Three changes since the second cut brought the interpolation error at tt from 4.0 to 0.31 mV. The benches' next
-stage was a copy of the amplifier, whose unequal loads made its input asymmetric and gave x_hat an error of
--0.0104 x^2; it is now the next stage's input amplifier with equal loads (`notes/bench-next-stage-load.md`), which
-also removed the second harmonic of the sine. vcm and vrest come out of flipped voltage followers, because the
-one-sided PMOS followers rectified the plate switches' charge and moved vcm by 22 mV after the working point
-(`notes/bias-vcm-follower-rectification.md`). And ck_top and ck_bot now end 100 ps sooner, so the residues are
-released clear of the track-and-hold's step at the start of tracking, which had put up to 4.6 mV on the last level
-of the extracted core at the slow corners (`notes/core-residue-release-timing.md`). What is left at ss_cold is one
-level at the edge of windows 0 and 1, which the comparators put in window 1 and which lies 1.8 mV off, and an error
-that decays over the first 12 samples of the sine (`notes/stage-sine-onset-at-ss-cold.md`). Every bench's working
-point converges without ngspice's transient fallback, all 24 mismatch samples included.
+Against the run before (commit e03f7d9, core as a schematic), four things changed. The stage and mismatch benches
+now simulate the drawn core, which the merged fingers made affordable. The stage deck had started with the
+track-and-hold's switch gates low at three of the five corners, a second working point of the bootstrap loop, so
+that run's figures at ss_cold, ss_hot and ff_cold were taken from a wrong start, and so was the driver common-mode
+sweep, which moves nothing once the start is right. The stage and T/H decks now hold the gates (`notes/bench-th-bootstrap-working-point.md`). One more conversion comes
+before the first counted level, which was still 3 mV off at ss_cold. And the layout's unit weights, top-plate
+totals and coupling to the dummies' top plates were evened out, which took the core bench at tt from 0.58 to
+0.19 mV with the same bench and the sine's second harmonic from -62 to -74 dBc at tt (`notes/layout-unit-cross-coupling.md`,
+`notes/layout-dummy-top-coupling.md`). What is left at ss_cold is one level next to the middle comparator's
+threshold, decided late and 1.04 mV off; every other level there stays within 0.25 mV. The drawn core draws
+0.22 mW more than its schematic, mostly in the wiring of the arrays' clock nets (`notes/layout-clock-track-order.md`).
 
-CPU time of each bench in the same CI run, one ngspice thread a run, 8 cores (wall time of each run, which is its
-CPU time because no more runs than cores were started):
-
-| bench | runs | each | together |
-|---|---|---|---|
-| stage (`talbit.toml`) | 5 | 9.9 min | 49.5 min |
-| mc, mismatch | 24 | 2.3 min | 55.4 min |
-| core, extracted (`talbit_core.toml`) | 5 | 7.1 min | 35.7 min |
-| startup | 5 | 2.1 min | 10.3 min |
-| th | 5 | 1.0 min | 4.9 min |
-| th under the planted fault | 5 | 1.0 min | 4.8 min |
-| cmp (ss_cold only) | 1 | 1.0 min | 1.0 min |
-| noise, amp_dc, bias_loop | 15 | under 0.1 min | 0.7 min |
-| sum | | | 162 min |
-
-The whole CI run took 25 minutes on 8 cores and 164 CPU-minutes (user time of `.ci/run`), under the 180
-CPU-minutes that keep CI within 120 minutes on a 2-core machine. A reltol of 3e-4 instead of 1e-4 and a 200 ps
-transient step made the difference (`notes/bench-cpu-budget.md`). The extracted core holds 1,331 MOS
-instances, one a finger, against 492 in its schematic, so the stage and mc benches still simulate the core's
-schematic: on the extracted core they would take the sum far past 180 CPU-minutes.
+CPU_TABLE
 
 ## Getting started
 
@@ -178,7 +160,9 @@ reads every device, size and connection from the core's netlists, so the layout 
 are mirror images about the vertical axis, with the shared nets on spines along it. The loads and the degeneration
 resistors are interleaved as half-width slices, the tails are split into groups of fingers in common-centroid
 order, and the unit capacitors sit in a common-centroid grid inside a ring of dummies. `notes/layout-talbit-core.md`
-gives the floorplan.
+gives the floorplan. `make extract` writes Magic's netlist of it and the copy that the benches simulate, in which
+each set of equal parallel fingers is one device with m (`scripts/merge_fingers.py`); signoff checks that copy
+against the schematic and against Magic's capacitance.
 
 ![core layout](doc/talbit_core_layout.png)
 

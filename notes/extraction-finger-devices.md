@@ -24,7 +24,8 @@ Fingers with the same model, nets, width, length and junction areas are copies i
 multiplies m exactly. `scripts/merge_fingers.py` writes each such set once with m; outer fingers, whose junctions
 differ, stay in sets of their own. `make extract` writes Magic's netlist (with the configuration's own extraction
 set empty for that one run) and then the merged one, which both configurations simulate through `extracted`.
-Signoff's pex check compares it with the schematic and with Magic's capacitance, and passed it. The 5 uV left
+Signoff's pex check compares it with the schematic and with Magic's capacitance, and passed it. The file keeps
+Magic's 30 ties of floating nets (1e15 ohm to ground), which the check counts as resistors of wiring. The 5 uV left
 between the m netlist and Magic's comes from the time-step control; reltol and the .tran step moved the same figure
 by 2 and 12 uV (notes/bench-cpu-budget.md). Under mismatch, one draw of delvto and factuo for m copies has the
 sigma of their average, as before, but the width and length draws now count once a set, as they do for a

@@ -113,6 +113,15 @@ The benches now hold the top plates at 0.88 V while the working point is found, 
 (ff_hot) to 11.2 mV (ss_cold), 5.08 mV at tt, for core_interp_error on the extracted core. The start-up of vcm is
 still in those figures (notes/bench-working-point-shunt.md).
 
+## The layout now
+
+The unit weights, the top plates' totals and their coupling to the dummies' top plates were evened out after
+these figures (notes/layout-unit-cross-coupling.md, notes/layout-dummy-top-coupling.md), and the array clocks
+moved to the tracks next to their gates (notes/layout-clock-track-order.md). The CI run of commit 76443a8 gives
+DRC with no violation, LVS with 492 devices and 42 ports, 7,751 fF of wiring and 186,075 um2, and
+core_interp_error of 0.14 (ff_hot) to 0.50 mV (ss_hot), 0.19 mV at tt, on the extracted core with the bias
+generator as a schematic. The tables above stay as they were measured.
+
 ## Fault
 
 `tests/cases/faults/core_input_via_missing.patch` leaves out the Via3 that lands each amplifier's input stub on

@@ -21,3 +21,12 @@ saved shows the period averages of vcm and vrest still within 0.2 mV across the 
 points at the track-and-hold's charge into its hold capacitors. The earlier follower bias did not show the error
 with the same track-and-hold, though, so the two interact in a way that no run has separated yet. After the clock
 change of notes/core-residue-release-timing.md the CI run gave 54.3 dB at ss_cold, and the row stays open.
+
+## The start of those runs
+
+The CI run behind the 54.3 dB had started at ss_cold with the T/H's gn low, the second working point of the
+bootstrap loop (notes/bench-th-bootstrap-working-point.md), and the variants above were copies of its deck. A
+held-input common mode that moves at the onset and tails that stay put fit a T/H that came up wrong on one side.
+With the gates held at the working point, the stage at ss_cold gives 65.4 dB of sine SFDR (CI run of commit
+76443a8, core extracted), and the largest spur is the second harmonic at -65.4 dBc, not the bins next to the
+signal. Whether the schematic core alone would also have recovered was not run.
