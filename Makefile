@@ -92,12 +92,9 @@ pending:
 	@cat signoff/pending
 
 # what CI runs: the whole sign-off of each configuration, then the open items, whatever the verdicts
-# Four simulations at a time: with eight on an eight-core machine each ngspice run took about a third more CPU
-# time (the stage 13.2 against 9.5 minutes), which overstates what a two-core machine spends.
 CONFIGS := $(CONFIG) signoff/talbit_core.toml
-CI_JOBS ?= 4
 ci: test extract
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(CI_JOBS) $$config || status=1; done; \
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 logic model enob:

@@ -28,8 +28,8 @@ Pipeline ADC using Low-Gain Open-Loop Amplifiers", section 2.1).
 The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit 76443a8, which runs
 `signoff run` on `signoff/talbit.toml` and `signoff/talbit_core.toml`) at the five locked corners: tt (1.2 V,
 27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and -40 C). Its open items
-were then brought in line with its figures (commit 1728d47), and the CPU table comes from the CI run of that
-commit. The stage and the mismatch run simulate the core as drawn: Magic's extraction, capacitance only, with
+were then brought in line with its figures (commit 1728d47), whose CI run gave the same figures, exit 0 with both
+configurations SIGNOFF OPEN, and the CPU table below. The stage and the mismatch run simulate the core as drawn: Magic's extraction, capacitance only, with
 equal parallel fingers written once with m (`notes/extraction-finger-devices.md`), beside the track-and-hold,
 comparators and bias generator as schematics. The block benches simulate schematics. The noise figure is an
 estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
@@ -74,7 +74,29 @@ totals and coupling to the dummies' top plates were evened out, which took the c
 threshold, decided late and 1.04 mV off; every other level there stays within 0.25 mV. The drawn core draws
 0.22 mW more than its schematic, mostly in the wiring of the arrays' clock nets (`notes/layout-clock-track-order.md`).
 
-CPU_TABLE
+CPU time of each bench in the CI run of commit 1728d47 (`signoff run -j 4`, four ngspice runs at a time, one thread
+each, on 8 cores; each run's time from its deck to its log, which is its CPU time because no more runs than cores
+were started):
+
+| bench | runs | each | together |
+|---|---|---|---|
+| stage (`talbit.toml`, core extracted) | 5 | 13.6 min | 68.1 min |
+| mc, mismatch (core extracted) | 24 | 3.2 min | 78.0 min |
+| core (`talbit_core.toml`, core extracted) | 5 | 3.0 min | 15.2 min |
+| startup | 5 | 3.0 min | 15.0 min |
+| th | 5 | 1.0 min | 4.9 min |
+| th under the planted fault | 5 | 1.3 min | 6.6 min |
+| cmp (ss_cold only) | 1 | 1.8 min | 1.8 min |
+| noise, amp_dc, bias_loop | 15 | under 0.1 min | 1.0 min |
+| sum | | | 190.6 min |
+
+The sum is over the 180 CPU-minutes that keep CI within 120 minutes on a 2-core machine, and stands as open
+(cpu-budget in `signoff/pending`). The whole run took 54 minutes on 8 cores and 191 CPU-minutes (user time of
+`.ci/run`); the run of commit 76443a8 with signoff's default parallelism took 28 minutes and 188 CPU-minutes over
+its benches, so fewer runs at a time saved nothing, and `make ci` is back to the default. The same stage deck run
+by itself took 9.5 minutes of user time, and why it takes about 40 % more inside CI was not traced
+(`notes/bench-cpu-budget.md`). Simulating the drawn core at all needed the merged fingers: Magic's netlist, one
+device a finger, took the stage 2.6 times as long (`notes/extraction-finger-devices.md`).
 
 ## Getting started
 

@@ -33,4 +33,11 @@ and cost about a tenth of the mismatch run's time.
 The stage and mismatch benches now simulate the core as drawn. Magic's netlist, one device a finger, took the
 stage at tt to 1546 s; with the equal fingers written once with m it took 695 s, and KLU brought it to 567 s
 (notes/extraction-finger-devices.md). The mismatch run costs about 3 CPU-minutes a sample, against 2.3 on the
-schematic. The README gives the CI run's table.
+schematic.
+
+Two whole CI runs on the drawn core then gave 188 CPU-minutes over the benches (commit 76443a8, signoff's own
+number of parallel runs, eight here) and 191 (commit 1728d47, `signoff run -j 4`), above the 180 of the budget.
+In both the stage took 13.2 to 13.8 minutes a corner and a mismatch sample 3.2 minutes, where the same stage deck
+run by itself beside three or four others had taken 9.5 minutes of user time. Fewer runs at a time did not lower the
+CPU time and doubled the wall time, so the next commit went back to signoff's default. Why a run inside CI takes
+about 40 % more CPU time than the same deck run alone was not traced. The budget is listed as open (cpu-budget).
