@@ -27,10 +27,10 @@ build/decoder/talbit_decoder.so: rtl/talbit_decoder.sv rtl/talbit_decoder_cosim.
 test: decoder
 	$(PYTHON) -m pytest -q tests
 
-# one bench at typical, with its CPU time
 # benches whose decks hold the core simulate its extraction
 stage corners mc stage_reverse stage_cm stage_skew crossed: extract
 
+# one bench at typical, with its CPU time
 stage th noise startup amp_dc cmp: decoder
 	mkdir -p $(RUNS)
 	/usr/bin/time -f "$@ at tt: %U s user, %S s system, %e s wall" \
