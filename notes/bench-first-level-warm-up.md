@@ -1,9 +1,9 @@
 # First counted level at ss_cold
 
 With the T/H's gates held (notes/bench-th-bootstrap-working-point.md) the stage at ss_cold on the extracted core
-still gave 3.18 mV of interpolation error, and 3.18 mV of it sat on the first counted level alone; the next
-level was within 0.9 mV and the rest followed the window pattern of the layout (`signoff sim` stage, ss_cold,
-extracted core, two skipped conversions). The top plates start from 0.88 V while vcm is 0.945 V at ss_cold, and
+still gave 3.18 mV of interpolation error, all of it on the first counted level. The other levels stayed within
+1.24 mV, which was the window pattern of that layout and the late level next to the middle comparator's threshold
+(`signoff sim` stage, ss_cold, extracted core, two skipped conversions). The top plates start from 0.88 V while vcm is 0.945 V at ss_cold, and
 the first top-plate reset kicks vcm, which has not recovered after two conversions.
 
 A copy of the same deck with every level, the sine and the power window moved 5 ns later, and the first three
