@@ -176,7 +176,7 @@ here are schematic unless the row says otherwise; the README gives each figure w
      - Tails degenerated and filtered, offset without its own source, k raised to 0.71 to 0.76, C_H 3 pF. The
        estimate fell from 337 to 428 uV to 320 to 403 uV. A third attempt (G 0.60, or a larger pair) gained 2 to
        3 % and cost the offset, linearity or headroom rows. Open with its best figure after three attempts.
-     - ``noise.in_noise_uv``; note ``noise-attempts``
+     - ``noise.in_noise_uv``; notes ``noise-attempt-1`` to ``noise-attempt-3``
    * - 15
      - sigma(G_A/G_B) of about 0.6 % from small resistors.
      - blocks
