@@ -1,0 +1,29 @@
+// Sub-ADC of the stage model: three gate-weighted comparators on the amplifier outputs. Comparator i weighs
+// A and B by (3 - i):(1 + i) and so decides x against -V_OFF/2, 0 and +V_OFF/2. Each one takes its decision
+// on the rising strobe and holds it while the strobe is low, as the set-reset output of talbit_cmp does.
+// The offsets are in volts of weighted input, (wa A + wb B)/4, the form in which the cmp bench measures them.
+`timescale 1ns / 1ps
+
+module talbit_comparators (
+    input  real        amp_a,
+    input  real        amp_b,
+    input  real        offset_0,
+    input  real        offset_1,
+    input  real        offset_2,
+    input  logic       strobe,
+    output logic [2:0] thermometer
+);
+
+    real weighted [3];
+
+    // the latch powers up in its reset state
+    initial thermometer = 3'b000;
+
+    always @(posedge strobe) begin
+        weighted[0] = (3.0 * amp_a + 1.0 * amp_b) / 4.0 + offset_0;
+        weighted[1] = (2.0 * amp_a + 2.0 * amp_b) / 4.0 + offset_1;
+        weighted[2] = (1.0 * amp_a + 3.0 * amp_b) / 4.0 + offset_2;
+        thermometer <= {weighted[2] > 0.0, weighted[1] > 0.0, weighted[0] > 0.0};
+    end
+
+endmodule
