@@ -110,14 +110,22 @@ def window_misses(f):
     return int(np.sum(~((f >= 0) & (f <= 1))))
 
 
-def reconstruct(code, f, v_off=V_OFF_NOMINAL):
-    """x_hat = V_OFF (-1 + d/4 + f), with f clipped to 0..1."""
+def reconstruct(code, f, v_off=V_OFF_NOMINAL, step=None):
+    """x_hat = V_OFF (-1 + d/4 + f), with f clipped to 0..1.
+
+    With a step, the back end is an ideal quantiser that rounds V_OFF f to a whole number of steps.
+    """
     code = np.asarray(code)
     unknown = sorted(set(code.tolist()) - set(WINDOW_UNITS))
     if unknown:
         raise MeasureError(f"codes {unknown} are not stage codes")
     clipped = np.clip(np.nan_to_num(np.asarray(f, dtype=float), nan=0.0), 0.0, 1.0)
-    return v_off * (-1 + code / 4 + clipped)
+    fine = v_off * clipped
+    if step is not None:
+        if not step > 0:
+            raise MeasureError(f"the back end's step must be positive, not {step}")
+        fine = np.round(fine / step) * step
+    return v_off * (-1 + code / 4) + fine
 
 
 def best_fit_error(x, x_hat):
@@ -175,6 +183,69 @@ def span_drift(span, x):
     if mean == 0:
         raise MeasureError("the span is zero")
     return float(100 * slope * (span.size - 1) / mean)
+
+
+def enob(sndr):
+    return (sndr - 1.76) / 6.02
+
+
+def alias_bin(signal_bin, order, length):
+    """Bin of the order-th harmonic of a tone in bin signal_bin, folded into 0..length/2, and whether it is
+    the conjugate of the harmonic (folded from the upper half)."""
+    folded = (order * signal_bin) % length
+    if folded > length // 2:
+        return length - folded, True
+    return folded, False
+
+
+def hd3_signed(samples, signal_bin):
+    """Third harmonic over the fundamental, with its sign.
+
+    The sign is that of c in x + c x^3 driven by a sine, whose third harmonic is -c A^3/4 sin(3 wt); the
+    ratio is taken against the fundamental's own phase, so it needs no knowledge of the input's phase.
+    """
+    samples = np.asarray(samples, dtype=float)
+    length = samples.size
+    if length < 8 or not 0 < signal_bin < length // 2:
+        raise MeasureError(f"bin {signal_bin} of {length} samples leaves no room for harmonics")
+    spectrum = np.fft.fft(samples - samples.mean()) / (length / 2)
+    third, conjugate = alias_bin(signal_bin, 3, length)
+    if third in (0, signal_bin) or 2 * third == length:
+        raise MeasureError(f"the third harmonic of bin {signal_bin} folds onto the tone, DC or Nyquist")
+    fundamental = spectrum[signal_bin]
+    harmonic = np.conj(spectrum[third]) if conjugate else spectrum[third]
+    if abs(fundamental) == 0:
+        raise MeasureError("the signal bin is empty")
+    return float(np.real(harmonic / fundamental ** 3) * abs(fundamental) ** 2)
+
+
+def interpolation_weights(x, code, v_off):
+    """f of each conversion, and the share of the residues' amplifier noise that comes from A."""
+    x, code = np.asarray(x, dtype=float), np.asarray(code)
+    unknown = sorted(set(code.tolist()) - set(WINDOW_UNITS))
+    if unknown:
+        raise MeasureError(f"codes {unknown} are not stage codes")
+    units = np.array([WINDOW_UNITS[int(d)] for d in code], dtype=float).reshape(-1, 2)
+    f = x / v_off + (units[:, 0] - 4) / 4
+    on_a = ((1 - f) * units[:, 0] + f * units[:, 1]) / 8
+    return f, on_a
+
+
+def expected_sndr_db(amplitude, x, code, v_off, gain, k, hold, amplifier, residue, step):
+    """SNDR of matched linear amplifiers with the model's three noise sources and an ideal quantiser.
+
+    x_hat moves by -((1 - f) n_ra + f n_rb) / (k G) for residue noise, and by the A and B shares of each
+    amplifier's noise over G, since both residues take the same sample of an amplifier.
+    """
+    for name, value in (("gain", gain), ("k", k), ("v_off", v_off), ("step", step)):
+        if not value > 0:
+            raise MeasureError(f"{name} must be positive, not {value}")
+    f, on_a = interpolation_weights(x, code, v_off)
+    power = (hold ** 2
+             + np.mean(on_a ** 2 + (1 - on_a) ** 2) * amplifier ** 2 / gain ** 2
+             + np.mean((1 - f) ** 2 + f ** 2) * residue ** 2 / (k * gain) ** 2
+             + step ** 2 / 12)
+    return float(10 * np.log10(amplitude ** 2 / 2 / power))
 
 
 # noise
