@@ -97,9 +97,23 @@ ci: test extract
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-logic model enob:
+logic:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
+
+# the stage model at tt, after the block runs that give its parameters
+model: extract
+	mkdir -p $(RUNS)
+	/usr/bin/time -f "$@ at tt: %U s user, %S s system, %e s wall" \
+		$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(RUNS)/model
+
+# ENOB over the first Nyquist zone with the parameters of the block runs at tt
+# The model bench's verdict is ignored here, since the sweep needs only the parameters it leaves.
+enob: extract
+	mkdir -p $(RUNS)
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(RUNS)/enob
+	$(PYTHON) scripts/talbit_model.py enob --params $(RUNS)/enob/spec/model/tt/model_params.json \
+		--folder $(RUNS)/enob/spec/model/tt --note notes/model-enob.md
 
 # core layout from the kit's PCells, its extraction and a picture of it
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
