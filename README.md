@@ -116,8 +116,9 @@ make ci         # what CI runs: tests, the layout, the whole sign-off of both co
 mismatch run (`make mc`), the core's extraction (`make extract`) and its picture (`make layout_png`). Sweeps that
 CI does not run, with their results in `notes/`: `make stage_reverse` (levels in reverse order), `make stage_cm`
 (driver common mode 30 mV off vcm), `make stage_skew` (each clock phase 50 ps early and late) and `make crossed`
-(the block benches at crossed corners, `benches/crossed.toml`). `make logic model enob` are not built yet and stop
-with an error.
+(the block benches at crossed corners, `benches/crossed.toml`). `make model` runs the stage model at typical after
+the block runs that give its parameters, and `make enob` sweeps its ENOB over the first Nyquist zone and writes
+`notes/model-enob.md`. `make logic` is not built yet and stops with an error.
 
 ## How it works
 
@@ -175,6 +176,44 @@ window, which the redundancy absorbs. In the benches it runs in ngspice through 
 bridges with 100 ps of delay and 40 ps edges; its inputs are loaded like a kit cell's, and its outputs drive the
 interpolators' own inverters.
 
+## Stage model
+
+`model/talbit_stage.sv` is a real-number model of the stage, written for Icarus (`iverilog -g2012`), and
+`scripts/talbit_model.py` runs it. The track-and-hold takes x at the falling ck_trk and adds the hold capacitors'
+kT/C. Each amplifier is a cubic in its input, A(x) = a0 + a1 x + a2 x^2 + a3 x^3 crossing zero at x = -V_OFF and B
+crossing at +V_OFF, and its output settles toward that value with its time constant from wherever it was, so the
+last sample leaves its trace exactly as in the circuit. The comparators (`model/talbit_comparators.sv`) read the
+outputs at ck_cmp with their threshold errors, the decoder is the real `rtl/talbit_decoder.sv`, and when ck_top
+falls each interpolator takes k (m A + (8 - m) B)/8, with m the ones of its select. Each amplifier's own noise is
+drawn afresh at every instant that reads it, and each residue gets its own kT/C. The time constants scale with the
+units each amplifier drives, so a decoder that loaded A and B unequally would show as an error.
+
+The parameters come from block runs at the same corner (`scripts/model_params.py`, which writes
+`model_params.json` in the run folder):
+
+| parameter | meaning |
+|---|---|
+| `amp_a`, `amp_b` | a0 to a3 of each amplifier's differential output against x |
+| `v_off_a`, `v_off_b` | the zero crossings, used to reconstruct x_hat |
+| `tau_ps` (or `tau_a_ps`, `tau_b_ps`) | first-order time constant with twelve units of load |
+| `k_array` | residue over amplifier output |
+| `hold_in_uv`, `amp_active_out_uv`, `residue_ktc_uv` | rms noise of the hold capacitors at the input, of one amplifier at its output, and of one residue |
+| `cmp_offset_mv` | threshold errors of the 3:1, 2:2 and 1:3 comparators in mV of (wa A + wb B)/4 |
+
+Behind the model sits an ideal back end that rounds V_OFF f to the converter's 0.586 mV step, so that
+x_hat = V_OFF (-1 + d/4 + f). Its benches in `signoff/talbit.toml` are:
+
+| bench | what it runs | figures |
+|---|---|---|
+| model | block runs, then 4096 conversions of the 96.875 MHz sine (31 cycles in 64 samples, repeated) with noise, seed 1 | sndr_db, and the parameters used |
+| agree | block runs, the core deck on transistors (core extracted) and the model over the same 32 levels without noise | agreement_mv, interp_err_mv and model_interp_err_mv, model_sine_sndr_db |
+| model_tests | the model alone on made-up amplifiers (G 0.59, V_OFF 0.33 V, k 0.75, tau 450 ps) | linear_err_uv, hd3_err_pct, enob_err_bits |
+
+In model_tests the linear case leads into the 32 levels with the same step, so the memory of the last sample is
+one constant offset that the best fit removes. The cubic case has a3/a1 = 0.1 V^-2 and a 0.3 V sine, whose HD3
+a3 A^2/(4 a1) is 2.25e-3. The noise case injects 150 uV at the hold, 150 uV at each amplifier output and 200 uV on
+each residue, and compares the ENOB with the closed form for the conversions' own codes and fractions.
+
 ## Layout
 
 The core (both amplifiers and both interpolators) is drawn by `layout/talbit_core.py` from the kit's PCells. It
@@ -196,8 +235,9 @@ against the schematic and against Magic's capacitance.
 | `layout/` | the KLayout script that draws the core from the kit's PCells, and its netlist reader |
 | `rtl/talbit_decoder.sv` | sub-ADC decoder; `talbit_decoder_cosim.sv` wraps it for d_cosim |
 | `benches/` | ngspice decks, one a figure group, the shared parts they include, and the crossed corners |
-| `scripts/` | `talbit_measure.py`, the numpy figures; `make_levels.py`, which writes `benches/levels.inc` |
-| `tests/` | pytest tests of the measurements and of the decoder; `tests/cases/faults/` holds the planted faults |
+| `scripts/` | `talbit_measure.py`, the numpy figures; `talbit_model.py`, which runs the model; `make_levels.py`, which writes `benches/levels.inc` |
+| `model/` | the stage model, its comparators and the bench that drives it |
+| `tests/` | pytest tests of the measurements, the model and the decoder; `tests/cases/faults/` holds the planted faults |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits, and the open items |
 | `notes/` | one note for each design failure met on the way, with its cause and fix |
 | `doc/` | the review's findings and the runs that cover them, and the picture of the core's layout |
