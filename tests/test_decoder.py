@@ -12,17 +12,29 @@ EXPECTED = {0: (8, 4, 0), 1: (7, 3, 1), 2: (5, 1, 3), 3: (4, 0, 4)}
 
 
 @pytest.fixture(scope="module")
-def table(tmp_path_factory):
+def printed(tmp_path_factory):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
     folder = tmp_path_factory.mktemp("decoder")
     binary = folder / "decoder_tb.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "tests/decoder_tb.sv"),
                     str(ROOT / "rtl/talbit_decoder.sv")], check=True)
-    printed = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
-    rows = re.findall(r"thermometer=([01]{3}) sel_a=([01]{8}) sel_b=([01]{8}) sel_d=([01]{8}) code=(\d+)", printed)
+    return subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+
+
+@pytest.fixture(scope="module")
+def table(printed):
+    selects = re.findall(r"thermometer=([01]{3}) sel_a=([01]{8}) sel_b=([01]{8}) sel_d=([01]{8}) held=(\d+)", printed)
+    codes = dict(re.findall(r"thermometer=([01]{3}) code=(\d+)", printed))
+    assert len(selects) == 8 and len(codes) == 8, printed
+    return {int(t, 2): (a, b, d, int(codes[t])) for t, a, b, d, _ in selects}
+
+
+@pytest.fixture(scope="module")
+def held(printed):
+    rows = re.findall(r"thermometer=([01]{3}) sel_a=[01]{8} sel_b=[01]{8} sel_d=[01]{8} held=(\d+)", printed)
     assert len(rows) == 8, printed
-    return {int(t, 2): (a, b, d, int(code)) for t, a, b, d, code in rows}
+    return [int(code) for _, code in rows]
 
 
 def ones(bits):
@@ -55,3 +67,15 @@ def test_dummies_are_split_evenly_between_the_interpolators(table):
 def test_a_bubble_moves_to_a_neighbouring_window(table):
     assert table[0b101][3] == table[0b011][3] == 3
     assert table[0b010][3] == table[0b001][3] == 1
+
+
+def test_code_is_registered_on_the_rising_clock(table, held):
+    # before each edge the code still shows the previous input's window
+    assert held[0] == 0
+    for value in range(1, 8):
+        assert held[value] == table[value - 1][3], value
+
+
+def test_reset_clears_a_loaded_code_without_a_clock(printed):
+    assert re.search(r"loaded code=4\b", printed), printed
+    assert re.search(r"reset code=0\b", printed), printed
