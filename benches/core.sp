@@ -45,7 +45,7 @@ Vt2 t2 0 pwl(0 0 137.53n 0 137.57n {vdd})
 .include next_stage.inc
 
 .tran 200p 178n
-.save v(ck_trk) v(ck_top) v(rap) v(ran) v(rbp) v(rbn) v(code0) v(code1) v(code2)
+.save v(ck_trk) v(rap) v(ran) v(rbp) v(rbn) v(code0) v(code1) v(code2)
 
 .include residues.inc
 .end

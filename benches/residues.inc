@@ -5,13 +5,12 @@ echo "level_sign = $&level_sign"
 let ra = v(rap) - v(ran)
 let rb = v(rbp) - v(rbn)
 let ck_trk = v(ck_trk)
-let ck_top = v(ck_top)
 let code0 = v(code0)
 let code1 = v(code1)
 let code2 = v(code2)
 set wr_singlescale
 set wr_vecnames
-wrdata stage.txt ck_trk ck_top ra rb code0 code1 code2
+wrdata stage.txt ck_trk ra rb code0 code1 code2
 * quit here, or batch mode runs the .tran line a second time after this section
 quit
 .endc

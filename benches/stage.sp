@@ -47,7 +47,7 @@ Xload_t2 load_t2 t2 vdd 0 sg13g2_inv_1
 .include next_stage.inc
 
 .tran 200p 498n
-.save v(ck_trk) v(ck_top) v(rap) v(ran) v(rbp) v(rbn) v(code0) v(code1) v(code2) i(vvdd)
+.save v(ck_trk) v(rap) v(ran) v(rbp) v(rbn) v(code0) v(code1) v(code2) i(vvdd)
 
 * supply power over the sine, conversions 32 to 95
 .meas tran supply_a avg i(vvdd) from=177.2n to=497.2n

@@ -207,23 +207,18 @@ def input_noise(temperature_c, amp_out_v, gain, c_unit, c_top, c_hold, count=32,
 # benches
 
 def stage_figures(path, skip, level_count, sine_count, level_sign=1, sine_bin=31):
-    time, columns = read_vectors(path, ["ck_trk", "ck_top", "ra", "rb", "code0", "code1", "code2"])
+    time, columns = read_vectors(path, ["ck_trk", "ra", "rb", "code0", "code1", "code2"])
     swing = columns["ck_trk"].max()
     holds = falling_edges(time, columns["ck_trk"], swing / 2)
-    tops = falling_edges(time, columns["ck_top"], swing / 2)
     wanted = level_count + sine_count
     if len(holds) < skip + wanted + 1:
         raise MeasureError(f"{len(holds)} holds, fewer than the {skip + wanted + 1} needed")
     holds = holds[skip:skip + wanted + 1]
-    after = np.searchsorted(tops, holds[:-1])
-    if np.any(after >= len(tops)):
-        raise MeasureError("a conversion has no falling ck_top after its hold")
-    decided = tops[after]
-    if np.any(decided > holds[1:]):
-        raise MeasureError("a conversion has no residue sample before the next hold")
-    bits = [sample(time, columns[f"code{bit}"], decided) > swing / 2 for bit in range(3)]
-    code = bits[0] * 1 + bits[1] * 2 + bits[2] * 4
+
+    # the code register, loaded at the rising ck_trk, and the residues both hold until the next hold starts
     ends = holds[1:] - 20e-12
+    bits = [sample(time, columns[f"code{bit}"], ends) > swing / 2 for bit in range(3)]
+    code = bits[0] * 1 + bits[1] * 2 + bits[2] * 4
     ra = sample(time, columns["ra"], ends)
     rb = sample(time, columns["rb"], ends)
     f = interpolate(ra, rb)

@@ -23,18 +23,18 @@ def ideal_conversion(x, v_off=V_OFF, gain=0.8, k=0.8):
     return code, ra, rb
 
 
-def write_stage(path, code, ra, rb, invert_top=False):
-    """A wrdata-like file: one conversion a period, held values, 40 ps clock edges."""
+def write_stage(path, code, ra, rb, register_ns=2.9):
+    """A wrdata-like file: one conversion a period, held values, 40 ps clock edges.
+
+    Conversion n holds at (n + 1) periods, ck_trk rises 2.8 ns later, and its code stands from register_ns
+    after the hold starts until the same instant of the next conversion.
+    """
     step = 10e-12
     count = len(code)
     time = np.arange(0, (count + 3) * measure.PERIOD, step)
     phase = np.mod(time, measure.PERIOD)
     ck_trk = np.where(phase > 2.8e-9, 1.2, 0.0)
-    ck_top = np.where((phase > 0.05e-9) & (phase < 2.56e-9), 1.2, 0.0)
-    if invert_top:
-        ck_top = 1.2 - ck_top
-    # conversion n holds at (n + 1) periods, and its code settles 0.5 ns later
-    slot = np.floor((time - 0.5e-9) / measure.PERIOD).astype(int) - 1
+    slot = np.floor((time - register_ns * 1e-9) / measure.PERIOD).astype(int) - 1
     column = {name: np.zeros_like(time) for name in ["ra", "rb", "code0", "code1", "code2"]}
     for n in range(count):
         during = slot == n
@@ -43,8 +43,8 @@ def write_stage(path, code, ra, rb, invert_top=False):
         after = (time > (n + 1) * measure.PERIOD + 2.7e-9) & (time < (n + 2) * measure.PERIOD + 2.7e-9)
         column["ra"][after] = ra[n]
         column["rb"][after] = rb[n]
-    data = np.column_stack([time, ck_trk, ck_top] + [column[name] for name in ["ra", "rb", "code0", "code1", "code2"]])
-    np.savetxt(path, data, header="time ck_trk ck_top ra rb code0 code1 code2", comments="")
+    data = np.column_stack([time, ck_trk] + [column[name] for name in ["ra", "rb", "code0", "code1", "code2"]])
+    np.savetxt(path, data, header="time ck_trk ra rb code0 code1 code2", comments="")
 
 
 # reconstruction
@@ -306,25 +306,47 @@ def test_stage_file_with_a_wrong_code_shows_misses(tmp_path):
     assert figures["interp_err_mv"] > 50
 
 
-def test_stage_code_is_read_at_the_falling_top_plate_clock(tmp_path):
+def test_stage_code_is_read_after_the_register_loads_it(tmp_path):
+    # before the rising ck_trk (at the falling ck_top, say) the register still holds the previous code
     x = measure.levels()
     code, ra, rb = ideal_conversion(x)
-    write_stage(tmp_path / "stage.txt", code, ra, rb, invert_top=True)
+    write_stage(tmp_path / "stage.txt", code, ra, rb, register_ns=4.5)
     figures, read_code, _ = measure.stage_figures(tmp_path / "stage.txt", 0, 32, 0)
-    assert not np.array_equal(read_code, code)
-    assert figures["interp_err_mv"] > 5
+    assert np.array_equal(read_code, code)
+    assert figures["interp_err_mv"] < 1e-6
 
 
-def test_stage_file_without_top_plate_clock_edges_fails(tmp_path):
+def test_stage_code_one_conversion_late_is_caught(tmp_path):
+    x = measure.levels()
+    code, ra, rb = ideal_conversion(x)
+    write_stage(tmp_path / "stage.txt", code, ra, rb, register_ns=2.9 + 5)
+    figures, read_code, _ = measure.stage_figures(tmp_path / "stage.txt", 0, 32, 0)
+    assert np.array_equal(read_code[1:], code[:-1])
+    assert figures["interp_err_mv"] > 50
+
+
+def test_stage_code_with_swapped_bits_fails(tmp_path):
+    x = measure.levels()
+    code, ra, rb = ideal_conversion(x)
+    write_stage(tmp_path / "stage.txt", code, ra, rb)
+    lines = (tmp_path / "stage.txt").read_text().splitlines()
+    header = lines[0].replace("code0", "swap").replace("code2", "code0").replace("swap", "code2")
+    (tmp_path / "stage.txt").write_text("\n".join([header] + lines[1:]) + "\n")
+    with pytest.raises(measure.MeasureError, match="not stage codes"):
+        measure.stage_figures(tmp_path / "stage.txt", 0, 32, 0)
+
+
+def test_stage_file_with_a_stuck_clock_fails(tmp_path):
     x = measure.levels()
     code, ra, rb = ideal_conversion(x)
     write_stage(tmp_path / "stage.txt", code, ra, rb)
     lines = (tmp_path / "stage.txt").read_text().splitlines()
     header, rows = lines[0], [line.split() for line in lines[1:]]
+    # ck_trk falls once and never rises again
     for row in rows:
-        row[2] = "1.2"
+        row[1] = "1.2" if float(row[0]) < 4.9e-9 else "0.0"
     (tmp_path / "stage.txt").write_text(header + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.MeasureError, match="holds"):
         measure.stage_figures(tmp_path / "stage.txt", 0, 32, 0)
 
 

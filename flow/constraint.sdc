@@ -1,0 +1,36 @@
+# Talbit decoder: the stage's clock phases, in ns
+current_design talbit_decoder
+
+# ck_trk is high while tracking (2.2 ns) and low while holding (2.8 ns), so the hold starts at 2.2 ns
+set clk_period 5.0
+set hold_start 2.2
+create_clock -name ck_trk -period $clk_period -waveform [list 0 $hold_start] [get_ports ck_trk]
+set_input_transition 0.04 [get_ports ck_trk]
+
+# The selects are due at the units when ck_bot rises, 0.55 ns into the hold. A virtual clock on that edge
+# captures them, so the combinational path is timed from the thermometer's own launch on the falling ck_trk.
+create_clock -name select_deadline -period $clk_period -waveform [list [expr {$hold_start + 0.55}] [expr {$hold_start + 0.55 + $clk_period / 2}]]
+
+# thermometer from the comparators' set-reset outputs
+set thermometer [get_ports {thermometer[*]}]
+set_input_delay -clock ck_trk -clock_fall -max 0.40 $thermometer
+set_input_delay -clock ck_trk -clock_fall -min 0.15 $thermometer
+set_driving_cell -lib_cell sg13g2_nand2_1 -pin Y $thermometer
+
+# selects, with 50 ps of skew between them at the units
+set selects [get_ports {sel_a[*] sel_b[*] sel_d[*]}]
+set_output_delay -clock select_deadline 0.05 $selects
+set_load 0.02 $selects
+
+# code into the next stage's register on the next rising ck_trk, a kit flop with 0.30 ns setup and 0.10 ns hold
+set code [get_ports {code[*]}]
+set_output_delay -clock ck_trk -max 0.30 $code
+set_output_delay -clock ck_trk -min -0.10 $code
+set_load 0.01 $code
+
+# reset from the stage's power-on logic, released well away from the clock
+set_input_delay -clock ck_trk -clock_fall 0.5 [get_ports rst_n]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports rst_n]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
