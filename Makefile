@@ -97,7 +97,13 @@ ci: test extract
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-logic model enob:
+# decoder: the self-checking bench and the reset test in Icarus, then the flow (build/flow)
+logic:
+	mkdir -p $(RUNS)
+	/usr/bin/time -f "$@: %U s user, %S s system, %e s wall" \
+		$(SIGNOFF) sim $(CONFIG) logic flow --corner tt --out $(RUNS)/$@
+
+model enob:
 	@echo "make $@: not built yet; see signoff/pending" >&2
 	@exit 1
 

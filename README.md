@@ -53,11 +53,22 @@ estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
 | stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 61.8 (ff_cold) to 70.8 dB (ff_hot), 69.4 dB at tt | extracted core | met |
 | span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.061 (ss_hot) to 0.360 % (ff_cold) | extracted core | open |
 | cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 469 ps | schematic | open after three attempts |
-| model, agreement, model tests, logic, flow | | not built yet | | open |
+| logic_bench: failures of the decoder's self-checking bench | 0 | 0 in 6,001 checks | RTL, Icarus | met |
+| logic_reset: unknown outputs after reset | 0 | 0 | RTL, Icarus | met |
+| flow_routed: detailed-route violations | 0 | 0 | routed decoder | met |
+| flow_setup: worst setup slack, 5 % derate | 0 ns | -0.70 (slow) and -0.23 ns (fast), on the select path | routed decoder | open |
+| flow_hold: worst hold slack, 5 % derate | 0 ns | 0.52 (slow) and 0.17 ns (fast) | routed decoder | met |
+| model, agreement, model tests | | not built yet | | open |
+
+The logic and flow rows come from `make logic`, not from a CI run. The code register was checked on the
+transistor benches outside CI as well (commit 1f29a50). With the code read at the end of each conversion, the
+core bench at tt gives 0.194 mV as before, and the stage at tt gives 0 misses, 0.29 mV, 6.16 mW, an SFDR of
+69.3 dB and an SNDR of 64.8 dB.
 
 The core's layout passes the kit's KLayout DRC with no violation and matches its schematic in LVS in the same run,
 and measures 186,075 um2. The planted layout fault (a Via3 left out on the amplifier inputs) fails LVS, and the
-planted T/H fault fails th_sfdr. The stage's sine has an SNDR of 64.8 dB at tt and 60.1 dB at ss_cold. Every open
+planted T/H fault fails th_sfdr. The planted decoder fault, a register whose reset is missing from its
+sensitivity list, leaves the code unknown from power-up to the first rising ck_trk, which the reset test counts. The stage's sine has an SNDR of 64.8 dB at tt and 60.1 dB at ss_cold. Every open
 row stands in `signoff/pending` with its reason, and the notes in `notes/` give the runs behind each, among them
 the sweeps of the level order, the driver's common mode and the clock phases (`notes/stage-sweeps.md`) and the
 crossed corners (`notes/crossed-corners.md`).
@@ -101,7 +112,8 @@ device a finger, took the stage 2.6 times as long (`notes/extraction-finger-devi
 ## Getting started
 
 The project needs ngspice 45 with Verilator (`ngspice vlnggen`), Icarus Verilog, KLayout, Magic and Netgen,
-Python 3 with numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy and pytest, the IHP
+SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
 command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that
 failed is on the list of open items in `signoff/pending`.
 
@@ -116,8 +128,8 @@ make ci         # what CI runs: tests, the layout, the whole sign-off of both co
 mismatch run (`make mc`), the core's extraction (`make extract`) and its picture (`make layout_png`). Sweeps that
 CI does not run, with their results in `notes/`: `make stage_reverse` (levels in reverse order), `make stage_cm`
 (driver common mode 30 mV off vcm), `make stage_skew` (each clock phase 50 ps early and late) and `make crossed`
-(the block benches at crossed corners, `benches/crossed.toml`). `make logic model enob` are not built yet and stop
-with an error.
+(the block benches at crossed corners, `benches/crossed.toml`). `make logic` runs the decoder's bench, its reset
+test and its flow. `make model enob` are not built yet and stop with an error.
 
 ## How it works
 
@@ -175,6 +187,50 @@ window, which the redundancy absorbs. In the benches it runs in ngspice through 
 bridges with 100 ps of delay and 40 ps edges; its inputs are loaded like a kit cell's, and its outputs drive the
 interpolators' own inverters.
 
+## Decoder
+
+The selects follow the thermometer through logic alone, because they must reach the units before ck_bot rises.
+The code is registered on the rising ck_trk at the end of the hold, so the code of a conversion is valid from the
+end of its hold until the end of the next one, which is also when its residues stand. The comparators' set-reset
+outputs hold their decision until the next strobe, 0.15 ns into the next hold, so the thermometer is steady when
+the register loads it. The benches sample the code where they sample ra and rb, 20 ps before the next hold.
+
+| port | direction | function |
+|---|---|---|
+| ck_trk | in | track-and-hold clock; the code register loads on its rising edge |
+| rst_n | in | asynchronous reset, active low; clears the code to 0 |
+| thermometer[2:0] | in | the 3:1, 2:2 and 1:3 comparators |
+| sel_a[7:0], sel_b[7:0] | out | units of interpolators a and b on amplifier A, filled from bit 0 |
+| sel_d[7:0] | out | dummy units on A, [3:0] in interpolator a and [7:4] in b |
+| code[2:0] | out | the window's code (0, 1, 3 or 4), registered |
+
+In the stage decks the reset holds rst_n low for the first 3 ns and reaches the decoder through the same bridge as
+the thermometer and ck_trk.
+
+The logic bench (`benches/logic/decoder_check.sv`) drives the decoder from the stage model's comparators
+(`model/talbit_comparators.sv`) with the stage's clock phases. It converts 6,000 inputs with fixed seeds, over the
+whole range and within 1 uV and within V_OFF/4 of each comparator's actual threshold, under 24 sets of comparator
+offsets up to 0.99 V_OFF/4 of input (the first eight take every sign pattern at that size). For each conversion
+it checks that the selects are one of the four windows with twelve units on A, that the input lies in that window
+(f from 0 to 1), that the code holds the previous conversion's value 0.55 ns into the hold, and that the rising
+ck_trk loads this conversion's code. It ends with an asynchronous reset in the middle of a hold. The reset test
+(`benches/logic/decoder_reset.sv`) samples every output bit every 50 ps from just after the reset is asserted at
+power-up, through 200 conversions and a second reset, and counts each unknown bit.
+
+The flow (`scripts/talbit_flow.py`, with `flow/config.mk` and `flow/constraint.sdc`) takes the decoder through
+the stock OpenROAD flow on sg13g2_stdcell in `build/flow`, repaired at the kit's slow and fast Liberty corners,
+and times the routed block at each corner alone with a 5 % derate. The constraints follow the clock phases.
+
+| constraint | value |
+|---|---|
+| ck_trk | 5 ns, falling 2.2 ns after it rises |
+| thermometer valid after ck_trk falls | 0.40 ns at the latest, 0.15 ns at the earliest |
+| selects due at the units after ck_trk falls | 0.55 ns, less 50 ps of skew |
+| code into the next stage's register, at the next rising ck_trk | 0.30 ns setup, 0.10 ns hold |
+
+The select path does not fit its 100 ps at either corner (`notes/flow-select-path-timing.md`). `make logic`
+took 117 s of CPU time (92.3 s user and 24.5 s system), of which the logic bench took about 3 s.
+
 ## Layout
 
 The core (both amplifiers and both interpolators) is drawn by `layout/talbit_core.py` from the kit's PCells. It
@@ -195,9 +251,10 @@ against the schematic and against Magic's capacitance.
 | `circuits/` | one block a file; `talbit_stage.spice` is the top level that the benches include |
 | `layout/` | the KLayout script that draws the core from the kit's PCells, and its netlist reader |
 | `rtl/talbit_decoder.sv` | sub-ADC decoder; `talbit_decoder_cosim.sv` wraps it for d_cosim |
-| `benches/` | ngspice decks, one a figure group, the shared parts they include, and the crossed corners |
-| `scripts/` | `talbit_measure.py`, the numpy figures; `make_levels.py`, which writes `benches/levels.inc` |
-| `tests/` | pytest tests of the measurements and of the decoder; `tests/cases/faults/` holds the planted faults |
+| `flow/` | the decoder's flow configuration, constraints and timing report |
+| `benches/` | ngspice decks, one a figure group, the shared parts they include, and the crossed corners; `logic/` holds the decoder's Icarus benches |
+| `scripts/` | `talbit_measure.py`, the numpy figures; `make_levels.py`, which writes `benches/levels.inc`; `talbit_logic.py` and `talbit_flow.py`, the logic and flow benches |
+| `tests/` | pytest tests of the measurements, the decoder and its bench; `tests/cases/faults/` holds the planted faults |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits, and the open items |
 | `notes/` | one note for each design failure met on the way, with its cause and fix |
 | `doc/` | the review's findings and the runs that cover them, and the picture of the core's layout |
