@@ -82,8 +82,8 @@ module decoder_check;
         return threshold + step;
     endfunction
 
-    // Offsets of either sign up to 0.99 V_OFF/4 of input, as weighted volts; the first eight sets take
-    // every sign pattern at the largest size.
+    // Offsets of either sign up to 0.99 V_OFF/4 of input, given in weighted volts. The first eight sets
+    // take every sign pattern at the largest size.
     task automatic draw_offsets(input int set);
         for (int i = 0; i < 3; i++) begin
             real size = (set < 8) ? 0.99 : uniform(0.0, 0.99);

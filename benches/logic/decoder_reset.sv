@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// Reset test of talbit_decoder: every output is sampled every 50 ps from just after the reset is asserted, with
-// the clock running and the stage model's comparators deciding, and each unknown bit is counted.
+// Reset test of talbit_decoder, with the clock running and the stage model's comparators deciding
 module decoder_reset;
 
     localparam real V_OFF = 0.33;
@@ -33,11 +32,10 @@ module decoder_reset;
     int samples = 0;
     int unknown = 0;
     bit watching = 0;
-
-    // clock phases
     real x;
     logic [26:0] outputs;
 
+    // clock phases and a new input each conversion
     always begin
         x = V_OFF * (($unsigned($random(seed)) % 2001) / 1000.0 - 1.0);
         amp_a = GAIN * (x + V_OFF);
@@ -49,7 +47,7 @@ module decoder_reset;
         ck_cmp = 1'b0;
     end
 
-    // sampling
+    // every output bit every 50 ps from just after the reset is asserted
     always #0.05 if (watching) begin
         outputs = {code, sel_d, sel_b, sel_a};
         samples++;
