@@ -146,7 +146,7 @@ and the bottom plates are returned to vrest (ck_bot). The residues then stay val
 | 0.55 | ck_bot rises, bottom plates onto the selected amplifiers |
 | 2.46 | ck_top falls, the residue is sampled |
 | 2.58 | ck_bot falls, bottom plates to vrest, the residue appears |
-| 2.80 | ck_trk rises, ck_cmp falls |
+| 2.80 | ck_trk rises, ck_cmp falls, the decoder registers the code |
 
 Amplifier A has an input-referred offset of +V_OFF and B, the same cell with its inputs and outputs swapped, has
 -V_OFF. An interpolator with m of its 8 units on A and 8 - m on B gives a residue that crosses zero at
