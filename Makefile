@@ -97,9 +97,11 @@ ci: test extract
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
+# decoder: the self-checking bench and the reset test in Icarus, then the flow (build/flow)
 logic:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+	mkdir -p $(RUNS)
+	/usr/bin/time -f "$@: %U s user, %S s system, %e s wall" \
+		$(SIGNOFF) sim $(CONFIG) logic flow --corner tt --out $(RUNS)/$@
 
 # the stage model at tt, after the block runs that give its parameters
 model: extract
