@@ -58,7 +58,13 @@ Rhold_leak hold_p vcm 1G noisy=0
 set num_threads=1
 
 * output noise at x = 0, 1 kHz to 20 GHz
-noise v(outp,outn) vx dec 20 1k 20G
+* The summary interval of 1 makes ngspice keep every device's spectrum, which the measurement sorts by source.
+* The integrated plot's total of an OSDI device (rppd, the PSP MOS) is not the sum of its own sources, so only
+* the spectra are written out.
+noise v(outp,outn) vx dec 20 1k 20G 1
+setplot noise1
+set filetype=binary
+write noise.raw
 setplot noise2
 let amp_out_uv = 1e6*onoise_total
 save outp outn resp hold_p vunit#branch

@@ -179,6 +179,119 @@ def span_drift(span, x):
 
 # noise
 
+def read_raw(path):
+    """Vectors of a real-valued ngspice raw file, binary or ASCII, by name in file order.
+
+    A name can occur twice (PSP writes two flicker sources), so the result is a list of (name, values).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    data = path.read_bytes()
+    header, marker, body = None, None, None
+    for candidate in (b"Binary:\n", b"Values:\n"):
+        index = data.find(candidate)
+        if index >= 0:
+            header, marker, body = data[:index].decode(errors="replace"), candidate, data[index + len(candidate):]
+            break
+    if header is None:
+        raise MeasureError(f"{path}: not an ngspice raw file")
+    lines = header.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+    except (StopIteration, ValueError):
+        raise MeasureError(f"{path}: unreadable header") from None
+    if "complex" in header.split("Variables:")[0]:
+        raise MeasureError(f"{path}: complex data, not a noise spectrum")
+    names = [line.split("\t")[2] for line in lines[start:start + count] if line.count("\t") >= 3]
+    if len(names) != count or points < 2:
+        raise MeasureError(f"{path}: {len(names)} of {count} variable names, {points} points")
+    if marker == b"Binary:\n":
+        if len(body) < 8 * count * points:
+            raise MeasureError(f"{path}: holds {len(body)} bytes, fewer than its header promises")
+        values = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    else:
+        words = body.split()
+        try:
+            numbers = [float(word) for position, word in enumerate(words) if position % (count + 1)]
+        except ValueError:
+            raise MeasureError(f"{path}: unreadable value") from None
+        if len(numbers) < count * points:
+            raise MeasureError(f"{path}: fewer values than its header promises")
+        values = np.array(numbers[:count * points]).reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    return [(name, values[:, index].copy()) for index, name in enumerate(names)]
+
+
+def trapezoid(values, grid):
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / 2)
+
+
+def device_noise(vectors, low=1e3, high=20e9):
+    """Output noise power of each device over the band, and of the whole circuit.
+
+    The raw file holds each device's density (onoise_DEVICE) and the densities of its sources
+    (onoise_DEVICE_SOURCE). Only the device's own densities are integrated, and their powers must add up to
+    the total spectrum, so that no source is missed or counted twice.
+    """
+    table = dict(vectors)
+    if "frequency" not in table or "onoise_spectrum" not in table:
+        raise MeasureError("the noise spectra have no frequency or no onoise_spectrum")
+    frequency = table["frequency"]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the noise frequencies do not rise")
+    band = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if band.sum() < 2 or frequency[band][0] > low * 1.01 or frequency[band][-1] < high * 0.99:
+        raise MeasureError(f"the noise run does not span {low:g} to {high:g} Hz")
+    names = {name for name, _ in vectors if name.startswith("onoise_") and name != "onoise_spectrum"}
+
+    def is_source(name):
+        return any(name[:cut] in names for cut in range(len(name)) if name[cut] == "_" and cut > len("onoise"))
+
+    powers = {}
+    for name, density in vectors:
+        if name in names and not is_source(name) and name not in powers:
+            powers[name[len("onoise_"):]] = trapezoid(density[band] ** 2, frequency[band])
+    total = trapezoid(table["onoise_spectrum"][band] ** 2, frequency[band])
+    if not powers:
+        raise MeasureError("the noise run kept no device spectra (summary interval missing)")
+    share = sum(powers.values()) / total if total > 0 else math.nan
+    if not abs(share - 1) < 1e-3:
+        raise MeasureError(f"the devices' noise adds up to {share:.4f} of the total")
+    return powers, total
+
+
+def instance_path(device):
+    """Instance names above a device, and its own name: 'n.xamp.xrp.nr1' gives ['xamp', 'xrp'], 'nr1'."""
+    words = device.lower().split(".")
+    if len(words) == 1:
+        return [], words[0]
+    return words[1:-1], words[-1]
+
+
+def schematic_noise_source(device):
+    """Group of a device of the noise bench: active, load, array or other."""
+    path, _ = instance_path(device)
+    if path[:1] == ["xamp"]:
+        return "load" if path[1:2] in (["xrp"], ["xrn"]) else "active"
+    if path[:1] == ["xbias"]:
+        return "active"
+    if path[:1] in (["xcdac"], ["xclocks"]):
+        return "array"
+    return "other"
+
+
+def grouped_noise(powers, source_of):
+    groups = {}
+    for device, power in powers.items():
+        group = source_of(device)
+        groups[group] = groups.get(group, 0.0) + power
+    return groups
+
+
 def input_noise(temperature_c, amp_out_v, gain, c_unit, c_top, c_hold, count=32, v_off=V_OFF_NOMINAL):
     """Mean squares over the held levels of the input-referred noise of x_hat, by source.
 
@@ -254,11 +367,37 @@ def th_figures(path, skip, count, at, signal_bin):
     return {"sfdr_db": sfdr_db(held, signal_bin)}
 
 
-def noise_figures(log, temperature):
-    values = read_values(log, ["amp_out_uv", "gain", "c_unit_ff", "c_top_ff", "c_hold_ff"])
-    parts = input_noise(temperature, values["amp_out_uv"] * 1e-6, values["gain"], values["c_unit_ff"] * 1e-15,
-                        values["c_top_ff"] * 1e-15, values["c_hold_ff"] * 1e-15)
-    figures = {f"{name}_uv": math.sqrt(value) * 1e6 for name, value in parts.items()}
+def noise_figures(folder, temperature):
+    """Input-referred noise with every source counted once.
+
+    The array switches and the loads are in the loop that the top plates sample, so their noise is the residue's
+    kT/C and is left out of the amplifier term, which keeps the pair, tails, degeneration, gate filter and bias.
+    """
+    folder = Path(folder)
+    values = read_values(folder / "run.log", ["amp_out_uv", "gain", "c_unit_ff", "c_top_ff", "c_hold_ff"])
+    powers, total = device_noise(read_raw(folder / "noise.raw"))
+    measured = math.sqrt(total) * 1e6
+    if not abs(measured / values["amp_out_uv"] - 1) < 0.02:
+        raise MeasureError(f"the spectra give {measured:.4g} uV, ngspice's integral {values['amp_out_uv']:.4g} uV")
+    groups = grouped_noise(powers, schematic_noise_source)
+    active = math.sqrt(groups.get("active", 0.0))
+    if not active > 0:
+        raise MeasureError("no noise from the amplifier's own devices")
+    c_unit, c_top, c_hold = (values[name] * 1e-15 for name in ("c_unit_ff", "c_top_ff", "c_hold_ff"))
+    parts = input_noise(temperature, active, values["gain"], c_unit, c_top, c_hold)
+    kt = BOLTZMANN * (temperature + 273.15)
+    figures = {
+        "amp_out_uv": measured,
+        "amp_active_out_uv": active * 1e6,
+        "amp_load_out_uv": math.sqrt(groups.get("load", 0.0)) * 1e6,
+        "amp_array_out_uv": math.sqrt(groups.get("array", 0.0)) * 1e6,
+        "amp_other_out_uv": math.sqrt(groups.get("other", 0.0)) * 1e6,
+        "gain": values["gain"],
+        "k_array": 8 * c_unit / c_top,
+        "hold_in_uv": math.sqrt(2 * kt / c_hold) * 1e6,
+        "residue_ktc_uv": math.sqrt(2 * kt / c_top) * 1e6,
+    }
+    figures.update({f"{name}_uv": math.sqrt(value) * 1e6 for name, value in parts.items()})
     figures["in_noise_uv"] = math.sqrt(sum(parts.values())) * 1e6
     return figures
 
@@ -355,8 +494,9 @@ def main(argv=None):
             temperature = os.environ.get("SIGNOFF_TEMP")
             if temperature is None:
                 raise MeasureError("SIGNOFF_TEMP is not set, so kT is unknown")
-            figures = noise_figures(folder / "run.log", float(temperature))
-            print("note: in_noise_uv is an estimate, from .noise of the amplifiers and kT/C of the sampling capacitors")
+            figures = noise_figures(folder, float(temperature))
+            print("note: in_noise_uv is an estimate: the amplifiers' own devices from .noise, the residues' and hold "
+                  "capacitors' kT/C, each source once")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -344,26 +344,137 @@ def test_missing_column_fails(tmp_path):
         measure.th_figures(tmp_path / "th.txt", 0, 1, 0.0, 1)
 
 
+NOISE_LOG = "amp_out_uv = {total}\ngain = 0.5\nc_unit_ff = 55\nc_top_ff = 440\nc_hold_ff = 1500\n"
+
+
+def write_raw(path, names, columns, binary=True):
+    """An ngspice raw file of real vectors, as 'write' makes it."""
+    columns = np.column_stack(columns)
+    header = ["Title: test", "Plotname: Noise Spectral Density Curves", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {columns.shape[0]}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    if binary:
+        path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + columns.astype("<f8").tobytes())
+    else:
+        rows = [f" {row}\t" + "\n\t".join(f"{value:.12e}" for value in values) for row, values in enumerate(columns)]
+        path.write_text("\n".join(header) + "\nValues:\n" + "\n".join(rows) + "\n")
+
+
+def white_noise_raw(path, densities, low=1e3, high=20e9, binary=True):
+    """Flat spectra of the given devices, each with two sources of equal power, over exactly the band."""
+    frequency = np.logspace(np.log10(low), np.log10(high), 141)
+    names, columns = ["frequency"], [frequency]
+    for device, density in densities.items():
+        names += [f"onoise_{device}", f"onoise_{device}_thermal", f"onoise_{device}_flicker", f"onoise_{device}_flicker"]
+        columns += [np.full_like(frequency, density)] + [np.full_like(frequency, density / math.sqrt(3))] * 3
+    names.append("onoise_spectrum")
+    columns.append(np.full_like(frequency, math.sqrt(sum(value ** 2 for value in densities.values()))))
+    write_raw(path, names, columns, binary)
+    return high - low
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_raw_file_round_trip(tmp_path, binary):
+    frequency = np.array([1.0, 10.0, 100.0])
+    write_raw(tmp_path / "n.raw", ["frequency", "onoise_a", "onoise_a"], [frequency, 2 * frequency, 3 * frequency], binary)
+    vectors = measure.read_raw(tmp_path / "n.raw")
+    assert [name for name, _ in vectors] == ["frequency", "onoise_a", "onoise_a"]
+    assert np.allclose(vectors[2][1], [3, 30, 300])
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    (tmp_path / "n.raw").write_text("Title: x\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\tfrequency\tf\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "n.raw")
+    write_raw(tmp_path / "n.raw", ["frequency", "onoise_a"], [np.arange(1.0, 4.0), np.ones(3)])
+    (tmp_path / "n.raw").write_bytes((tmp_path / "n.raw").read_bytes()[:-8])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "n.raw")
+
+
+def test_device_noise_counts_each_device_once(tmp_path):
+    width = white_noise_raw(tmp_path / "n.raw", {"n.xamp.xm1.nmos": 3e-9, "n.xamp.xrp.nr1": 4e-9})
+    powers, total = measure.device_noise(measure.read_raw(tmp_path / "n.raw"))
+    assert set(powers) == {"n.xamp.xm1.nmos", "n.xamp.xrp.nr1"}
+    assert powers["n.xamp.xm1.nmos"] == pytest.approx(9e-18 * width, rel=1e-9)
+    assert total == pytest.approx(25e-18 * width, rel=1e-9)
+
+
+def test_device_noise_with_a_missing_device_fails(tmp_path):
+    white_noise_raw(tmp_path / "n.raw", {"n.xamp.xm1.nmos": 3e-9})
+    vectors = measure.read_raw(tmp_path / "n.raw")
+    vectors = [(name, 2 * values if name == "onoise_spectrum" else values) for name, values in vectors]
+    with pytest.raises(measure.MeasureError):
+        measure.device_noise(vectors)
+
+
+def test_device_noise_needs_the_whole_band(tmp_path):
+    white_noise_raw(tmp_path / "n.raw", {"n.xamp.xm1.nmos": 3e-9}, high=2e9)
+    with pytest.raises(measure.MeasureError):
+        measure.device_noise(measure.read_raw(tmp_path / "n.raw"))
+
+
+def test_schematic_noise_sources():
+    assert measure.schematic_noise_source("n.xamp.xm1.nsg13_lv_nmos") == "active"
+    assert measure.schematic_noise_source("n.xamp.xrft.nr1") == "active"
+    assert measure.schematic_noise_source("n.xbias.xmv1.nsg13_lv_nmos") == "active"
+    assert measure.schematic_noise_source("n.xamp.xrp.nr1") == "load"
+    assert measure.schematic_noise_source("n.xamp.xrn.nr1") == "load"
+    assert measure.schematic_noise_source("n.xcdac.xu3.xsap.nsg13_lv_pmos") == "array"
+    assert measure.schematic_noise_source("n.xnext.xm1.nsg13_lv_nmos") == "other"
+
+
 def test_noise_log_with_a_missing_value_fails(tmp_path, monkeypatch):
+    white_noise_raw(tmp_path / "noise.raw", {"n.xamp.xm1.nmos": 1e-9})
     (tmp_path / "run.log").write_text("amp_out_uv = 120\ngain = 0.8\nc_unit_ff = 55\nc_top_ff = 500\n")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert measure.main(["noise", "--folder", str(tmp_path)]) == 1
 
 
 def test_noise_log_without_temperature_fails(tmp_path, monkeypatch):
-    (tmp_path / "run.log").write_text("amp_out_uv = 120\ngain = 0.8\nc_unit_ff = 55\nc_top_ff = 500\nc_hold_ff = 1500\n")
+    width = white_noise_raw(tmp_path / "noise.raw", {"n.xamp.xm1.nmos": 1e-9})
+    (tmp_path / "run.log").write_text(NOISE_LOG.format(total=1e-3 * math.sqrt(width)))
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     assert measure.main(["noise", "--folder", str(tmp_path)]) == 1
 
 
-def test_noise_log_round_trip(tmp_path, monkeypatch, capsys):
-    (tmp_path / "run.log").write_text("amp_out_uv = 0\ngain = 0.8\nc_unit_ff = 55\nc_top_ff = 500\nc_hold_ff = 1500\n")
+def test_noise_without_spectra_fails(tmp_path, monkeypatch):
+    (tmp_path / "run.log").write_text(NOISE_LOG.format(total=100))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["noise", "--folder", str(tmp_path)]) == 1
+
+
+def test_noise_spectra_that_disagree_with_the_log_fail(tmp_path, monkeypatch):
+    width = white_noise_raw(tmp_path / "noise.raw", {"n.xamp.xm1.nmos": 1e-9})
+    (tmp_path / "run.log").write_text(NOISE_LOG.format(total=2e-3 * math.sqrt(width)))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert measure.main(["noise", "--folder", str(tmp_path)]) == 1
+
+
+def test_noise_counts_loads_and_switches_once(tmp_path, monkeypatch, capsys):
+    # 3 and 4 nV/rtHz from the pair and bias, 4 from a load and 12 from the switches: only the first two count
+    densities = {"n.xamp.xm1.nmos": 3e-9, "n.xbias.xm9.nmos": 4e-9, "n.xamp.xrn.nr1": 4e-9,
+                 "n.xcdac.xu0.xsap.pmos": 12e-9}
+    width = white_noise_raw(tmp_path / "noise.raw", densities)
+    total = math.sqrt(sum(value ** 2 for value in densities.values()) * width)
+    (tmp_path / "run.log").write_text(NOISE_LOG.format(total=total * 1e6))
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert measure.main(["noise", "--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    value = {name: float(printed.split(f"{name} =")[1].split()[0]) for name in ["hold_uv", "cdac_uv", "in_noise_uv"]}
-    assert value["hold_uv"] == pytest.approx(74.3, abs=0.1)
-    assert value["in_noise_uv"] == pytest.approx(math.hypot(value["hold_uv"], value["cdac_uv"]), rel=1e-4)
+    value = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+    active = 5e-9 * math.sqrt(width)
+    assert value["amp_active_out_uv"] == pytest.approx(active * 1e6, rel=1e-5)
+    assert value["amp_load_out_uv"] == pytest.approx(4e-9 * math.sqrt(width) * 1e6, rel=1e-5)
+    assert value["amp_array_out_uv"] == pytest.approx(12e-9 * math.sqrt(width) * 1e6, rel=1e-5)
+    kt = measure.BOLTZMANN * 300.15
+    assert value["hold_in_uv"] == pytest.approx(math.sqrt(2 * kt / 1.5e-12) * 1e6, rel=1e-4)
+    assert value["residue_ktc_uv"] == pytest.approx(math.sqrt(2 * kt / 440e-15) * 1e6, rel=1e-4)
+    assert value["k_array"] == pytest.approx(1.0, rel=1e-4)
+    parts = measure.input_noise(27.0, active, 0.5, 55e-15, 440e-15, 1.5e-12)
+    assert value["amplifiers_uv"] == pytest.approx(math.sqrt(parts["amplifiers"]) * 1e6, rel=1e-4)
+    assert value["in_noise_uv"] == pytest.approx(math.sqrt(sum(parts.values())) * 1e6, rel=1e-4)
+    assert value["in_noise_uv"] == pytest.approx(math.hypot(value["amplifiers_uv"], value["cdac_uv"], value["hold_uv"]),
+                                                 rel=1e-4)
 
 
 def test_th_file_round_trip(tmp_path):
