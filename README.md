@@ -196,7 +196,7 @@ against the schematic and against Magic's capacitance.
 | `layout/` | the KLayout script that draws the core from the kit's PCells, and its netlist reader |
 | `rtl/talbit_decoder.sv` | sub-ADC decoder; `talbit_decoder_cosim.sv` wraps it for d_cosim |
 | `benches/` | ngspice decks, one a figure group, the shared parts they include, and the crossed corners |
-| `scripts/` | `talbit_measure.py`, the numpy figures; `make_levels.py`, which writes `benches/levels.inc` |
+| `scripts/` | `talbit_measure.py`, the numpy figures; `model_params.py`, the stage model's parameters from block runs at one corner; `make_levels.py`, which writes `benches/levels.inc` |
 | `tests/` | pytest tests of the measurements and of the decoder; `tests/cases/faults/` holds the planted faults |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits, and the open items |
 | `notes/` | one note for each design failure met on the way, with its cause and fix |
