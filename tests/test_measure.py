@@ -365,7 +365,7 @@ def white_noise_raw(path, densities, low=1e3, high=20e9, binary=True):
     frequency = np.logspace(np.log10(low), np.log10(high), 141)
     names, columns = ["frequency"], [frequency]
     for device, density in densities.items():
-        names += [f"onoise_{device}", f"onoise_{device}_thermal", f"onoise_{device}_flicker", f"onoise_{device}_flicker"]
+        names += [f"onoise_{device}", f"onoise_{device}_thermal"] + [f"onoise_{device}_flicker"] * 2
         columns += [np.full_like(frequency, density)] + [np.full_like(frequency, density / math.sqrt(3))] * 3
     names.append("onoise_spectrum")
     columns.append(np.full_like(frequency, math.sqrt(sum(value ** 2 for value in densities.values()))))
@@ -376,7 +376,8 @@ def white_noise_raw(path, densities, low=1e3, high=20e9, binary=True):
 @pytest.mark.parametrize("binary", [True, False])
 def test_raw_file_round_trip(tmp_path, binary):
     frequency = np.array([1.0, 10.0, 100.0])
-    write_raw(tmp_path / "n.raw", ["frequency", "onoise_a", "onoise_a"], [frequency, 2 * frequency, 3 * frequency], binary)
+    columns = [frequency, 2 * frequency, 3 * frequency]
+    write_raw(tmp_path / "n.raw", ["frequency", "onoise_a", "onoise_a"], columns, binary)
     vectors = measure.read_raw(tmp_path / "n.raw")
     assert [name for name, _ in vectors] == ["frequency", "onoise_a", "onoise_a"]
     assert np.allclose(vectors[2][1], [3, 30, 300])
