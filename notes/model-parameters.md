@@ -58,9 +58,18 @@ B is A's mirror image in the layout, so its extracted netlist gives the same cur
 sign to the last digit. The residue comes out as -k times the amplifier output it held, which the model's
 f = ra/(ra - rb) does not see.
 
-The extracted amplifier agrees with the amp_dc bench on the schematic at every corner. At tt that bench gives
-G 0.58454, c2 -0.01073 1/V, c3 -0.04283 1/V^2 and V_OFF 0.35233 V, against 0.58452, -0.01072, -0.04286 and
-0.35217 V here. At ff_cold, the corner with the most cubic, it gives c3 -0.05753 against -0.05758.
+The extracted amplifier agrees with the amp_dc bench on the schematic at every corner (c2 = a2/a1, c3 = a3/a1):
+
+| corner | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| G, amp_dc on the schematic | 0.5845 | 0.5872 | 0.6221 | 0.5587 | 0.5890 |
+| G, here | 0.5845 | 0.5872 | 0.6221 | 0.5587 | 0.5890 |
+| c2 (1/V), amp_dc | -0.0107 | -0.0156 | -0.0149 | -0.0118 | -0.0083 |
+| c2 (1/V), here | -0.0107 | -0.0156 | -0.0149 | -0.0119 | -0.0083 |
+| c3 (1/V^2), amp_dc | -0.0428 | -0.0433 | -0.0664 | -0.0478 | -0.0575 |
+| c3 (1/V^2), here | -0.0429 | -0.0433 | -0.0664 | -0.0478 | -0.0576 |
+| V_OFF (V), amp_dc | 0.3523 | 0.3688 | 0.3543 | 0.3426 | 0.3345 |
+| V_OFF (V), here | 0.3522 | 0.3686 | 0.3542 | 0.3424 | 0.3343 |
 
 ## Against the noise bench
 
