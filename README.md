@@ -293,7 +293,7 @@ against the schematic and against Magic's capacitance.
 | `flow/` | the decoder's flow configuration, constraints and timing report |
 | `benches/` | ngspice decks, one a figure group, the shared parts they include, and the crossed corners; `logic/` holds the decoder's Icarus benches |
 | `model/` | the stage model, its comparators and the bench that drives it |
-| `scripts/` | `talbit_measure.py`, the numpy figures; `make_levels.py`, which writes `benches/levels.inc`; `talbit_logic.py` and `talbit_flow.py`, the logic and flow benches; `talbit_model.py`, which runs the model |
+| `scripts/` | `talbit_measure.py`, the numpy figures; `make_levels.py`, which writes `benches/levels.inc`; `model_params.py`, the stage model's parameters from block runs at one corner; `talbit_model.py`, which runs the model; `talbit_logic.py` and `talbit_flow.py`, the logic and flow benches |
 | `tests/` | pytest tests of the measurements, the model, the decoder and its bench; `tests/cases/faults/` holds the planted faults |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits, and the open items |
 | `notes/` | one note for each design failure met on the way, with its cause and fix |
