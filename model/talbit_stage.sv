@@ -16,13 +16,18 @@ module talbit_stage #(
     parameter real    B3 = 0.0,
     parameter real    TAU_A_NS = 0.45,
     parameter real    TAU_B_NS = 0.45,
-    parameter real    K_ARRAY = 0.75,
+    parameter real    K_A = 0.75,
+    parameter real    K_B = 0.75,
     parameter real    HOLD_NOISE = 0.0,
-    parameter real    AMP_NOISE = 0.0,
+    parameter real    AMP_NOISE_A = 0.0,
+    parameter real    AMP_NOISE_B = 0.0,
     parameter real    RESIDUE_NOISE = 0.0,
     parameter real    CMP_OFFSET_0 = 0.0,
     parameter real    CMP_OFFSET_1 = 0.0,
     parameter real    CMP_OFFSET_2 = 0.0,
+    parameter real    CMP_HYSTERESIS_0 = 0.0,
+    parameter real    CMP_HYSTERESIS_1 = 0.0,
+    parameter real    CMP_HYSTERESIS_2 = 0.0,
     parameter integer SEED = 1
 ) (
     input  real        x,
@@ -118,13 +123,17 @@ module talbit_stage #(
     // The comparators take the outputs 1 ps after ck_cmp so that they read the values seen at the strobe.
     always @(posedge ck_cmp) begin
         settle();
-        seen_a = out_a + gaussian(AMP_NOISE);
-        seen_b = out_b + gaussian(AMP_NOISE);
+        seen_a = out_a + gaussian(AMP_NOISE_A);
+        seen_b = out_b + gaussian(AMP_NOISE_B);
     end
 
     assign #0.001 strobe = ck_cmp;
 
-    talbit_comparators comparators (
+    talbit_comparators #(
+        .HYSTERESIS_0(CMP_HYSTERESIS_0),
+        .HYSTERESIS_1(CMP_HYSTERESIS_1),
+        .HYSTERESIS_2(CMP_HYSTERESIS_2)
+    ) comparators (
         .amp_a(seen_a),
         .amp_b(seen_b),
         .offset_0(CMP_OFFSET_0),
@@ -158,10 +167,10 @@ module talbit_stage #(
     always @(negedge ck_top) begin
         real noisy_a, noisy_b;
         settle();
-        noisy_a = out_a + gaussian(AMP_NOISE);
-        noisy_b = out_b + gaussian(AMP_NOISE);
-        ra = K_ARRAY * (units_a * noisy_a + (8 - units_a) * noisy_b) / 8.0 + gaussian(RESIDUE_NOISE);
-        rb = K_ARRAY * (units_b * noisy_a + (8 - units_b) * noisy_b) / 8.0 + gaussian(RESIDUE_NOISE);
+        noisy_a = out_a + gaussian(AMP_NOISE_A);
+        noisy_b = out_b + gaussian(AMP_NOISE_B);
+        ra = K_A * (units_a * noisy_a + (8 - units_a) * noisy_b) / 8.0 + gaussian(RESIDUE_NOISE);
+        rb = K_B * (units_b * noisy_a + (8 - units_b) * noisy_b) / 8.0 + gaussian(RESIDUE_NOISE);
     end
 
 endmodule

@@ -23,13 +23,18 @@ module talbit_stage_bench #(
     parameter real    B3 = 0.0,
     parameter real    TAU_A_NS = 0.45,
     parameter real    TAU_B_NS = 0.45,
-    parameter real    K_ARRAY = 0.75,
+    parameter real    K_A = 0.75,
+    parameter real    K_B = 0.75,
     parameter real    HOLD_NOISE = 0.0,
-    parameter real    AMP_NOISE = 0.0,
+    parameter real    AMP_NOISE_A = 0.0,
+    parameter real    AMP_NOISE_B = 0.0,
     parameter real    RESIDUE_NOISE = 0.0,
     parameter real    CMP_OFFSET_0 = 0.0,
     parameter real    CMP_OFFSET_1 = 0.0,
     parameter real    CMP_OFFSET_2 = 0.0,
+    parameter real    CMP_HYSTERESIS_0 = 0.0,
+    parameter real    CMP_HYSTERESIS_1 = 0.0,
+    parameter real    CMP_HYSTERESIS_2 = 0.0,
     parameter integer SEED = 1
 );
 
@@ -47,9 +52,12 @@ module talbit_stage_bench #(
     talbit_stage #(
         .A0(A0), .A1(A1), .A2(A2), .A3(A3),
         .B0(B0), .B1(B1), .B2(B2), .B3(B3),
-        .TAU_A_NS(TAU_A_NS), .TAU_B_NS(TAU_B_NS), .K_ARRAY(K_ARRAY),
-        .HOLD_NOISE(HOLD_NOISE), .AMP_NOISE(AMP_NOISE), .RESIDUE_NOISE(RESIDUE_NOISE),
+        .TAU_A_NS(TAU_A_NS), .TAU_B_NS(TAU_B_NS), .K_A(K_A), .K_B(K_B),
+        .HOLD_NOISE(HOLD_NOISE), .AMP_NOISE_A(AMP_NOISE_A), .AMP_NOISE_B(AMP_NOISE_B),
+        .RESIDUE_NOISE(RESIDUE_NOISE),
         .CMP_OFFSET_0(CMP_OFFSET_0), .CMP_OFFSET_1(CMP_OFFSET_1), .CMP_OFFSET_2(CMP_OFFSET_2),
+        .CMP_HYSTERESIS_0(CMP_HYSTERESIS_0), .CMP_HYSTERESIS_1(CMP_HYSTERESIS_1),
+        .CMP_HYSTERESIS_2(CMP_HYSTERESIS_2),
         .SEED(SEED)
     ) stage (.*);
 

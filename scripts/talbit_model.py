@@ -39,6 +39,9 @@ TEST_NOISE_UV = {"hold_in_uv": 150.0, "amp_active_out_uv": 150.0, "residue_ktc_u
 NUMBERS = ["temp_c", "vdd", "v_off_a", "v_off_b", "k_array", "hold_in_uv", "amp_active_out_uv", "residue_ktc_uv"]
 COEFFICIENTS = ["a0", "a1", "a2", "a3"]
 
+# optional, for A and B apart
+SIDES = ["tau_a_ps", "tau_b_ps", "k_a", "k_b", "amp_active_out_a_uv", "amp_active_out_b_uv"]
+
 
 # parameters
 
@@ -73,16 +76,21 @@ def load_parameters(path):
             if name not in params[amplifier]:
                 raise MeasureError(f"{path}: {amplifier} has no {name}")
             check_number(f"{amplifier}.{name}", params[amplifier][name])
-    offsets = params["cmp_offset_mv"]
-    if not isinstance(offsets, list) or len(offsets) != 3:
-        raise MeasureError(f"{path}: cmp_offset_mv must hold three thresholds")
-    for index, value in enumerate(offsets):
-        check_number(f"cmp_offset_mv[{index}]", value)
-    for name in ("tau_ps", "tau_a_ps", "tau_b_ps"):
-        if name in params and not check_number(name, params[name]) > 0:
+    for name in ("cmp_offset_mv", "cmp_hysteresis_mv"):
+        if name not in params:
+            continue
+        if not isinstance(params[name], list) or len(params[name]) != 3:
+            raise MeasureError(f"{path}: {name} must hold a value for each of the three comparators")
+        for index, value in enumerate(params[name]):
+            check_number(f"{name}[{index}]", value)
+    for name in SIDES:
+        if name in params:
+            check_number(name, params[name])
+    for name in ("tau_ps", "tau_a_ps", "tau_b_ps", "k_array", "k_a", "k_b"):
+        if name in params and not params[name] > 0:
             raise MeasureError(f"{path}: {name} must be positive")
-    if not params["k_array"] > 0 or not params["amp_a"]["a1"] > 0 or not params["amp_b"]["a1"] > 0:
-        raise MeasureError(f"{path}: the gains and k_array must be positive")
+    if not params["amp_a"]["a1"] > 0 or not params["amp_b"]["a1"] > 0:
+        raise MeasureError(f"{path}: the amplifiers' gains must be positive")
     # A crosses zero below x = 0 and B above it, so A - B is positive across the range
     if not params["amp_a"]["a0"] > 0 > params["amp_b"]["a0"]:
         raise MeasureError(f"{path}: amp_a must have a positive a0 and amp_b a negative one")
@@ -93,28 +101,40 @@ def v_off(params):
     return (params["v_off_a"] + params["v_off_b"]) / 2
 
 
+def per_side(params, name_a, name_b, common):
+    """A value given for each side, or one for both."""
+    if name_a in params and name_b in params:
+        return params[name_a], params[name_b]
+    return params[common], params[common]
+
+
 def taus_ps(params):
-    if "tau_a_ps" in params:
-        return params["tau_a_ps"], params["tau_b_ps"]
-    return params["tau_ps"], params["tau_ps"]
+    return per_side(params, "tau_a_ps", "tau_b_ps", "tau_ps")
 
 
 def stage_parameters(params, noise=True, seed=1):
     """The stage's SystemVerilog parameters from the JSON parameters."""
     tau_a, tau_b = taus_ps(params)
+    k_a, k_b = per_side(params, "k_a", "k_b", "k_array")
+    noise_a, noise_b = per_side(params, "amp_active_out_a_uv", "amp_active_out_b_uv", "amp_active_out_uv")
+    scale = 1e-6 if noise else 0.0
     values = {f"A{i}": params["amp_a"][f"a{i}"] for i in range(4)}
     values.update({f"B{i}": params["amp_b"][f"a{i}"] for i in range(4)})
     values.update({
         "TAU_A_NS": tau_a * 1e-3,
         "TAU_B_NS": tau_b * 1e-3,
-        "K_ARRAY": params["k_array"],
-        "HOLD_NOISE": params["hold_in_uv"] * 1e-6 if noise else 0.0,
-        "AMP_NOISE": params["amp_active_out_uv"] * 1e-6 if noise else 0.0,
-        "RESIDUE_NOISE": params["residue_ktc_uv"] * 1e-6 if noise else 0.0,
+        "K_A": k_a,
+        "K_B": k_b,
+        "HOLD_NOISE": params["hold_in_uv"] * scale,
+        "AMP_NOISE_A": noise_a * scale,
+        "AMP_NOISE_B": noise_b * scale,
+        "RESIDUE_NOISE": params["residue_ktc_uv"] * scale,
         "SEED": int(seed),
     })
     for index, offset in enumerate(params["cmp_offset_mv"]):
         values[f"CMP_OFFSET_{index}"] = offset * 1e-3
+    for index, hysteresis in enumerate(params.get("cmp_hysteresis_mv", [0.0, 0.0, 0.0])):
+        values[f"CMP_HYSTERESIS_{index}"] = hysteresis * 1e-3
     return values
 
 
@@ -123,11 +143,14 @@ def printed_parameters(params):
     lines = []
     for amplifier in ("amp_a", "amp_b"):
         lines += [f"{amplifier}_{name} = {params[amplifier][name]:.6g}" for name in COEFFICIENTS]
-    tau_a, tau_b = taus_ps(params)
-    lines += [f"{name} = {params[name]:.6g}" for name in ["v_off_a", "v_off_b", "k_array", "hold_in_uv",
-                                                            "amp_active_out_uv", "residue_ktc_uv"]]
-    lines += [f"tau_a_ps = {tau_a:.6g}", f"tau_b_ps = {tau_b:.6g}"]
-    lines += [f"cmp_offset_{index}_mv = {value:.6g}" for index, value in enumerate(params["cmp_offset_mv"])]
+    stage = stage_parameters(params)
+    lines += [f"{name} = {params[name]:.6g}" for name in ["v_off_a", "v_off_b", "hold_in_uv", "residue_ktc_uv"]]
+    lines += [f"tau_a_ps = {stage['TAU_A_NS'] * 1e3:.6g}", f"tau_b_ps = {stage['TAU_B_NS'] * 1e3:.6g}",
+              f"k_a = {stage['K_A']:.6g}", f"k_b = {stage['K_B']:.6g}",
+              f"amp_active_out_a_uv = {stage['AMP_NOISE_A'] * 1e6:.6g}",
+              f"amp_active_out_b_uv = {stage['AMP_NOISE_B'] * 1e6:.6g}"]
+    lines += [f"cmp_offset_{index}_mv = {stage[f'CMP_OFFSET_{index}'] * 1e3:.6g}" for index in range(3)]
+    lines += [f"cmp_hysteresis_{index}_mv = {stage[f'CMP_HYSTERESIS_{index}'] * 1e3:.6g}" for index in range(3)]
     return lines
 
 

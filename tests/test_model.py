@@ -113,7 +113,7 @@ def test_stand_in_parameters_load():
     assert stage["A1"] == pytest.approx(0.58454)
     assert stage["TAU_A_NS"] == pytest.approx(0.30612)
     assert stage["HOLD_NOISE"] == pytest.approx(51.3e-6)
-    assert model.stage_parameters(params, noise=False)["AMP_NOISE"] == 0.0
+    assert model.stage_parameters(params, noise=False)["AMP_NOISE_A"] == 0.0
     assert model.v_off(params) == pytest.approx(0.35233)
 
 
