@@ -252,9 +252,9 @@ The parameters come from block runs at the same corner (`scripts/model_params.py
 | `amp_a`, `amp_b` | a0 to a3 of each amplifier's differential output against x |
 | `v_off_a`, `v_off_b` | the zero crossings, used to reconstruct x_hat |
 | `tau_ps` (or `tau_a_ps`, `tau_b_ps`) | first-order time constant with twelve units of load |
-| `k_array` | residue over amplifier output |
-| `hold_in_uv`, `amp_active_out_uv`, `residue_ktc_uv` | rms noise of the hold capacitors at the input, of one amplifier at its output, and of one residue |
-| `cmp_offset_mv` | threshold errors of the 3:1, 2:2 and 1:3 comparators in mV of (wa A + wb B)/4 |
+| `k_array` (or `k_a`, `k_b`) | residue over amplifier output of the interpolators |
+| `hold_in_uv`, `amp_active_out_uv` (or `_a_uv`, `_b_uv`), `residue_ktc_uv` | rms noise of the hold capacitors at the input, of one amplifier at its output, and of one residue |
+| `cmp_offset_mv`, `cmp_hysteresis_mv` | threshold errors of the 3:1, 2:2 and 1:3 comparators in mV of (wa A + wb B)/4, and how far the last decision moves each switching point |
 
 Behind the model sits an ideal back end that rounds V_OFF f to the converter's 0.586 mV step, so that
 x_hat = V_OFF (-1 + d/4 + f). Its benches in `signoff/talbit.toml` are:
