@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""The real-number stage model in Icarus: the converter's SNDR, its agreement with the transistors, its own tests
-and an ENOB sweep."""
+"""Runs the real-number stage model in Icarus and measures what it converts."""
 
 import argparse
 import json
