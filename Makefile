@@ -9,7 +9,7 @@ comma := ,
 space := $(subst ,, )
 
 .PHONY: all decoder test stage corners mc stage_reverse stage_cm stage_skew crossed th noise startup amp_dc cmp signoff ci pending \
-	layout extract layout_png logic model enob clean
+	layout extract layout_png plots logic model enob clean
 
 all: decoder
 
@@ -125,6 +125,12 @@ extract: build/extracted/talbit_core.m.spice
 build/extracted/talbit_core.m.spice: build/layout/talbit_core.gds scripts/merge_fingers.py
 	$(SIGNOFF) extract signoff/talbit_core.toml talbit_core -D core_extracted=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/talbit_core.spice $@
+
+# datasheet plots from the spec folder of the last whole sign-off run, named after that run
+# (make plots PLOT_RUN="CI run of commit abc1234"); the layout's picture is layout_png
+PLOT_RUN ?= the last whole sign-off run
+plots:
+	$(PYTHON) scripts/talbit_plots.py build/signoff/talbit/spec --out doc --run "$(PLOT_RUN)"
 
 layout_png: layout
 	klayout -zz -rd png=doc/talbit_core_layout.png -r layout/talbit_core.py
