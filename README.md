@@ -58,7 +58,7 @@ estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
 | flow_routed: detailed-route violations | 0 | 0 | routed decoder | met |
 | flow_setup: worst setup slack, 5 % derate | 0 ns | -0.70 (slow) and -0.23 ns (fast), on the select path | routed decoder | open |
 | flow_hold: worst hold slack, 5 % derate | 0 ns | 0.52 (slow) and 0.17 ns (fast) | routed decoder | met |
-| model, agreement, model tests | | not built yet | | open |
+| sndr, agreement, model tests | | not yet in a CI run; single-bench runs in "Stage model" | model, core extracted | sndr met, agreement open at ss_hot |
 
 The logic and flow rows come from `make logic`, not from a CI run. The code register was checked on the
 transistor benches outside CI as well (commit 1f29a50). With the code read at the end of each conversion, the
@@ -264,6 +264,26 @@ x_hat = V_OFF (-1 + d/4 + f). Its benches in `signoff/talbit.toml` are:
 | model | block runs, then 4096 conversions of the 96.875 MHz sine (31 cycles in 64 samples, repeated) with noise, seed 1 | sndr_db, and the parameters used |
 | agree | block runs, the core deck on transistors (core extracted) and the model over the same 32 levels without noise | agreement_mv, interp_err_mv and model_interp_err_mv, model_sine_sndr_db |
 | model_tests | the model alone on made-up amplifiers (G 0.59, V_OFF 0.33 V, k 0.75, tau 450 ps) | linear_err_uv, hd3_err_pct, enob_err_bits |
+
+The figures below come from `signoff sim signoff/talbit.toml BENCH --corner X`, one bench at one corner, on the
+commits of this section (not from a whole CI run). The parameters come from block runs of the extracted core with
+the bias generator, track-and-hold and comparators as schematics. CPU time is the user time of each command,
+block runs included, on the shared 8-core host with two runs at a time.
+
+| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| sndr_db, model (at least 54) | 55.84 | 55.83 | 56.32 | 54.90 | 55.41 |
+| agreement_mv (at most 0.3) | 0.045 | **0.399** | 0.015 | 0.006 | 0.163 |
+| interp_err_mv, transistors, core deck | 0.191 | 0.487 | 0.298 | 0.133 | 0.465 |
+| model_interp_err_mv, no noise | 0.146 | 0.089 | 0.313 | 0.128 | 0.301 |
+| model_sine_sndr_db, no noise, 64 samples | 70.64 | 73.30 | 64.44 | 70.64 | 62.60 |
+| CPU time of the model bench (s) | 88 | 78 | 78 | 77 | 83 |
+| CPU time of the agree bench (s) | 181 | 176 | 183 | 173 | 214 |
+
+At ss_hot the transistors' error steps between windows, which the model cannot do
+(`notes/model-agreement-window-steps.md`). Without its block runs the model itself takes about 4 s. model_tests
+gives linear_err_uv 1.7e-10, hd3_err_pct 0.81 and enob_err_bits 0.017 in 4.6 s, and `make enob` gives 8.97 to
+9.03 bits over the first Nyquist zone at tt (`notes/model-enob.md`).
 
 In model_tests the linear case leads into the 32 levels with the same step, so the memory of the last sample is
 one constant offset that the best fit removes. The cubic case has a3/a1 = 0.1 V^-2 and a 0.3 V sine, whose HD3
