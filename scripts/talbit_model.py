@@ -300,7 +300,8 @@ def parameter_script(folder):
     script = ROOT / "scripts/model_params.py"
     if not script.is_file():
         raise MeasureError(f"{script.relative_to(ROOT)} is missing, so there are no block runs to take parameters from")
-    result = subprocess.run([sys.executable, str(script)], cwd=folder, capture_output=True, text=True)
+    command = [sys.executable, str(script), "--folder", str(Path(folder).resolve())]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
     (Path(folder) / "model_params.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"the parameter script failed: {(result.stdout + result.stderr).strip()[-400:]}")
