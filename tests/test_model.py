@@ -271,3 +271,15 @@ def test_core_deck_takes_its_parts_by_absolute_path(tmp_path):
     assert "v(xcore.xca_dtopp)=0.88" in deck and "v(xcore.xca.dtopn)=0.88" in deck
     assert "$ROOT" not in (tmp_path / "decoder.inc").read_text()
     assert (tmp_path / ".spiceinit").is_file()
+
+
+def test_missing_parameter_script_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(measure.MeasureError):
+        model.parameter_script(tmp_path)
+
+
+def test_agree_without_a_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(measure.MeasureError):
+        model.transistor_levels(tmp_path)
