@@ -8,7 +8,7 @@ are converted in the window above their own.
 
 The agree bench showed it, since it prints the codes where the model and the transistors differ. In its runs at
 the five corners (signoff sim, with the registered decoder) the three levels had codes 1, 3 and 4 on transistors,
-while the model's own comparators gave 0, 1 and 3 except where their hysteresis moved a decision. Each level still lies inside the window it
+while the model's own comparators, which decide against the actual thresholds of each corner, mostly gave 0, 1 and 3. Each level still lies inside the window it
 got, because of the redundancy, so no window miss is counted.
 
 For held levels the model's x_hat does not depend on the window (x_hat = V_OFF (A + B)/(A - B) in every window),
