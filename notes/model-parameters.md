@@ -1,10 +1,11 @@
 # Stage model parameters from block runs
 
 The real-number model of the stage takes its amplifiers, arrays, noise and comparator offsets from block runs at
-the same corner. `scripts/model_params.py` makes them. signoff runs it as the command bench `model_params`, so it
+the same corner. `scripts/model_params.py` makes them. The `model` and `agree` command benches run it first, so it
 simulates the extracted core through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, with the bias generator, the
-track-and-hold and the comparators as schematics, and writes `model_params.json` in the run folder. The bench has
-no row. `signoff sim signoff/talbit.toml model_params --corner X` prints every parameter.
+track-and-hold and the comparators as schematics, and writes `model_params.json` in the run folder. Both benches
+print every parameter (`signoff sim signoff/talbit.toml model --corner X`). The figures below were taken while the
+script also stood as a bench of its own, `model_params`, which had no row and was dropped to save CI time.
 
 ## What is run
 
