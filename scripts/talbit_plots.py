@@ -86,7 +86,7 @@ def plot_all(spec, out, run_name):
     axes.set_ylim(-120, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dB below the tone")
-    axes.set_title(f"x_hat of the 96.875 MHz sine, 64 samples at tt, no noise ({caption})", fontsize=9)
+    axes.set_title(f"Stage x_hat, 96.875 MHz sine, 64 samples, tt ({caption})", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "stage_spectrum.png")
@@ -106,16 +106,23 @@ def plot_all(spec, out, run_name):
     figure.savefig(out / "th_sfdr.png")
     plt.close(figure)
 
-    # start-up at typical
+    # start-up at typical, each output averaged over the clock period as the start-up figures are
     names = ["ck_trk"] + measure.BIAS_OUTPUTS + ["gate_drive"]
     time, columns = measure.read_vectors(corner_files(spec, "startup", "startup.txt")["tt"], names)
+    swing = columns["ck_trk"].max()
+    holds = measure.falling_edges(time, columns["ck_trk"], swing / 2)
+    holds = holds[holds > 100e-12]
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
-    for name in ["vcm", "vrest", "gate_drive"]:
-        upper.plot(time * 1e9, columns[name], linewidth=0.8, label=name)
+    for name in ["vcm", "vrest"]:
+        grid, averaged = measure.period_average(time, columns[name])
+        upper.plot(grid * 1e9, averaged, linewidth=0.9, label=name)
+    upper.plot(holds * 1e9, measure.sample(time, columns["gate_drive"], holds - 100e-12), linewidth=0.9,
+               label="switch gate over input, before each hold")
     upper.set_ylabel("V")
     upper.legend(fontsize=7)
     for name in ["ibias_a", "ibias_b"]:
-        lower.plot(time * 1e9, np.abs(columns[name]) * 1e6, linewidth=0.8, label=name)
+        grid, averaged = measure.period_average(time, np.abs(columns[name]))
+        lower.plot(grid * 1e9, averaged * 1e6, linewidth=0.9, label=name)
     lower.set_ylabel("bias current (uA)")
     lower.set_xlabel("time (ns), supply ramp 0 to 1000 ns")
     lower.legend(fontsize=7)
