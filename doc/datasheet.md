@@ -1,0 +1,148 @@
+# Talbit datasheet
+
+Talbit is the first stage of a 10-bit, 200 MS/s interpolated pipeline ADC on IHP SG13G2 (sg13_lv MOS, rppd and
+cap_cmim, 1.2 V). It samples a 0.6 Vppd differential input on a bootstrapped track-and-hold, resolves two bits with
+one LSB of redundancy in three gate-weighted StrongARM comparators, and hands the next stage two residues whose zero
+crossings bracket the input. The next stage interpolates between them, so the amplifiers' gain drops out when the
+two amplifiers match, and the stage needs neither a high-gain op-amp nor gain calibration. The stage contains its
+own bias generator. The decoder is synthesisable SystemVerilog, placed and routed on sg13g2_stdcell beside it.
+
+The next stage reconstructs the input from the stage's code d and the residues ra and rb as
+
+x_hat = V_OFF (-1 + d/4 + f), with f = ra / (ra - rb) clipped to 0..1.
+
+V_OFF only scales x_hat, because the windows and codes are aligned, so the back end needs no knowledge of it beyond
+the converter's overall gain.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V | analog supply and ground of the stage |
+| inp, inn | in | vcm +/- 0.15 V | differential input, 0.6 Vppd full scale, from a 50 ohm source per side |
+| vcm | out | @VCM@ | common mode of the input and of the residues, from the bias generator; drive the input's common mode from it |
+| ck_trk | in | 0 / vdd, 40 ps edges | track (high, 2.2 ns) and hold (low, 2.8 ns) |
+| ck_cmp | in | 0 / vdd | comparator strobe, rising 0.15 ns into the hold |
+| ck_top | in | 0 / vdd | top plates to vcm while high; its fall samples the residues |
+| ck_bot | in | 0 / vdd | bottom plates on the amplifiers while high, on vrest while low |
+| t0, t1, t2 | out | 0 / vdd | the 3:1, 2:2 and 1:3 comparators, held until the next strobe; to the decoder |
+| sela[7:0], selb[7:0], seld[7:0] | in | 0 / vdd | the units of interpolators a and b and the dummies on amplifier A; from the decoder |
+| rap, ran, rbp, rbn | out | vcm +/- 0.2 V | the two differential residues, valid from ck_bot's fall to the next ck_top's rise; load: the next stage's input pair |
+
+The decoder's pins:
+
+| pin | direction | function |
+|---|---|---|
+| ck_trk | in | the code register loads on its rising edge |
+| rst_n | in | asynchronous reset, active low; clears the code to 0 |
+| thermometer[2:0] | in | t0, t1, t2 |
+| sel_a[7:0], sel_b[7:0], sel_d[7:0] | out | to the stage's sela, selb, seld |
+| code[2:0] | out | the window's code d (0, 1, 3 or 4), registered |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply | 1.14 to 1.26 V |
+| temperature | -40 to 85 C |
+| process | typical, slow and fast sg13_lv MOS, with rppd and cap_cmim at their wcs and bcs corners |
+| sample rate | 200 MS/s, one conversion every 5 ns |
+| input | 0.6 Vppd differential about vcm, 50 ohm per side |
+| clock edges | 40 ps, from kit buffers (sg13g2_buf_4, ck_cmp from sg13g2_buf_8) |
+| residue load | the next stage's input pair with its degeneration and tails, one per residue |
+
+The five corners of every figure below are tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C, resistors
+and capacitors at wcs) and ff_hot and ff_cold (1.26 V, 85 and -40 C, bcs).
+
+## Timing
+
+| time after ck_trk falls (ns) | event |
+|---|---|
+| 0.00 | the input is held |
+| 0.05 | ck_top rises, the top plates go to vcm |
+| 0.15 | ck_cmp rises, the comparators decide |
+| 0.55 | ck_bot rises, the bottom plates go onto the selected amplifiers |
+| 2.46 | ck_top falls, the residues are sampled |
+| 2.58 | ck_bot falls, the bottom plates return to vrest and the residues appear |
+| 2.80 | ck_trk rises and ck_cmp falls, the decoder registers the code |
+
+## Parameters
+
+Every figure below comes from one whole sign-off run at the five corners, @RUN@ (the run column names it).
+Where a limit is not met, its status follows it in parentheses. Min and max are over the
+corners, and typical is tt. Source says what was simulated: the extracted core is Magic's capacitance extraction
+of the drawn amplifiers and interpolators, simulated beside the track-and-hold, comparators and bias generator as
+schematics; the model is the real-number stage model with the parameters of block runs at the same corner.
+
+| parameter | conditions | min | typical | max | limit | source | run |
+|---|---|---|---|---|---|---|---|
+| window misses | 32 held levels and 64 sine samples | 0 | 0 | 0 | 0 | extracted core | @RUNSHORT@ |
+| interpolation error | 32 levels over 0.6 Vppd, input-referred after best-fit gain and offset | 0.29 mV | 0.29 mV | 1.04 mV (ss_cold) | at most 0.59 mV (open at ss_cold) | extracted core | @RUNSHORT@ |
+| interpolation error under mismatch | mean + 3 sigma of 24 fixed seeds, tt |  | 1.21 mV (mean 0.49, sigma 0.24) |  | at most 1.2 mV (open) | extracted core | @RUNSHORT@ |
+| power | converting the 96.875 MHz sine at 200 MS/s | 5.54 mW (ss_hot) | 6.16 mW | 6.88 mW (ff_cold) | at most 6.0 mW at tt (open) | extracted core | @RUNSHORT@ |
+| stage sine SFDR | x_hat of 64 samples of a 96.875 MHz full-scale sine, no noise | 61.8 dB (ff_cold) | 69.3 dB | 70.9 dB | at least 60 dB | extracted core | @RUNSHORT@ |
+| stage sine SNDR | as above, no noise | 59.7 dB (ss_cold) | 64.8 dB | 64.8 dB |  | extracted core | @RUNSHORT@ |
+| T/H SFDR | 96.875 MHz, 64 samples, 50 ohm source, the stage's load | 87.9 dB (ss_hot) | 96.1 dB | 96.1 dB | at least 60 dB (68 dB stretch) | schematic | @RUNSHORT@ |
+| input-referred noise | estimate: .noise of the amplifiers' active devices, kT/C of the residues and hold capacitors, each counted once | 256 uV | 295 uV | 336 uV (ff_hot) | at most 220 uV (out of reach) | schematic | @RUNSHORT@ |
+| converter SNDR | 96.875 MHz sine, 4096 conversions with noise, ideal 8-bit back end | 54.90 dB (ff_hot) | 55.84 dB | 56.32 dB | at least 54 dB | model | @RUNSHORT@ |
+| converter ENOB | as above | 8.83 bit | 8.98 bit | 9.06 bit |  | model | @RUNSHORT@ |
+| model agreement | difference of interpolation errors, model against the core on transistors, 32 levels | 0.006 mV | 0.045 mV | 0.399 mV (ss_hot) | at most 0.3 mV (open at ss_hot) | model, extracted core | @RUNSHORT@ |
+| interpolation error of the core alone | 32 levels, bias generator as a schematic | 0.13 mV | 0.19 mV | 0.50 mV (ss_hot) | at most 0.59 mV (met; open while the bias generator is not drawn) | extracted core | @RUNSHORT@ |
+| bias start-up | from the end of a 1 us supply ramp to 2 % | 262 ns | 324 ns | 618 ns (ss_cold) | at most 1000 ns | schematic | @RUNSHORT@ |
+| bootstrap start-up | gate drive within 2 % after the ramp | 0.07 ns | 0.09 ns | 0.11 ns | at most 1000 ns | schematic | @RUNSHORT@ |
+| bias working point | largest deviation after start-up | 0.03 % | 0.32 % | 0.32 % | at most 10 % | schematic | @RUNSHORT@ |
+| vcm and vrest buffers | least phase margin, plates released and connected | 65.3 deg (ss_cold) | 66.3 deg | 80.3 deg | at least 60 deg | schematic | @RUNSHORT@ |
+| vcm |  | 0.827 V | 0.885 V | 0.945 V |  | schematic | @RUNSHORT@ |
+| vrest |  | 0.872 V | 0.952 V | 1.033 V |  | schematic | @RUNSHORT@ |
+| amplifier offset V_OFF | input-referred | 0.334 V (ff_cold) | 0.352 V | 0.369 V | at least 0.315 V | schematic | @RUNSHORT@ |
+| amplifier gain G | differential, with 12 units of load | 0.559 | 0.585 | 0.622 |  | schematic | @RUNSHORT@ |
+| amplifier headroom | least V_DS - V_DSAT of pair and tails, x over +/-0.3 V | 51.9 mV (ss_hot) | 102.6 mV | 152.0 mV | at least 50 mV | schematic | @RUNSHORT@ |
+| amplifier linearity | \|c3 - c2/V_OFF\| | 0.001 V^-2 | 0.012 V^-2 | 0.033 V^-2 (ff_cold) | at most 0.034 V^-2 | schematic | met |
+| amplifier time constant | with 12 units, A | 322 ps | 406 ps | 499 ps |  | extracted core | @RUNSHORT@ |
+| interpolator attenuation k | residue over amplifier output | 0.627 | 0.653 | 0.677 |  | extracted core | @RUNSHORT@ |
+| span drift | change of ra - rb over the levels, less its even part | 0.06 % | 0.28 % | 0.36 % (ff_cold) | at most 0.02 % (open) | extracted core | @RUNSHORT@ |
+| comparator decision | 1 mV about the 3:1 threshold, ss_cold |  | 469 ps |  | at most 250 ps (open) | schematic | @RUNSHORT@ |
+| decoder bench | failures over 6,000 conversions with comparator offsets |  | 0 |  | 0 | RTL | @RUNSHORT@ |
+| decoder reset | unknown output bits after reset |  | 0 |  | 0 | RTL, Icarus | @RUNSHORT@ |
+| decoder route | detailed-route violations |  | 0 |  | 0 | routed | @RUNSHORT@ |
+| decoder setup slack | slow and fast Liberty corner, 5 % derate | -0.70 ns (slow) |  | -0.23 ns (fast) | at least 0 (open) | routed | @RUNSHORT@ |
+| decoder hold slack | as above | 0.17 ns (fast) |  | 0.52 ns (slow) | at least 0 | routed | @RUNSHORT@ |
+| core area | both amplifiers and both interpolators |  | 186,080 um^2 |  |  | layout | @RUNSHORT@ |
+
+## Curves
+
+The plots are made by `make plots` from the spec folder of the same run, and the layout's picture by
+`make layout_png`.
+
+The interpolation error after the best-fit line at each held level shows the amplifiers' cubic as a gentle S at
+every corner. The one point at ss_cold near x = -9 mV is the level next to the middle comparator's threshold,
+which that comparator decides late, so its selects move after the plates have connected.
+
+![interpolation error over the levels](interp_error.png)
+
+The stage's own x_hat of the near-Nyquist sine, without noise, at tt. With 64 samples every harmonic folds onto
+one of the 32 bins shown.
+
+![stage sine spectrum](stage_spectrum.png)
+
+![T/H SFDR over the corners](th_sfdr.png)
+
+Start-up at tt from a supply ramp of 1 us. The bias currents, vcm and vrest are averaged over each clock period,
+and the bootstrapped switch's gate drive is read just before each hold.
+
+![start-up](startup.png)
+
+The drawn core. A and its array a are on the left and their mirror image B and b on the right, with the amplifiers
+at the bottom, the shared clock block on the axis and each array's switch rows and common-centroid capacitors above
+it.
+
+![core layout](talbit_core_layout.png)
+
+The model's ENOB over the first Nyquist zone at tt, from `make enob` (@ENOBRUN@), with the parameters of the block
+runs of the extracted core. Each point converts 2048 samples with noise, which alone moves the SNDR by about 0.1 dB.
+
+@ENOB@
+
+## Open items
+
+@OPEN@
