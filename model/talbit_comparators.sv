@@ -1,7 +1,8 @@
 // Sub-ADC of the stage model: three gate-weighted comparators on the amplifier outputs. Comparator i weighs
 // A and B by (3 - i):(1 + i) and so decides x against -V_OFF/2, 0 and +V_OFF/2. Each one takes its decision
 // on the rising strobe and holds it while the strobe is low, as the set-reset output of talbit_cmp does.
-// The offsets are in volts of weighted input, (wa A + wb B)/4, the form in which the cmp bench measures them.
+// The offsets are in volts of weighted input, (wa A + wb B)/4, and are added before the sign is taken, so each
+// is minus the error of the switching point that the cmp bench reports as threshold_err_mv.
 // A comparator leans towards the decision it did not take last time: the hysteresis raises its switching point
 // after a high decision and lowers it after a low one.
 `timescale 1ns / 1ps

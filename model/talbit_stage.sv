@@ -1,6 +1,6 @@
 // Real-number model of the Talbit stage. The track-and-hold takes x at the falling ck_trk, two amplifiers
 // with offsets of +V_OFF and -V_OFF settle toward their polynomial of the held value, the comparators and the
-// real decoder pick the window at ck_cmp, and the interpolators sample k (m A + (8 - m) B)/8 when ck_top falls.
+// real decoder pick the window at ck_cmp, and the interpolators sample -k (m A + (8 - m) B)/8 when ck_top falls.
 // Noise enters where it arises: kT/C on the hold capacitors, each amplifier's own noise at its output, and kT/C
 // on each residue, all from one seeded generator.
 `timescale 1ns / 1ps
@@ -169,8 +169,8 @@ module talbit_stage #(
         settle();
         noisy_a = out_a + gaussian(AMP_NOISE_A);
         noisy_b = out_b + gaussian(AMP_NOISE_B);
-        ra = K_A * (units_a * noisy_a + (8 - units_a) * noisy_b) / 8.0 + gaussian(RESIDUE_NOISE);
-        rb = K_B * (units_b * noisy_a + (8 - units_b) * noisy_b) / 8.0 + gaussian(RESIDUE_NOISE);
+        ra = -K_A * (units_a * noisy_a + (8 - units_a) * noisy_b) / 8.0 + gaussian(RESIDUE_NOISE);
+        rb = -K_B * (units_b * noisy_a + (8 - units_b) * noisy_b) / 8.0 + gaussian(RESIDUE_NOISE);
     end
 
 endmodule

@@ -240,7 +240,8 @@ kT/C. Each amplifier is a cubic in its input, A(x) = a0 + a1 x + a2 x^2 + a3 x^3
 crossing at +V_OFF, and its output settles toward that value with its time constant from wherever it was, so the
 last sample leaves its trace exactly as in the circuit. The comparators (`model/talbit_comparators.sv`) read the
 outputs at ck_cmp with their threshold errors, the decoder is the real `rtl/talbit_decoder.sv`, and when ck_top
-falls each interpolator takes k (m A + (8 - m) B)/8, with m the ones of its select. Each amplifier's own noise is
+falls each interpolator takes -k (m A + (8 - m) B)/8, with m the ones of its select, as the circuit does once its
+bottom plates return to vrest (the sign cancels in f). Each amplifier's own noise is
 drawn afresh at every instant that reads it, and each residue gets its own kT/C. The time constants scale with the
 units each amplifier drives, so a decoder that loaded A and B unequally would show as an error.
 
@@ -280,7 +281,8 @@ block runs included, on the shared 8-core host with two runs at a time.
 | CPU time of the model bench (s) | 88 | 78 | 78 | 77 | 83 |
 | CPU time of the agree bench (s) | 181 | 176 | 183 | 173 | 214 |
 
-At ss_hot the transistors' error steps between windows, which the model cannot do
+At ss_hot the transistors' error steps between windows, which the model cannot do. The step is made by the
+amplifiers, whose settling after the bottom plates connect depends on the window, and not by the next stage's load
 (`notes/model-agreement-window-steps.md`). Without its block runs the model itself takes about 4 s. model_tests
 gives linear_err_uv 1.7e-10, hd3_err_pct 0.81 and enob_err_bits 0.017 in 4.6 s, and `make enob` gives 8.97 to
 9.03 bits over the first Nyquist zone at tt (`notes/model-enob.md`).

@@ -28,3 +28,7 @@ sign, therefore changes the span at the outer thresholds and cancels at the midd
 of the finding. A smaller input pair in the amplifier, and so in its copy that loads the residues, makes the
 step smaller. In the stage exploration runs with the present arrays the steps fitted across the three
 thresholds are +0.04, -0.06 and -0.13 % at ss_hot, within the slow gain drift of those short runs.
+
+On the extracted core at ss_hot the load is not what steps. There the step from window 0 to 1 stays at +0.20 mV
+with the next stage replaced by linear capacitors, and it comes from the amplifiers' settling after the bottom
+plates connect ("Model against transistors: the steps between windows", section Cause).

@@ -56,8 +56,8 @@ two previous decisions, and the hysteresis is half their difference.
 | cmp_hysteresis_mv, 1:3 | 9.88 | 5.29 | 4.50 | 16.89 | 16.62 |
 
 B is A's mirror image in the layout, so its extracted netlist gives the same curve with a0 and a2 of opposite
-sign to the last digit. The residue comes out as -k times the amplifier output it held, which the model's
-f = ra/(ra - rb) does not see.
+sign to the last digit. The residue comes out as -k times the amplifier output it held, and the model gives it
+the same sign, although f = ra/(ra - rb) does not see it.
 
 The extracted amplifier agrees with the amp_dc bench on the schematic at every corner (c2 = a2/a1, c3 = a3/a1):
 
