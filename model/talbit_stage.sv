@@ -1,7 +1,6 @@
 // Real-number model of the Talbit stage. The track-and-hold takes x at the falling ck_trk, two amplifiers
 // with offsets of +V_OFF and -V_OFF settle toward their polynomial of the held value, the comparators and the
-// real decoder pick the window at ck_cmp, and the interpolators sample -k (m A + (8 - m) B)/8 when ck_top falls,
-// with A and B shifted by the window's own settling error.
+// real decoder pick the window at ck_cmp, and the interpolators sample -k (m A + (8 - m) B)/8 when ck_top falls.
 // Noise enters where it arises: kT/C on the hold capacitors, each amplifier's own noise at its output, and kT/C
 // on each residue, all from one seeded generator.
 `timescale 1ns / 1ps
@@ -23,14 +22,6 @@ module talbit_stage #(
     parameter real    AMP_NOISE_A = 0.0,
     parameter real    AMP_NOISE_B = 0.0,
     parameter real    RESIDUE_NOISE = 0.0,
-    parameter real    RELEASE_SHIFT_A_0 = 0.0,
-    parameter real    RELEASE_SHIFT_A_1 = 0.0,
-    parameter real    RELEASE_SHIFT_A_3 = 0.0,
-    parameter real    RELEASE_SHIFT_A_4 = 0.0,
-    parameter real    RELEASE_SHIFT_B_0 = 0.0,
-    parameter real    RELEASE_SHIFT_B_1 = 0.0,
-    parameter real    RELEASE_SHIFT_B_3 = 0.0,
-    parameter real    RELEASE_SHIFT_B_4 = 0.0,
     parameter real    CMP_OFFSET_0 = 0.0,
     parameter real    CMP_OFFSET_1 = 0.0,
     parameter real    CMP_OFFSET_2 = 0.0,
@@ -80,23 +71,6 @@ module talbit_stage #(
 
     function automatic real transfer_b(input real v);
         return B0 + v * (B1 + v * (B2 + v * B3));
-    endfunction
-
-    // Output shifts at the release by window, picked by the units of array a on A. The amplifiers are still
-    // settling from the kick of the bottom plates when the top plates are released, and how far they have come
-    // depends on which units each one drives.
-    function automatic real release_shift(input integer units, input real shift_0, input real shift_1,
-                                          input real shift_3, input real shift_4);
-        case (units)
-            8: return shift_0;
-            7: return shift_1;
-            5: return shift_3;
-            4: return shift_4;
-            default: begin
-                $display("error: %0d units of array a on A is no window", units);
-                return 0.0;
-            end
-        endcase
     endfunction
 
     // Each amplifier's time constant is scaled by the units it drives, so a decoder that leaves A and B with
@@ -193,10 +167,8 @@ module talbit_stage #(
     always @(negedge ck_top) begin
         real noisy_a, noisy_b;
         settle();
-        noisy_a = out_a + gaussian(AMP_NOISE_A)
-            + release_shift(units_a, RELEASE_SHIFT_A_0, RELEASE_SHIFT_A_1, RELEASE_SHIFT_A_3, RELEASE_SHIFT_A_4);
-        noisy_b = out_b + gaussian(AMP_NOISE_B)
-            + release_shift(units_a, RELEASE_SHIFT_B_0, RELEASE_SHIFT_B_1, RELEASE_SHIFT_B_3, RELEASE_SHIFT_B_4);
+        noisy_a = out_a + gaussian(AMP_NOISE_A);
+        noisy_b = out_b + gaussian(AMP_NOISE_B);
         ra = -K_A * (units_a * noisy_a + (8 - units_a) * noisy_b) / 8.0 + gaussian(RESIDUE_NOISE);
         rb = -K_B * (units_b * noisy_a + (8 - units_b) * noisy_b) / 8.0 + gaussian(RESIDUE_NOISE);
     end

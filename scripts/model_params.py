@@ -57,20 +57,20 @@ Rcn dn vcm 1meg noisy=0
 Rsp dp hp 50 noisy=0
 Rsn dn hn 50 noisy=0
 
-* plates connected and top plates at vcm, both released in the transient, then one conversion a window
-Vck_top ck_top 0 dc {{vdd}} pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0{top_cycles})
-Vck_bot ck_bot 0 dc {{vdd}} pwl(0 {{vdd}} {rest} {{vdd}} {rest_end} 0{bottom_cycles})
+* plates connected and top plates at vcm, both released in the transient
+Vck_top ck_top 0 dc {{vdd}} pwl(0 {{vdd}} {release} {{vdd}} {release_end} 0)
+Vck_bot ck_bot 0 dc {{vdd}} pwl(0 {{vdd}} {rest} {{vdd}} {rest_end} 0)
 
-* window 0 until the conversions: array a all on A, array b half on each, dummies on B, so each amplifier
-* drives 12 units
-Vsela_low sela_low 0 {{vdd}}
+* window 0: array a all on A, array b half on each, dummies on B, so each amplifier drives 12 units
+Vsela sela 0 {{vdd}}
+Vselb_low selb_low 0 {{vdd}}
 Vselb_high selb_high 0 0
-{selects}
+Vseld seld 0 0
 
 Xcore vdd 0 hp hn ibias_a ibias_b
-+ sela_low sela_low sela_low sela_low sela4 sela5 sela6 sela7
-+ selb0 selb1 selb2 selb3 selb_high selb_high selb_high selb_high
-+ seld0 seld1 seld2 seld3 seld0 seld1 seld2 seld3
++ sela sela sela sela sela sela sela sela
++ selb_low selb_low selb_low selb_low selb_high selb_high selb_high selb_high
++ seld seld seld seld seld seld seld seld
 + ck_top ck_bot vcm vrest oap oan obp obn rap ran rbp rbn talbit_core
 
 * comparator loads on the amplifier outputs, estimated
@@ -130,8 +130,7 @@ let ha = mag(v(oap)-v(oan))
 let hb = mag(v(obp)-v(obn))
 wrdata amp_ac.txt ha hb
 
-* residues: top plates released, a step of x, a charge on each plate, bottom plates back to vrest, then one
-* conversion in each window at the same x
+* residues: top plates released, a step of x, a charge on each plate, bottom plates back to vrest
 * Starting from the working point with every switch closed avoids one with floating plates, which took the
 * transient fallback at ss_hot.
 tran 10p {stop}
@@ -159,52 +158,11 @@ X_STEP = 0.02
 TOP_CHARGE = 5e-15
 HOLD_CHARGE = 20e-15
 
-# conversions after the residue transient, in the stage's clock phases from the start of each hold
-# The first one settles the plates after the long release, and the windows follow in the decoder's order.
-CYCLE_START = 10e-9
-PERIOD = 5e-9
-CYCLE_WINDOWS = [0, 0, 1, 3, 4]
-TOP_RISE, BOTTOM_RISE, TOP_FALL, BOTTOM_FALL = 0.05e-9, 0.55e-9, 2.44e-9, 2.56e-9
-SELECT_LEAD = 1e-9
-READ_AT = 4.9e-9
-WINDOW_END = CYCLE_START + len(CYCLE_WINDOWS) * PERIOD
-
-# units of arrays a and b on A and dummies on A in each array, by window
-WINDOW_UNITS = {0: (8, 4, 0), 1: (7, 3, 1), 3: (5, 1, 3), 4: (4, 0, 4)}
-
 
 def current_pulse(charge):
     current = charge / PULSE_WIDTH
     return (f"pwl(0 0 {PULSE_AT:g} 0 {PULSE_AT + EDGE / 2:g} {current:g} {PULSE_AT + PULSE_WIDTH:g} {current:g} "
             f"{PULSE_AT + PULSE_WIDTH + EDGE / 2:g} 0)")
-
-
-def clock_cycles(rise, fall):
-    """The pwl points of one clock phase over the conversions, rising and falling at these times into each."""
-    points = []
-    for cycle in range(len(CYCLE_WINDOWS)):
-        start = CYCLE_START + cycle * PERIOD
-        points += [f"{start + rise:g} 0", f"{start + rise + EDGE:g} {{vdd}}", f"{start + fall:g} {{vdd}}",
-                   f"{start + fall + EDGE:g} 0"]
-    return " " + " ".join(points)
-
-
-def select_sources():
-    """The selects that change between windows, each high in the conversions whose window wants it."""
-    wanted = {f"sela{unit}": lambda units, unit=unit: units[0] > unit for unit in range(4, 8)}
-    wanted.update({f"selb{unit}": lambda units, unit=unit: units[1] > unit for unit in range(4)})
-    wanted.update({f"seld{unit}": lambda units, unit=unit: units[2] > unit for unit in range(4)})
-    lines = []
-    for name, high in wanted.items():
-        level = ["{vdd}" if high(WINDOW_UNITS[0]) else "0"]
-        points = [f"0 {level[0]}"]
-        for cycle, window in enumerate(CYCLE_WINDOWS):
-            change = CYCLE_START + cycle * PERIOD - SELECT_LEAD
-            now = "{vdd}" if high(WINDOW_UNITS[window]) else "0"
-            points += [f"{change:g} {level[-1]}", f"{change + EDGE:g} {now}"]
-            level.append(now)
-        lines.append(f"V{name} {name} 0 pwl({' '.join(points)})")
-    return "\n".join(lines).replace("{vdd}", "{{vdd}}")
 
 
 def core_deck(header, netlist, root=ROOT):
@@ -213,10 +171,7 @@ def core_deck(header, netlist, root=ROOT):
                             sweep_step=SWEEP_STEP, step_at=f"{STEP_AT:g}", step_end=f"{STEP_AT + EDGE:g}",
                             step=f"{X_STEP:g}", release=f"{RELEASE:g}", release_end=f"{RELEASE + EDGE:g}",
                             rest=f"{REST:g}", rest_end=f"{REST + EDGE:g}", top_pulse=current_pulse(TOP_CHARGE),
-                            hold_pulse=current_pulse(HOLD_CHARGE), stop=f"{WINDOW_END:g}",
-                            top_cycles=clock_cycles(TOP_RISE, TOP_FALL).replace("{vdd}", "{{vdd}}"),
-                            bottom_cycles=clock_cycles(BOTTOM_RISE, BOTTOM_FALL).replace("{vdd}", "{{vdd}}"),
-                            selects=select_sources()).replace("{{vdd}}", "{vdd}")
+                            hold_pulse=current_pulse(HOLD_CHARGE), stop=f"{STOP:g}")
 
 
 def residue_figures(time, columns):
@@ -249,42 +204,6 @@ def residue_figures(time, columns):
         "c_hold_ff": HOLD_CHARGE / hold_step * 1e15,
         "residue_gain_a": residue / at("oa", before),
     }
-
-
-def window_shifts(time, columns, k_a, k_b):
-    """How far each amplifier's output, as the arrays take it at the release, moves from its window 0 value in each
-    window, in mV.
-
-    The residues of each conversion give both outputs, because ra = -k_a (m_a A + (8 - m_a) B)/8 and rb likewise
-    with m_b = m_a - 4. The first conversion only settles the plates, and the second is the window 0 reference.
-    """
-    outputs = {}
-    for cycle, window in enumerate(CYCLE_WINDOWS):
-        if cycle == 0:
-            continue
-        instant = CYCLE_START + cycle * PERIOD + READ_AT
-        ra, rb = (measure.sample(time, columns[name], [instant])[0] for name in ("ra", "rb"))
-        units_a, units_b, _ = WINDOW_UNITS[window]
-        weights = np.array([[units_a, 8 - units_a], [units_b, 8 - units_b]]) / 8
-        amp_a, amp_b = np.linalg.solve(weights, [-ra / k_a, -rb / k_b])
-        if not (amp_a > 0 > amp_b):
-            raise MeasureError(f"window {window}: the residues give A = {amp_a:.4g} and B = {amp_b:.4g} V, which "
-                               "do not bracket the input")
-        outputs.setdefault(window, (amp_a, amp_b))
-    if sorted(outputs) != sorted(WINDOW_UNITS):
-        raise MeasureError(f"conversions in windows {sorted(outputs)} only")
-    reference_a, reference_b = outputs[0]
-    shifts = {"release_shift_a_mv": [], "release_shift_b_mv": []}
-    for window in sorted(WINDOW_UNITS):
-        amp_a, amp_b = outputs[window]
-        shifts["release_shift_a_mv"].append((amp_a - reference_a) * 1e3)
-        shifts["release_shift_b_mv"].append((amp_b - reference_b) * 1e3)
-    # a shift of more than a few per cent of the output means a wrong window or a run that did not settle
-    limit = 0.03 * min(reference_a, -reference_b) * 1e3
-    worst = max(abs(value) for values in shifts.values() for value in values)
-    if worst > limit:
-        raise MeasureError(f"a shift of {worst:.3g} mV between windows, more than {limit:.3g} mV")
-    return shifts
 
 
 def table_source(name, node, control, x, level):
@@ -601,8 +520,6 @@ def parameters(values, sweep, response, noise, thresholds, corner, temperature, 
         "amp_active_out_uv": (active[0] + active[1]) / 2 * 1e6,
         "amp_active_out_a_uv": active[0] * 1e6, "amp_active_out_b_uv": active[1] * 1e6,
         "residue_ktc_uv": math.sqrt(2 * kt / c_top) * 1e6,
-        "release_shift_a_mv": list(values["release_shift_a_mv"]),
-        "release_shift_b_mv": list(values["release_shift_b_mv"]),
         "cmp_offset_mv": [value * 1e3 for value in offsets],
         "cmp_hysteresis_mv": [value * 1e3 for value in hysteresis],
         "in_noise_estimate_uv": math.sqrt(sum(parts.values())) * 1e6,
@@ -617,9 +534,6 @@ def parameters(values, sweep, response, noise, thresholds, corner, temperature, 
             "The residues are ra = -k (m_a A + (8 - m_a) B)/8 once the bottom plates are back at vrest "
             "(residue_gain_a is ra over A when array a, all on A, was released); the sign cancels in "
             "f = ra/(ra - rb).",
-            "release_shift_a_mv and release_shift_b_mv give, for windows 0, 1, 3 and 4, how far A and B as the "
-            "arrays take them at the release lie from their window 0 values, read from the residues of one "
-            "conversion in each window at the same x.",
             "cmp_hysteresis is half the shift of that switching point from a low to a high previous decision, "
             "positive when a high decision makes the next one switch at a higher input.",
         ],
@@ -667,7 +581,6 @@ def main(argv=None):
         values = measure.read_values(log, ["noise_a_total_v", "noise_b_total_v"])
         time, columns = measure.read_vectors(folder / "residue.txt", ["oa", "ob", "ra", "rb", "hold"])
         values.update(residue_figures(time, columns))
-        values.update(window_shifts(time, columns, values["k_a"], values["k_b"]))
         sweep = read_sweep(folder / "amp_dc.txt")
         frequency, response = measure.read_vectors(folder / "amp_ac.txt", ["ha", "hb"])
         response["frequency"] = frequency

@@ -41,10 +41,6 @@ COEFFICIENTS = ["a0", "a1", "a2", "a3"]
 # optional, for A and B apart
 SIDES = ["tau_a_ps", "tau_b_ps", "k_a", "k_b", "amp_active_out_a_uv", "amp_active_out_b_uv"]
 
-# optional, each amplifier's output shift at the release in windows 0, 1, 3 and 4
-SHIFTS = ["release_shift_a_mv", "release_shift_b_mv"]
-WINDOWS = [0, 1, 3, 4]
-
 
 # parameters
 
@@ -84,13 +80,6 @@ def load_parameters(path):
             continue
         if not isinstance(params[name], list) or len(params[name]) != 3:
             raise MeasureError(f"{path}: {name} must hold a value for each of the three comparators")
-        for index, value in enumerate(params[name]):
-            check_number(f"{name}[{index}]", value)
-    for name in SHIFTS:
-        if name not in params:
-            continue
-        if not isinstance(params[name], list) or len(params[name]) != len(WINDOWS):
-            raise MeasureError(f"{path}: {name} must hold a value for each of the windows {WINDOWS}")
         for index, value in enumerate(params[name]):
             check_number(f"{name}[{index}]", value)
     for name in SIDES:
@@ -141,10 +130,6 @@ def stage_parameters(params, noise=True, seed=1):
         "RESIDUE_NOISE": params["residue_ktc_uv"] * scale,
         "SEED": int(seed),
     })
-    for side in ("a", "b"):
-        shifts = params.get(f"release_shift_{side}_mv", [0.0] * len(WINDOWS))
-        for window, shift in zip(WINDOWS, shifts):
-            values[f"RELEASE_SHIFT_{side.upper()}_{window}"] = shift * 1e-3
     for index, offset in enumerate(params["cmp_offset_mv"]):
         values[f"CMP_OFFSET_{index}"] = offset * 1e-3
     for index, hysteresis in enumerate(params.get("cmp_hysteresis_mv", [0.0, 0.0, 0.0])):
@@ -163,8 +148,6 @@ def printed_parameters(params):
               f"k_a = {stage['K_A']:.6g}", f"k_b = {stage['K_B']:.6g}",
               f"amp_active_out_a_uv = {stage['AMP_NOISE_A'] * 1e6:.6g}",
               f"amp_active_out_b_uv = {stage['AMP_NOISE_B'] * 1e6:.6g}"]
-    lines += [f"release_shift_{side}_{window}_mv = {stage[f'RELEASE_SHIFT_{side.upper()}_{window}'] * 1e3:.6g}"
-              for side in ("a", "b") for window in WINDOWS]
     lines += [f"cmp_offset_{index}_mv = {stage[f'CMP_OFFSET_{index}'] * 1e3:.6g}" for index in range(3)]
     lines += [f"cmp_hysteresis_{index}_mv = {stage[f'CMP_HYSTERESIS_{index}'] * 1e3:.6g}" for index in range(3)]
     return lines

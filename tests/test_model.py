@@ -260,41 +260,6 @@ def test_comparator_offset_past_the_redundancy_misses_windows(tmp_path):
     assert figures["window_misses"] > 0
 
 
-@pytest.mark.parametrize("shift_mv", [0.5, -1.0])
-def test_release_shift_moves_x_hat_in_its_own_window_only(tmp_path, shift_mv):
-    # the same shift on A and B in window 1 moves f by shift/(G V_OFF), so x_hat moves by shift/G
-    params = model.synthetic_parameters()
-    _, code, clean = model.level_figures(params, tmp_path, "clean", ramp_lead=True)
-    params["release_shift_a_mv"] = [0.0, shift_mv, 0.0, 0.0]
-    params["release_shift_b_mv"] = [0.0, shift_mv, 0.0, 0.0]
-    _, shifted_code, shifted = model.level_figures(params, tmp_path, "shifted", ramp_lead=True)
-    assert np.array_equal(code, shifted_code) and set(code.tolist()) == {0, 1, 3, 4}
-    expected = np.where(code == 1, shift_mv * 1e-3 / model.TEST_GAIN, 0.0)
-    assert np.allclose(shifted - clean, expected, atol=1e-12)
-
-
-def test_release_shift_on_one_amplifier_is_kept_apart(tmp_path):
-    # 1 mV on A alone in window 4 (four units of a on A, none of b) moves ra only, by -k/2 mV
-    params = model.synthetic_parameters()
-    params["release_shift_a_mv"] = [0.0, 0.0, 0.0, 1.0]
-    x, code, ra, rb = model.run_model(tmp_path, "a_only", model.stage_parameters(params, noise=False),
-                                      mode="levels", count=32, skip=3, ramp_lead=1)
-    params["release_shift_a_mv"] = [0.0, 0.0, 0.0, 0.0]
-    _, _, clean_ra, clean_rb = model.run_model(tmp_path, "clean", model.stage_parameters(params, noise=False),
-                                               mode="levels", count=32, skip=3, ramp_lead=1)
-    assert np.allclose(ra - clean_ra, np.where(code == 4, -model.TEST_K * 0.5e-3, 0.0), atol=1e-12)
-    assert np.allclose(rb, clean_rb, atol=1e-15)
-
-
-def test_release_shift_needs_a_value_for_each_window(tmp_path):
-    params = model.synthetic_parameters()
-    params["release_shift_b_mv"] = [0.0, 0.1, 0.2]
-    path = tmp_path / "model_params.json"
-    path.write_text(json.dumps(params))
-    with pytest.raises(measure.MeasureError):
-        model.load_parameters(path)
-
-
 def test_core_deck_takes_its_parts_by_absolute_path(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")

@@ -114,76 +114,6 @@ def test_residue_run_too_short_fails():
         params.residue_figures(time[keep], {name: values[keep] for name, values in columns.items()})
 
 
-# window shifts
-
-def window_run(shift_a=(0.0, 0.3e-3, 0.6e-3, 1.0e-3), shift_b=(0.0, 0.4e-3, 0.0, -0.5e-3), k_a=0.68, k_b=0.67,
-               amp_a=0.23, amp_b=-0.19, end=params.WINDOW_END):
-    """Residues of the conversions after the residue transient, each held over its own period."""
-    time = np.arange(0, end + 1e-12, 10e-12)
-    ra, rb = np.zeros_like(time), np.zeros_like(time)
-    order = sorted(params.WINDOW_UNITS)
-    for cycle, window in enumerate(params.CYCLE_WINDOWS):
-        start = params.CYCLE_START + cycle * params.PERIOD
-        inside = (time >= start) & (time < start + params.PERIOD)
-        units_a, units_b, _ = params.WINDOW_UNITS[window]
-        a = amp_a + shift_a[order.index(window)]
-        b = amp_b + shift_b[order.index(window)]
-        ra[inside] = -k_a * (units_a * a + (8 - units_a) * b) / 8
-        rb[inside] = -k_b * (units_b * a + (8 - units_b) * b) / 8
-    return time, {"ra": ra, "rb": rb}
-
-
-def test_window_shifts_are_read_from_the_residues():
-    shifts = params.window_shifts(*window_run(), 0.68, 0.67)
-    assert shifts["release_shift_a_mv"] == pytest.approx([0.0, 0.3, 0.6, 1.0], abs=1e-9)
-    assert shifts["release_shift_b_mv"] == pytest.approx([0.0, 0.4, 0.0, -0.5], abs=1e-9)
-
-
-@pytest.mark.parametrize("scale", [2.0, -1.0])
-def test_window_shifts_follow_their_size_and_sign(scale):
-    shift_a, shift_b = [0.0, 0.3e-3, 0.6e-3, 1.0e-3], [0.0, 0.4e-3, 0.0, -0.5e-3]
-    shifts = params.window_shifts(*window_run([scale * value for value in shift_a],
-                                              [scale * value for value in shift_b]), 0.68, 0.67)
-    assert shifts["release_shift_a_mv"] == pytest.approx([scale * value * 1e3 for value in shift_a], abs=1e-9)
-    assert shifts["release_shift_b_mv"] == pytest.approx([scale * value * 1e3 for value in shift_b], abs=1e-9)
-
-
-def test_window_shifts_of_a_and_b_are_kept_apart():
-    shifts = params.window_shifts(*window_run(shift_a=(0, 0, 0, 0), shift_b=(0, 0.4e-3, 0, 0)), 0.68, 0.67)
-    assert shifts["release_shift_a_mv"] == pytest.approx([0, 0, 0, 0], abs=1e-9)
-    assert shifts["release_shift_b_mv"] == pytest.approx([0, 0.4, 0, 0], abs=1e-9)
-
-
-def test_window_shifts_need_every_conversion():
-    time, columns = window_run()
-    keep = time < params.WINDOW_END - params.PERIOD
-    with pytest.raises(measure.MeasureError):
-        params.window_shifts(time[keep], {name: values[keep] for name, values in columns.items()}, 0.68, 0.67)
-
-
-def test_window_shifts_of_inverted_residues_fail():
-    time, columns = window_run()
-    with pytest.raises(measure.MeasureError):
-        params.window_shifts(time, {name: -values for name, values in columns.items()}, 0.68, 0.67)
-
-
-def test_window_shifts_beyond_a_settling_error_fail():
-    with pytest.raises(measure.MeasureError):
-        params.window_shifts(*window_run(shift_a=(0, 0.03, 0, 0)), 0.68, 0.67)
-
-
-def test_core_deck_steps_through_the_windows():
-    deck = params.core_deck("header.spice", "cells.spice")
-    assert "{{" not in deck and "}}" not in deck
-    top = next(line for line in deck.splitlines() if line.startswith("Vck_top"))
-    assert top.count("{vdd}") == 3 + 2 * len(params.CYCLE_WINDOWS)
-    selects = [line for line in deck.splitlines() if line.startswith(("Vsela", "Vselb", "Vseld"))]
-    assert len(selects) == 2 + 12
-    # window 4 puts every dummy on A, so the last dummy select rises before the last conversion only
-    last_dummy = next(line for line in selects if line.startswith("Vseld3 "))
-    assert last_dummy.endswith(f"{params.CYCLE_START + 4 * params.PERIOD - params.SELECT_LEAD + params.EDGE:g} {{vdd}})")
-
-
 # comparators
 
 @pytest.mark.parametrize("shift", [0.004, -0.004])
@@ -322,8 +252,7 @@ def results(a1_sign=1):
     frequency = np.logspace(3, np.log10(20e9), 294)
     response = {"frequency": frequency, "ha": 0.58 / np.sqrt(1 + (frequency / 400e6) ** 2),
                 "hb": 0.58 / np.sqrt(1 + (frequency / 500e6) ** 2)}
-    values = {"k_a": 0.65, "k_b": 0.66, "c_top_ff": 600.0, "c_hold_ff": 3000.0, "residue_gain_a": -0.65,
-              "release_shift_a_mv": [0.0, 0.1, 0.2, 0.3], "release_shift_b_mv": [0.0, -0.1, 0.4, 0.2]}
+    values = {"k_a": 0.65, "k_b": 0.66, "c_top_ff": 600.0, "c_hold_ff": 3000.0, "residue_gain_a": -0.65}
     noise = {"a": {"active": 120e-6, "load": 70e-6}, "b": {"active": 122e-6}}
     thresholds = [(-V_OFF / 2, -V_OFF / 2), (0.0, 0.0), (V_OFF / 2, V_OFF / 2)]
     return values, data, response, noise, thresholds
@@ -338,7 +267,6 @@ def test_parameters_of_an_ideal_stage():
     assert result["tau_a_ps"] == pytest.approx(1e12 / (2 * math.pi * 400e6), rel=2e-3)
     assert result["tau_b_ps"] == pytest.approx(1e12 / (2 * math.pi * 500e6), rel=2e-3)
     assert result["k_array"] == pytest.approx(0.655)
-    assert result["release_shift_b_mv"] == [0.0, -0.1, 0.4, 0.2]
     assert result["amp_active_out_uv"] == pytest.approx(121.0)
     kt = measure.BOLTZMANN * 300.15
     assert result["hold_in_uv"] == pytest.approx(math.sqrt(2 * kt / 3e-12) * 1e6, rel=1e-9)
