@@ -56,9 +56,43 @@ A static attenuation that depends on the residue does not describe the transisto
 bench's own transistor residues at ss_hot, an odd cubic k (u + c u^3) left the difference between the model's
 and the transistors' level errors at 0.25 mV rms for every c from -0.2 to +0.1 V^-2.
 
-## Fix
+## First fix, taken back
 
-Not built. The model settles each amplifier from the held input only and has no ck_bot, so it cannot give a
-window-dependent shortfall at the release. It needs the kick of the bottom plates at ck_bot and the settling
-that follows it with each window's load on each amplifier, taken from a block run with the selects of all four
-windows at two or more inputs. The agreement row stays open at ss_hot with its figure.
+We gave the model a shift of each amplifier's output at the release for each window, measured against window 0,
+where the amplifier curves and k are taken: ra = -k_a (m_a (A + s_A,w) + (8 - m_a) (B + s_B,w))/8, and rb
+likewise. The block runs took the shifts without a deck of their own. After the residue transient the same
+transient went on for five conversions in the stage's clock phases at x = +20 mV, one to settle the plates and
+then one in each of windows 0, 1, 3 and 4 with the decoder's selects. The two residues of each conversion give
+both outputs, because ra = -k_a (m_a A + (8 - m_a) B)/8 and rb = -k_b (m_b A + (8 - m_b) B)/8 with m_a - m_b = 4.
+
+| corner | s_A in windows 1, 3, 4 (mV) | s_B in windows 1, 3, 4 (mV) | agreement_mv | model_interp_err_mv | model_sine_sndr_db | agree CPU time (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.030, 0.159, 0.269 | 0.350, 0.236, 0.025 | 0.157 | 0.348 | 62.52 | 227 |
+| ss_hot | -0.014, 0.347, 0.773 | 0.413, 0.081, -0.333 | 0.001 | 0.489 | 58.98 | 226 |
+| ss_cold | -0.028, 0.307, 0.720 | 0.414, 0.092, -0.327 | **0.394** | 0.692 | 57.43 | 277 |
+| ff_hot | 0.020, 0.049, 0.077 | 0.280, 0.265, 0.141 | 0.094 | 0.227 | 65.81 | 228 |
+| ff_cold | -0.050, -0.076, -0.055 | 0.342, 0.373, 0.251 | 0.114 | 0.351 | 61.32 | 212 |
+
+These are `signoff sim signoff/talbit.toml agree --corner X` on the extracted core, one ngspice run at a time,
+with the shifts in the model (the transistors' errors are those of the first section). At ss_hot the model took
+the transistors' window offsets and met the row with 0.001 mV. At the other corners it overshot, and at ss_cold it
+missed the row it had met with 0.015 mV. There the model's error rose to 0.69 mV in window 4, where the
+transistors stay within 0.26 mV. The shifts were taken at one x and used at every x, while runs 1 and 3
+had already shown that the settling error at the release does not scale with the output. The conversions also cost about
+29 s of CPU time a corner (agree at ss_hot 226 s against 197 s without them, both on the same shared host), far more than the few seconds the
+block runs were meant to add. The model bench at ss_hot gave
+an SNDR of 54.19 dB against 55.83 dB without the shifts, and the SFDR of the agree bench's noise-free sine fell from
+79.3 to 59.5 dB there, below the 61.8 dB that the stage bench's sine gives at its worst corner.
+
+So the shifts were taken out of the model again, and the model and its block runs are as they were before. The
+attempt stands in the project's history as the commit "Model: each amplifier's output shift at the release by
+window".
+
+## What is left
+
+The model needs the amplifiers' settling after the bottom plates connect as a function of the output and of the
+window, not one number a window. A first-order kick at ck_bot followed by the model's own time constant would
+not do either, because the shortfall is not proportional to the output. The next step is a block run of the
+shortfall at the release at two or more x in each window (for instance a straight line in the output for each
+amplifier and window), with the CPU time kept down by a coarser time step in those conversions. Until then the
+agreement row stays open at ss_hot with its figure.
