@@ -15,11 +15,11 @@ We first blamed the next stage's input capacitance, which depends on the size of
 at the window changes"), and planned to give each array an attenuation that falls with its own residue. The runs
 below show that this is not what makes the step on the extracted core at ss_hot. The step comes from the
 amplifiers. When the bottom plates are switched onto the amplifiers, 0.55 ns into the hold, both outputs are
-kicked by several mV and settle back over the rest of the connection. How far each one has settled when the top
+pulled about halfway towards the plates' rest level and settle back over the rest of the connection. How far each one has settled when the top
 plates are released depends on the window, so A and B reach the arrays with a window-dependent error that the
 interpolation does not cancel.
 
-The runs are decks outside signoff, one ngspice run each on one thread, with the ss_hot header and the extracted
+The runs are decks written for this check and not kept in the project, one ngspice run each on one thread, with the ss_hot header and the extracted
 core netlist that the agree bench had prepared. They hold the core, the bias generator, the clock phases of the
 benches and the 20 fF comparator loads, drive x straight onto the amplifier inputs through 50 ohm a side, and set
 the selects from sources, so the window changes at a known conversion without any comparator. x_hat is formed
@@ -34,8 +34,8 @@ from the residues 20 ps before the next hold with V_OFF = 0.3686 V.
 Runs 1 and 2 give the same step of +0.20 mV, which is about what the agree bench shows between levels 5 and 6
 (+0.21 mV). It appears in the first conversion of the new window and then moves by no more than the slow drift of
 the whole run (0.01 to 0.02 mV a conversion). So the step does not come from the next stage's load and it is not a
-memory of earlier residues. In both runs ra - rb also drops by 0.26 % at the change, and so does A - B at the
-release.
+memory of earlier residues. In both runs ra - rb also drops by 0.26 % at the change, and A - B at the release by
+about as much.
 
 Run 3 shows where the step is made. At x = 0 it gives:
 
@@ -52,9 +52,10 @@ towards the release. The pattern (windows 0 and 4 low, 1 and 3 high) is the one 
 are still 1 to 6 % short of their DC values at the release, and that shortfall is not proportional to the output
 (A is 1.0 mV short at 108 mV and 10.6 mV short at 217 mV), so a fixed fraction per window would not describe it.
 
-A static attenuation that depends on the residue does not describe the transistors either. Fitted to the agree
-bench's own transistor residues at ss_hot, an odd cubic k (u + c u^3) left the difference between the model's
-and the transistors' level errors at 0.25 mV rms for every c from -0.2 to +0.1 V^-2.
+A static attenuation that depends on the residue does not describe the transistors either. We reconstructed the
+32 levels at ss_hot from the block runs' amplifier curves and the transistor bench's codes, with each residue an
+odd cubic k (u + c u^3) of its ideal value u. For c from -0.2 to +0.1 V^-2 the difference from the transistors'
+level errors stayed between 0.25 and 0.29 mV rms, and it was smallest with no cubic at all.
 
 ## First fix, taken back
 
