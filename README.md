@@ -269,23 +269,26 @@ x_hat = V_OFF (-1 + d/4 + f). Its benches in `signoff/talbit.toml` are:
 The figures below come from `signoff sim signoff/talbit.toml BENCH --corner X`, one bench at one corner, on the
 commits of this section (not from a whole CI run). The parameters come from block runs of the extracted core with
 the bias generator, track-and-hold and comparators as schematics. CPU time is the user time of each command,
-block runs included, on the shared 8-core host with two runs at a time.
+block runs included, on the shared 8-core host. The model row and its CPU time, and the agree bench at tt and
+ss_hot, were run again after the residues took the circuit's sign (-k), one run at a time. The sign draws the
+residues' noise the other way round, which moved each sndr_db by up to 0.2 dB, while the agree bench gave the same
+figures to the last printed digit. Its other CPU times are those of the commit before, two runs at a time.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| sndr_db, model (at least 54) | 55.84 | 55.83 | 56.32 | 54.90 | 55.41 |
+| sndr_db, model (at least 54) | 56.03 | 55.84 | 56.44 | 54.89 | 55.54 |
 | agreement_mv (at most 0.3) | 0.045 | **0.399** | 0.015 | 0.006 | 0.163 |
 | interp_err_mv, transistors, core deck | 0.191 | 0.487 | 0.298 | 0.133 | 0.465 |
 | model_interp_err_mv, no noise | 0.146 | 0.089 | 0.313 | 0.128 | 0.301 |
 | model_sine_sndr_db, no noise, 64 samples | 70.64 | 73.30 | 64.44 | 70.64 | 62.60 |
-| CPU time of the model bench (s) | 88 | 78 | 78 | 77 | 83 |
-| CPU time of the agree bench (s) | 181 | 176 | 183 | 173 | 214 |
+| CPU time of the model bench (s) | 67 | 72 | 72 | 67 | 77 |
+| CPU time of the agree bench (s) | 189 | 197 | 183 | 173 | 214 |
 
 At ss_hot the transistors' error steps between windows, which the model cannot do. The step is made by the
 amplifiers, whose settling after the bottom plates connect depends on the window, and not by the next stage's load
 (`notes/model-agreement-window-steps.md`). Without its block runs the model itself takes about 4 s. model_tests
-gives linear_err_uv 1.7e-10, hd3_err_pct 0.81 and enob_err_bits 0.017 in 4.6 s, and `make enob` gives 8.97 to
-9.03 bits over the first Nyquist zone at tt (`notes/model-enob.md`).
+gives linear_err_uv 1.7e-10, hd3_err_pct 0.81 and enob_err_bits 0.0017 in 5.1 s. `make enob` gave 8.97 to
+9.03 bits over the first Nyquist zone at tt before the sign change and was not run again (`notes/model-enob.md`).
 
 In model_tests the linear case leads into the 32 levels with the same step, so the memory of the last sample is
 one constant offset that the best fit removes. The cubic case has a3/a1 = 0.1 V^-2 and a 0.3 V sine, whose HD3
