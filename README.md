@@ -269,10 +269,9 @@ x_hat = V_OFF (-1 + d/4 + f). Its benches in `signoff/talbit.toml` are:
 The figures below come from `signoff sim signoff/talbit.toml BENCH --corner X`, one bench at one corner, on the
 commits of this section (not from a whole CI run). The parameters come from block runs of the extracted core with
 the bias generator, track-and-hold and comparators as schematics. CPU time is the user time of each command,
-block runs included, on the shared 8-core host. The model row and its CPU time, and the agree bench at tt and
-ss_hot, were run again after the residues took the circuit's sign (-k), one run at a time. The sign draws the
-residues' noise the other way round, which moved each sndr_db by up to 0.2 dB, while the agree bench gave the same
-figures to the last printed digit. Its other CPU times are those of the commit before, two runs at a time.
+block runs included, on the shared 8-core host, one run at a time. Both benches were run again at every corner
+after the residues took the circuit's sign (-k). The sign draws the residues' noise the other way round, which
+moved each sndr_db by up to 0.2 dB, while the agree bench gave the same figures to the last printed digit.
 
 | figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -282,7 +281,7 @@ figures to the last printed digit. Its other CPU times are those of the commit b
 | model_interp_err_mv, no noise | 0.146 | 0.089 | 0.313 | 0.128 | 0.301 |
 | model_sine_sndr_db, no noise, 64 samples | 70.64 | 73.30 | 64.44 | 70.64 | 62.60 |
 | CPU time of the model bench (s) | 67 | 72 | 72 | 67 | 77 |
-| CPU time of the agree bench (s) | 189 | 197 | 183 | 173 | 214 |
+| CPU time of the agree bench (s) | 189 | 197 | 207 | 171 | 179 |
 
 At ss_hot the transistors' error steps between windows, which the model cannot do. The step is made by the
 amplifiers, whose settling after the bottom plates connect depends on the window, and not by the next stage's load
