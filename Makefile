@@ -115,7 +115,8 @@ enob: extract
 	mkdir -p $(RUNS)
 	-$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(RUNS)/enob
 	$(PYTHON) scripts/talbit_model.py enob --params $(RUNS)/enob/spec/model/tt/model_params.json \
-		--folder $(RUNS)/enob/spec/model/tt --note notes/model-enob.md
+		--folder $(RUNS)/enob/spec/model/tt --note notes/model-enob.md \
+		--run "the run of make enob on commit $$(git rev-parse --short HEAD)"
 
 # core layout from the kit's PCells, its extraction and a picture of it
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
