@@ -25,89 +25,77 @@ Pipeline ADC using Low-Gain Open-Loop Amplifiers", section 2.1).
 
 ## Results
 
-The figures below come from one whole CI run (`bash .ci/run` on a clean clone of commit 76443a8, which runs
-`signoff run` on `signoff/talbit.toml` and `signoff/talbit_core.toml`) at the five locked corners: tt (1.2 V,
-27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and -40 C). Its open items
-were then brought in line with its figures (commit 1728d47), whose CI run gave the same figures, exit 0 with both
-configurations SIGNOFF OPEN, and the CPU table below. The stage and the mismatch run simulate the core as drawn: Magic's extraction, capacitance only, with
-equal parallel fingers written once with m (`notes/extraction-finger-devices.md`), beside the track-and-hold,
-comparators and bias generator as schematics. The block benches simulate schematics. The noise figure is an
-estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
+The figures below come from one whole CI run, `bash .ci/run` on a clean clone of commit 775d300 with an empty
+`HOME`, which runs the tests and `signoff run` on `signoff/talbit.toml` and `signoff/talbit_core.toml` at the five
+locked corners: tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and
+-40 C). It exited 0 with both configurations SIGNOFF OPEN. The stage, the mismatch run, the core bench and the
+transistor half of the agreement simulate the core as drawn: Magic's extraction, capacitance only, with equal
+parallel fingers written once with m (`notes/extraction-finger-devices.md`), beside the track-and-hold,
+comparators and bias generator as schematics. The model takes its parameters from block runs of the same corner
+on the same netlists. The other block benches simulate schematics. The noise figure is an estimate from `.noise`
+plus kT/C, as ngspice has no periodic noise analysis. `doc/datasheet.md` gives the same figures as min, typical and
+max, with the plots.
 
 | row | limit | result | source | status |
 |---|---|---|---|---|
 | stage_works_typical, stage_works: window misses, 32 levels and 64 sine samples | 0 | 0 at every corner | extracted core | met |
-| interp_error: interpolation error after best fit | 0.59 mV | 0.29 (tt) to 1.04 mV (ss_cold); 0.41 to 0.50 mV at ss_hot, ff_hot and ff_cold | extracted core | open at ss_cold |
-| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 1.21 mV (mean 0.49, sigma 0.24 mV) | extracted core, schematic bias | open |
+| interp_error: interpolation error after best fit | 0.59 mV | 0.29 (tt) to 1.04 mV (ss_cold); 0.41 to 0.51 mV at ss_hot, ff_hot and ff_cold | extracted core | open at ss_cold |
+| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 1.21 mV (mean 0.49, sigma 0.24 mV) | extracted core | open |
 | power, converting the sine at tt | 6.0 mW | 6.16 mW | extracted core | open |
 | th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 87.9 (ss_hot) to 96.1 dB (tt) | schematic | met, stretch 68 dB met too |
-| noise, input-referred (estimate) | 220 uV | 318 (ff_cold) to 402 uV (ff_hot) | schematic | open after three attempts |
+| noise, input-referred (estimate, every source counted once) | 220 uV | 256 (ss_cold) to 336 uV (ff_hot), 295 uV at tt | schematic | out of reach after three recorded attempts |
 | bias_startup | 1000 ns | 262 (ff_cold) to 618 ns (ss_cold) | schematic | met |
 | boot_startup | 1000 ns | 0.07 (ff_cold) to 0.11 ns (ss_hot) | schematic | met |
-| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.14 (ff_hot) to 0.50 mV (ss_hot), 0.19 mV at tt | extracted core, schematic bias | met there; open while the bias generator is not drawn |
-| amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 51.9 (ss_hot) to 152.0 mV (ff_cold) | schematic | met |
-| amp_offset (own row): V_OFF | 0.315 V | 0.334 (ff_cold) to 0.369 V (ss_hot) | schematic | met |
-| amp_linearity (own row): \|c3 - c2/V_OFF\| | 0.034 V^-2 | 0.0010 (ss_hot) to 0.0328 V^-2 (ff_cold) | schematic | met |
-| bias_working_point (own row) | 10 % | 0.03 (ss_hot) to 0.32 % (tt) | schematic | met |
-| bias_loop_pm (own row): phase margin of the vcm and vrest buffers | 60 deg | 65.3 (ss_cold) to 80.3 deg (ff_hot) | schematic | met |
-| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 61.8 (ff_cold) to 70.8 dB (ff_hot), 69.4 dB at tt | extracted core | met |
-| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.061 (ss_hot) to 0.360 % (ff_cold) | extracted core | open |
-| cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 469 ps | schematic | open after three attempts |
+| sndr: converter SNDR at 96.875 MHz, ideal 8-bit back end | 54 dB | 54.89 (ff_hot) to 56.44 dB (ss_cold), 56.03 dB at tt | model | met |
+| agreement: model against transistors, 32 levels | 0.3 mV | 0.006 (ff_hot) to 0.399 mV (ss_hot), 0.045 mV at tt | model, extracted core | open at ss_hot |
+| model_linear, model_hd3, model_enob: the model's own tests | 0.01 uV, 2 %, 0.1 bit | 1.7e-10 uV, 0.81 %, 0.0017 bit | model | met |
 | logic_bench: failures of the decoder's self-checking bench | 0 | 0 in 6,001 checks | RTL, Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | RTL, Icarus | met |
 | flow_routed: detailed-route violations | 0 | 0 | routed decoder | met |
 | flow_setup: worst setup slack, 5 % derate | 0 ns | -0.70 (slow) and -0.23 ns (fast), on the select path | routed decoder | open |
 | flow_hold: worst hold slack, 5 % derate | 0 ns | 0.52 (slow) and 0.17 ns (fast) | routed decoder | met |
-| sndr, agreement, model tests | | not yet in a CI run; single-bench runs in "Stage model" | model, core extracted | sndr met, agreement open at ss_hot |
+| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.13 (ff_hot) to 0.50 mV (ss_hot), 0.19 mV at tt | extracted core, schematic bias | met there; open while the bias generator is not drawn |
+| amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 51.9 (ss_hot) to 152.0 mV (ff_cold) | schematic | met |
+| amp_offset (own row): V_OFF | 0.315 V | 0.334 (ff_cold) to 0.369 V (ss_hot) | schematic | met |
+| amp_linearity (own row): \|c3 - c2/V_OFF\| | 0.034 V^-2 | 0.0010 (ss_hot) to 0.0328 V^-2 (ff_cold) | schematic | met |
+| bias_working_point (own row) | 10 % | 0.03 (ss_hot) to 0.32 % (tt) | schematic | met |
+| bias_loop_pm (own row): phase margin of the vcm and vrest buffers | 60 deg | 65.3 (ss_cold) to 80.3 deg (ff_hot) | schematic | met |
+| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 61.8 (ff_cold) to 70.9 dB (ff_hot), 69.3 dB at tt | extracted core | met |
+| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.061 (ss_hot) to 0.361 % (ff_cold) | extracted core | open |
+| cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 469 ps | schematic | open after three attempts |
 
-The logic and flow rows come from `make logic`, not from a CI run. The code register was checked on the
-transistor benches outside CI as well (commit 1f29a50). With the code read at the end of each conversion, the
-core bench at tt gives 0.194 mV as before, and the stage at tt gives 0 misses, 0.29 mV, 6.16 mW, an SFDR of
-69.3 dB and an SNDR of 64.8 dB.
+The core's layout passes the kit's KLayout DRC with no violation, matches its schematic in LVS and measures
+186,080 um2. The four planted faults are caught in the same run: a Via3 left out on the amplifier inputs fails LVS,
+the T/H's boost gate on the track clock fails th_sfdr, the amplifier's high load drawn too wide (drawn and
+extracted again) drops the model's sndr, and a code register whose reset is missing from its sensitivity list
+leaves the code unknown from power-up to the first rising ck_trk, which the reset test counts. The stage's sine
+without noise has an SNDR of 64.8 dB at tt and 59.7 dB at ss_cold. Every open row stands in `signoff/pending` with
+its reason, and `notes/` gives the runs behind each.
 
-The core's layout passes the kit's KLayout DRC with no violation and matches its schematic in LVS in the same run,
-and measures 186,075 um2. The planted layout fault (a Via3 left out on the amplifier inputs) fails LVS, and the
-planted T/H fault fails th_sfdr. The planted decoder fault, a register whose reset is missing from its
-sensitivity list, leaves the code unknown from power-up to the first rising ck_trk, which the reset test counts. The stage's sine has an SNDR of 64.8 dB at tt and 60.1 dB at ss_cold. Every open
-row stands in `signoff/pending` with its reason, and the notes in `notes/` give the runs behind each, among them
-the sweeps of the level order, the driver's common mode and the clock phases (`notes/stage-sweeps.md`) and the
-crossed corners (`notes/crossed-corners.md`).
-
-Against the run before (commit e03f7d9, core as a schematic), four things changed. The stage and mismatch benches
-now simulate the drawn core, which the merged fingers made affordable. The stage deck had started with the
-track-and-hold's switch gates low at three of the five corners, a second working point of the bootstrap loop, so
-that run's figures at ss_cold, ss_hot and ff_cold were taken from a wrong start, and so was the driver common-mode
-sweep, which moves nothing once the start is right. The stage and T/H decks now hold the gates (`notes/bench-th-bootstrap-working-point.md`). One more conversion comes
-before the first counted level, which was still 3 mV off at ss_cold. And the layout's unit weights, top-plate
-totals and coupling to the dummies' top plates were evened out, which took the core bench at tt from 0.58 to
-0.19 mV with the same bench and the sine's second harmonic from -62 to -74 dBc at tt (`notes/layout-unit-cross-coupling.md`,
-`notes/layout-dummy-top-coupling.md`). What is left at ss_cold is one level next to the middle comparator's
-threshold, decided late and 1.04 mV off; every other level there stays within 0.25 mV. The drawn core draws
-0.22 mW more than its schematic, mostly in the wiring of the arrays' clock nets (`notes/layout-clock-track-order.md`).
-
-CPU time of each bench in the CI run of commit 1728d47 (`signoff run -j 4`, four ngspice runs at a time, one thread
-each, on 8 cores; each run's time from its deck to its log, which is its CPU time because no more runs than cores
-were started):
+CPU time of each bench in the same run (signoff's default of eight runs at a time on an 8-core host, one thread a
+run; each run's time from its deck to its last output, which is its CPU time because no more runs than cores were
+started):
 
 | bench | runs | each | together |
 |---|---|---|---|
-| stage (`talbit.toml`, core extracted) | 5 | 13.6 min | 68.1 min |
-| mc, mismatch (core extracted) | 24 | 3.2 min | 78.0 min |
-| core (`talbit_core.toml`, core extracted) | 5 | 3.0 min | 15.2 min |
-| startup | 5 | 3.0 min | 15.0 min |
-| th | 5 | 1.0 min | 4.9 min |
-| th under the planted fault | 5 | 1.3 min | 6.6 min |
-| cmp (ss_cold only) | 1 | 1.8 min | 1.8 min |
-| noise, amp_dc, bias_loop | 15 | under 0.1 min | 1.0 min |
-| sum | | | 190.6 min |
+| stage (core extracted) | 5 | 8.8 min | 43.9 min |
+| mc, mismatch (core extracted) | 24 | 2.0 min | 47.4 min |
+| agree (block runs and the core deck) | 5 | 3.4 min | 16.9 min |
+| core (`talbit_core.toml`, core extracted) | 5 | 2.4 min | 12.1 min |
+| startup | 5 | 2.3 min | 11.3 min |
+| model (block runs and the model) | 5 | 1.4 min | 7.0 min |
+| model under the planted amplifier fault | 5 | 1.2 min | 5.8 min |
+| th | 5 | 0.8 min | 4.1 min |
+| th under the planted T/H fault | 5 | 0.8 min | 3.9 min |
+| flow (OpenROAD on two threads, both Liberty corners) | 1 | 1.6 min wall | up to 3.2 min |
+| cmp (ss_cold only) | 1 | 0.9 min | 0.9 min |
+| noise, amp_dc, bias_loop, logic, model_tests, logic fault | 18 | under 0.1 min | 0.9 min |
+| sum | | | 155.6 min (157.2 with the flow's second thread) |
 
-The sum is over the 180 CPU-minutes that keep CI within 120 minutes on a 2-core machine, and stands as open
-(cpu-budget in `signoff/pending`). The whole run took 54 minutes on 8 cores and 191 CPU-minutes (user time of
-`.ci/run`); the run of commit 76443a8 with signoff's default parallelism took 28 minutes and 188 CPU-minutes over
-its benches, so fewer runs at a time saved nothing, and `make ci` is back to the default. The same stage deck run
-by itself took 9.5 minutes of user time, and why it takes about 40 % more inside CI was not traced
-(`notes/bench-cpu-budget.md`). Simulating the drawn core at all needed the merged fingers: Magic's netlist, one
-device a finger, took the stage 2.6 times as long (`notes/extraction-finger-devices.md`).
+The whole `.ci/run` took 25.5 minutes of wall time and 156.3 CPU-minutes of user time (`time bash .ci/run`) on
+this project's 8-core AMD EPYC virtual machine with 24 GiB, with no other simulation running. The benches' sum is
+under the 180 CPU-minutes that keep CI within 120 minutes on a 2-core machine. Earlier runs and what changed their
+CPU time are in `notes/bench-cpu-budget.md`.
 
 ## Getting started
 
@@ -266,28 +254,14 @@ x_hat = V_OFF (-1 + d/4 + f). Its benches in `signoff/talbit.toml` are:
 | agree | block runs, the core deck on transistors (core extracted) and the model over the same 32 levels without noise | agreement_mv, interp_err_mv and model_interp_err_mv, model_sine_sndr_db |
 | model_tests | the model alone on made-up amplifiers (G 0.59, V_OFF 0.33 V, k 0.75, tau 450 ps) | linear_err_uv, hd3_err_pct, enob_err_bits |
 
-The figures below come from `signoff sim signoff/talbit.toml BENCH --corner X`, one bench at one corner, on the
-commits of this section (not from a whole CI run). The parameters come from block runs of the extracted core with
-the bias generator, track-and-hold and comparators as schematics. CPU time is the user time of each command,
-block runs included, on the shared 8-core host, one run at a time. Both benches were run again at every corner
-after the residues took the circuit's sign (-k). The sign draws the residues' noise the other way round, which
-moved each sndr_db by up to 0.2 dB, while the agree bench gave the same figures to the last printed digit.
-
-| figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| sndr_db, model (at least 54) | 56.03 | 55.84 | 56.44 | 54.89 | 55.54 |
-| agreement_mv (at most 0.3) | 0.045 | **0.399** | 0.015 | 0.006 | 0.163 |
-| interp_err_mv, transistors, core deck | 0.191 | 0.487 | 0.298 | 0.133 | 0.465 |
-| model_interp_err_mv, no noise | 0.146 | 0.089 | 0.313 | 0.128 | 0.301 |
-| model_sine_sndr_db, no noise, 64 samples | 70.64 | 73.30 | 64.44 | 70.64 | 62.60 |
-| CPU time of the model bench (s) | 67 | 72 | 72 | 67 | 77 |
-| CPU time of the agree bench (s) | 189 | 197 | 207 | 171 | 179 |
+The model's figures from the CI run are in the results table above, and by corner in `doc/datasheet.md`. Without
+its block runs the model itself takes about 4 s of CPU time, and each of the model and agree benches spends the
+rest in its block runs and, for agree, the core deck.
 
 At ss_hot the transistors' error steps between windows, which the model cannot do. The step is made by the
 amplifiers, whose settling after the bottom plates connect depends on the window, and not by the next stage's load
-(`notes/model-agreement-window-steps.md`). Without its block runs the model itself takes about 4 s. model_tests
-gives linear_err_uv 1.7e-10, hd3_err_pct 0.81 and enob_err_bits 0.0017 in 5.1 s. `make enob` gave 8.97 to
-9.03 bits over the first Nyquist zone at tt before the sign change and was not run again (`notes/model-enob.md`).
+(`notes/model-agreement-window-steps.md`). `make enob` gives 9.02 to 9.08 bits over the first Nyquist zone at tt
+(`notes/model-enob.md`, which names the commit it was run on).
 
 In model_tests the linear case leads into the 32 levels with the same step, so the memory of the last sample is
 one constant offset that the best fit removes. The cubic case has a3/a1 = 0.1 V^-2 and a 0.3 V sine, whose HD3

@@ -20,14 +20,14 @@ the converter's overall gain.
 |---|---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V | analog supply and ground of the stage |
 | inp, inn | in | vcm +/- 0.15 V | differential input, 0.6 Vppd full scale, from a 50 ohm source per side |
-| vcm | out | @VCM@ | common mode of the input and of the residues, from the bias generator; drive the input's common mode from it |
+| vcm | out | 0.83 to 0.95 V over the corners | common mode of the input and of the residues, from the bias generator; drive the input's common mode from it |
 | ck_trk | in | 0 / vdd, 40 ps edges | track (high, 2.2 ns) and hold (low, 2.8 ns) |
 | ck_cmp | in | 0 / vdd | comparator strobe, rising 0.15 ns into the hold |
 | ck_top | in | 0 / vdd | top plates to vcm while high; its fall samples the residues |
 | ck_bot | in | 0 / vdd | bottom plates on the amplifiers while high, on vrest while low |
 | t0, t1, t2 | out | 0 / vdd | the 3:1, 2:2 and 1:3 comparators, held until the next strobe; to the decoder |
 | sela[7:0], selb[7:0], seld[7:0] | in | 0 / vdd | the units of interpolators a and b and the dummies on amplifier A; from the decoder |
-| rap, ran, rbp, rbn | out | vcm +/- 0.2 V | the two differential residues, valid from ck_bot's fall to the next ck_top's rise; load: the next stage's input pair |
+| rap, ran, rbp, rbn | out | about vcm, each pair within +/- 0.12 V differential | the two differential residues, valid from ck_bot's fall to the next ck_top's rise; load: the next stage's input pair |
 
 The decoder's pins:
 
@@ -68,7 +68,7 @@ and capacitors at wcs) and ff_hot and ff_cold (1.26 V, 85 and -40 C, bcs).
 
 ## Parameters
 
-Every figure below comes from one whole sign-off run at the five corners, @RUN@ (the run column names it).
+Every figure below comes from one whole sign-off run at the five corners, the CI run of commit 775d300 (`bash .ci/run` on a clean clone) (the run column names it).
 Where a limit is not met, its status follows it in parentheses. Min and max are over the
 corners, and typical is tt. Source says what was simulated: the extracted core is Magic's capacitance extraction
 of the drawn amplifiers and interpolators, simulated beside the track-and-hold, comparators and bias generator as
@@ -76,38 +76,38 @@ schematics; the model is the real-number stage model with the parameters of bloc
 
 | parameter | conditions | min | typical | max | limit | source | run |
 |---|---|---|---|---|---|---|---|
-| window misses | 32 held levels and 64 sine samples | 0 | 0 | 0 | 0 | extracted core | @RUNSHORT@ |
-| interpolation error | 32 levels over 0.6 Vppd, input-referred after best-fit gain and offset | 0.29 mV | 0.29 mV | 1.04 mV (ss_cold) | at most 0.59 mV (open at ss_cold) | extracted core | @RUNSHORT@ |
-| interpolation error under mismatch | mean + 3 sigma of 24 fixed seeds, tt |  | 1.21 mV (mean 0.49, sigma 0.24) |  | at most 1.2 mV (open) | extracted core | @RUNSHORT@ |
-| power | converting the 96.875 MHz sine at 200 MS/s | 5.54 mW (ss_hot) | 6.16 mW | 6.88 mW (ff_cold) | at most 6.0 mW at tt (open) | extracted core | @RUNSHORT@ |
-| stage sine SFDR | x_hat of 64 samples of a 96.875 MHz full-scale sine, no noise | 61.8 dB (ff_cold) | 69.3 dB | 70.9 dB | at least 60 dB | extracted core | @RUNSHORT@ |
-| stage sine SNDR | as above, no noise | 59.7 dB (ss_cold) | 64.8 dB | 64.8 dB |  | extracted core | @RUNSHORT@ |
-| T/H SFDR | 96.875 MHz, 64 samples, 50 ohm source, the stage's load | 87.9 dB (ss_hot) | 96.1 dB | 96.1 dB | at least 60 dB (68 dB stretch) | schematic | @RUNSHORT@ |
-| input-referred noise | estimate: .noise of the amplifiers' active devices, kT/C of the residues and hold capacitors, each counted once | 256 uV | 295 uV | 336 uV (ff_hot) | at most 220 uV (out of reach) | schematic | @RUNSHORT@ |
-| converter SNDR | 96.875 MHz sine, 4096 conversions with noise, ideal 8-bit back end | 54.90 dB (ff_hot) | 55.84 dB | 56.32 dB | at least 54 dB | model | @RUNSHORT@ |
-| converter ENOB | as above | 8.83 bit | 8.98 bit | 9.06 bit |  | model | @RUNSHORT@ |
-| model agreement | difference of interpolation errors, model against the core on transistors, 32 levels | 0.006 mV | 0.045 mV | 0.399 mV (ss_hot) | at most 0.3 mV (open at ss_hot) | model, extracted core | @RUNSHORT@ |
-| interpolation error of the core alone | 32 levels, bias generator as a schematic | 0.13 mV | 0.19 mV | 0.50 mV (ss_hot) | at most 0.59 mV (met; open while the bias generator is not drawn) | extracted core | @RUNSHORT@ |
-| bias start-up | from the end of a 1 us supply ramp to 2 % | 262 ns | 324 ns | 618 ns (ss_cold) | at most 1000 ns | schematic | @RUNSHORT@ |
-| bootstrap start-up | gate drive within 2 % after the ramp | 0.07 ns | 0.09 ns | 0.11 ns | at most 1000 ns | schematic | @RUNSHORT@ |
-| bias working point | largest deviation after start-up | 0.03 % | 0.32 % | 0.32 % | at most 10 % | schematic | @RUNSHORT@ |
-| vcm and vrest buffers | least phase margin, plates released and connected | 65.3 deg (ss_cold) | 66.3 deg | 80.3 deg | at least 60 deg | schematic | @RUNSHORT@ |
-| vcm |  | 0.827 V | 0.885 V | 0.945 V |  | schematic | @RUNSHORT@ |
-| vrest |  | 0.872 V | 0.952 V | 1.033 V |  | schematic | @RUNSHORT@ |
-| amplifier offset V_OFF | input-referred | 0.334 V (ff_cold) | 0.352 V | 0.369 V | at least 0.315 V | schematic | @RUNSHORT@ |
-| amplifier gain G | differential, with 12 units of load | 0.559 | 0.585 | 0.622 |  | schematic | @RUNSHORT@ |
-| amplifier headroom | least V_DS - V_DSAT of pair and tails, x over +/-0.3 V | 51.9 mV (ss_hot) | 102.6 mV | 152.0 mV | at least 50 mV | schematic | @RUNSHORT@ |
+| window misses | 32 held levels and 64 sine samples | 0 | 0 | 0 | 0 | extracted core | CI 775d300 |
+| interpolation error | 32 levels over 0.6 Vppd, input-referred after best-fit gain and offset | 0.29 mV | 0.29 mV | 1.04 mV (ss_cold) | at most 0.59 mV (open at ss_cold) | extracted core | CI 775d300 |
+| interpolation error under mismatch | mean + 3 sigma of 24 fixed seeds, tt |  | 1.21 mV (mean 0.49, sigma 0.24) |  | at most 1.2 mV (open) | extracted core | CI 775d300 |
+| power | converting the 96.875 MHz sine at 200 MS/s | 5.54 mW (ss_hot) | 6.16 mW | 6.88 mW (ff_cold) | at most 6.0 mW at tt (open) | extracted core | CI 775d300 |
+| stage sine SFDR | x_hat of 64 samples of a 96.875 MHz full-scale sine, no noise | 61.8 dB (ff_cold) | 69.3 dB | 70.9 dB | at least 60 dB | extracted core | CI 775d300 |
+| stage sine SNDR | as above, no noise | 59.7 dB (ss_cold) | 64.8 dB | 64.8 dB |  | extracted core | CI 775d300 |
+| T/H SFDR | 96.875 MHz, 64 samples, 50 ohm source, the stage's load | 87.9 dB (ss_hot) | 96.1 dB | 96.1 dB | at least 60 dB (68 dB stretch) | schematic | CI 775d300 |
+| input-referred noise | estimate: .noise of the amplifiers' active devices, kT/C of the residues and hold capacitors, each counted once | 256 uV | 295 uV | 336 uV (ff_hot) | at most 220 uV (out of reach) | schematic | CI 775d300 |
+| converter SNDR | 96.875 MHz sine, 4096 conversions with noise, ideal 8-bit back end | 54.89 dB (ff_hot) | 56.03 dB | 56.44 dB | at least 54 dB | model | CI 775d300 |
+| converter ENOB | as above | 8.83 bit | 9.02 bit | 9.08 bit |  | model | CI 775d300 |
+| model agreement | difference of interpolation errors, model against the core on transistors, 32 levels | 0.006 mV | 0.045 mV | 0.399 mV (ss_hot) | at most 0.3 mV (open at ss_hot) | model, extracted core | CI 775d300 |
+| interpolation error of the core alone | 32 levels, bias generator as a schematic | 0.13 mV | 0.19 mV | 0.50 mV (ss_hot) | at most 0.59 mV (met; open while the bias generator is not drawn) | extracted core | CI 775d300 |
+| bias start-up | from the end of a 1 us supply ramp to 2 % | 262 ns | 324 ns | 618 ns (ss_cold) | at most 1000 ns | schematic | CI 775d300 |
+| bootstrap start-up | gate drive within 2 % after the ramp | 0.07 ns | 0.09 ns | 0.11 ns | at most 1000 ns | schematic | CI 775d300 |
+| bias working point | largest deviation after start-up | 0.03 % | 0.32 % | 0.32 % | at most 10 % | schematic | CI 775d300 |
+| vcm and vrest buffers | least phase margin, plates released and connected | 65.3 deg (ss_cold) | 66.3 deg | 80.3 deg | at least 60 deg | schematic | CI 775d300 |
+| vcm |  | 0.827 V | 0.885 V | 0.945 V |  | schematic | CI 775d300 |
+| vrest |  | 0.872 V | 0.952 V | 1.033 V |  | schematic | CI 775d300 |
+| amplifier offset V_OFF | input-referred | 0.334 V (ff_cold) | 0.352 V | 0.369 V | at least 0.315 V | schematic | CI 775d300 |
+| amplifier gain G | differential, with 12 units of load | 0.559 | 0.585 | 0.622 |  | schematic | CI 775d300 |
+| amplifier headroom | least V_DS - V_DSAT of pair and tails, x over +/-0.3 V | 51.9 mV (ss_hot) | 102.6 mV | 152.0 mV | at least 50 mV | schematic | CI 775d300 |
 | amplifier linearity | \|c3 - c2/V_OFF\| | 0.001 V^-2 | 0.012 V^-2 | 0.033 V^-2 (ff_cold) | at most 0.034 V^-2 | schematic | met |
-| amplifier time constant | with 12 units, A | 322 ps | 406 ps | 499 ps |  | extracted core | @RUNSHORT@ |
-| interpolator attenuation k | residue over amplifier output | 0.627 | 0.653 | 0.677 |  | extracted core | @RUNSHORT@ |
-| span drift | change of ra - rb over the levels, less its even part | 0.06 % | 0.28 % | 0.36 % (ff_cold) | at most 0.02 % (open) | extracted core | @RUNSHORT@ |
-| comparator decision | 1 mV about the 3:1 threshold, ss_cold |  | 469 ps |  | at most 250 ps (open) | schematic | @RUNSHORT@ |
-| decoder bench | failures over 6,000 conversions with comparator offsets |  | 0 |  | 0 | RTL | @RUNSHORT@ |
-| decoder reset | unknown output bits after reset |  | 0 |  | 0 | RTL, Icarus | @RUNSHORT@ |
-| decoder route | detailed-route violations |  | 0 |  | 0 | routed | @RUNSHORT@ |
-| decoder setup slack | slow and fast Liberty corner, 5 % derate | -0.70 ns (slow) |  | -0.23 ns (fast) | at least 0 (open) | routed | @RUNSHORT@ |
-| decoder hold slack | as above | 0.17 ns (fast) |  | 0.52 ns (slow) | at least 0 | routed | @RUNSHORT@ |
-| core area | both amplifiers and both interpolators |  | 186,080 um^2 |  |  | layout | @RUNSHORT@ |
+| amplifier time constant | with 12 units, A | 322 ps | 406 ps | 499 ps |  | extracted core | CI 775d300 |
+| interpolator attenuation k | residue over amplifier output | 0.627 | 0.653 | 0.677 |  | extracted core | CI 775d300 |
+| span drift | change of ra - rb over the levels, less its even part | 0.06 % | 0.28 % | 0.36 % (ff_cold) | at most 0.02 % (open) | extracted core | CI 775d300 |
+| comparator decision | 1 mV about the 3:1 threshold, ss_cold |  | 469 ps |  | at most 250 ps (open) | schematic | CI 775d300 |
+| decoder bench | failures over 6,000 conversions with comparator offsets |  | 0 |  | 0 | RTL | CI 775d300 |
+| decoder reset | unknown output bits after reset |  | 0 |  | 0 | RTL, Icarus | CI 775d300 |
+| decoder route | detailed-route violations |  | 0 |  | 0 | routed | CI 775d300 |
+| decoder setup slack | slow and fast Liberty corner, 5 % derate | -0.70 ns (slow) |  | -0.23 ns (fast) | at least 0 (open) | routed | CI 775d300 |
+| decoder hold slack | as above | 0.17 ns (fast) |  | 0.52 ns (slow) | at least 0 | routed | CI 775d300 |
+| core area | both amplifiers and both interpolators |  | 186,080 um^2 |  |  | layout | CI 775d300 |
 
 ## Curves
 
@@ -138,11 +138,45 @@ it.
 
 ![core layout](talbit_core_layout.png)
 
-The model's ENOB over the first Nyquist zone at tt, from `make enob` (@ENOBRUN@), with the parameters of the block
+The model's ENOB over the first Nyquist zone at tt, from `make enob` (run on commit 589d4ac, `notes/model-enob.md`), with the parameters of the block
 runs of the extracted core. Each point converts 2048 samples with noise, which alone moves the SNDR by about 0.1 dB.
 
-@ENOB@
+| input (MHz) | SNDR (dB) | ENOB (bit) |
+|---|---|---|
+| 3.125 | 56.25 | 9.05 |
+| 9.375 | 56.28 | 9.06 |
+| 15.625 | 56.05 | 9.02 |
+| 21.875 | 56.27 | 9.05 |
+| 28.125 | 56.06 | 9.02 |
+| 34.375 | 56.21 | 9.04 |
+| 40.625 | 56.40 | 9.08 |
+| 46.875 | 56.09 | 9.03 |
+| 53.125 | 56.21 | 9.04 |
+| 59.375 | 56.13 | 9.03 |
+| 65.625 | 56.27 | 9.05 |
+| 71.875 | 56.03 | 9.02 |
+| 78.125 | 56.11 | 9.03 |
+| 84.375 | 56.05 | 9.02 |
+| 90.625 | 56.33 | 9.06 |
+| 96.875 | 56.10 | 9.03 |
 
 ## Open items
 
-@OPEN@
+Each of these stands in the project's list of open items with its reason, and none is hidden by a changed limit.
+
+| item | best figure | limit | what limits it |
+|---|---|---|---|
+| interpolation error at ss_cold | 1.04 mV | 0.59 mV | one level next to the middle comparator's threshold is decided late (cmp_decision), so its selects change after the plates connect; every other level there is within 0.25 mV |
+| comparator decision at ss_cold | 469 ps for 1 mV | 250 ps | the latch regenerates near weak inversion at 1.14 V and -40 C; three recorded attempts |
+| decoder setup slack | -0.70 ns (slow), -0.23 ns (fast) | 0 | the combinational select path takes 0.80 ns at the slow Liberty corner against the 0.10 ns that the clock phases leave it |
+| interpolation error under mismatch | 1.21 mV | 1.2 mV | A/B gain mismatch, sigma(G_A/G_B) 0.13 % |
+| power at tt | 6.16 mW | 6.0 mW | 0.22 mW of the drawn core's wiring, mostly the arrays' clock nets |
+| input-referred noise | 336 uV at ff_hot | 220 uV | out of reach at 6 mW: the amplifiers' active devices and the residues' kT/C divided by k G of about 0.38; three recorded attempts |
+| span drift | 0.36 % | 0.02 % | not traced on the drawn core |
+| model agreement at ss_hot | 0.399 mV | 0.3 mV | the amplifiers settle after the bottom plates connect by an amount that depends on the window, which the model does not carry |
+| core interpolation error as a drawn block | 0.50 mV on the extracted core | 0.59 mV | met, but the row is judged only once the bias generator has a layout too |
+| amplifier headroom at the crossed corner ss_hot_bcs | 36.9 mV | 50 mV | tail current times rppd follows the reference's V_GS; outside the locked corners |
+
+The noise estimate is an estimate: ngspice has no periodic noise analysis, so it adds `.noise` of the amplifiers'
+active devices to the kT/C of every sampling capacitor, each source counted once. With that noise the model's SNDR
+still meets 54 dB at every corner, with 0.89 dB to spare at ff_hot.

@@ -41,3 +41,20 @@ In both the stage took 13.2 to 13.8 minutes a corner and a mismatch sample 3.2 m
 run by itself beside three or four others had taken 9.5 minutes of user time. Fewer runs at a time did not lower the
 CPU time and doubled the wall time, so the next commit went back to signoff's default. Why a run inside CI takes
 about 40 % more CPU time than the same deck run alone was not traced. The budget is listed as open (cpu-budget).
+
+## With the model, the agreement, the logic and the flow
+
+The model, agree and model_tests benches, the logic bench, the decoder's flow and two more planted faults came in
+together. Two whole CI runs on clean clones measured them, both with the benches' sum under the budget:
+
+| run | benches' sum | user time of `.ci/run` | wall time | on the host at the same time |
+|---|---|---|---|---|
+| commit 3cb2397 | 161.0 CPU-minutes | 152.9 CPU-minutes | 25.8 min | one more ngspice run of a model check |
+| commit 775d300 | 155.6 CPU-minutes | 156.3 CPU-minutes | 25.5 min | nothing else |
+
+The new benches take about 34 CPU-minutes: agree 16.9 (its core deck is most of it), the model bench 7.0, the
+planted amplifier fault's five model runs 5.8 and the flow 1.6 minutes of wall time on two threads. The stage and
+the mismatch run took less than in the run of commit 1728d47 (8.8 against 13.6 minutes a stage run, 2.0 against
+3.2 a mismatch sample) with the same decks. That run's -j 4 and this host may both play a part; it was not traced.
+Dropping the model's parameter bench, which had no row and repeated the block runs that model and agree make
+themselves, saved another 5.5 CPU-minutes.
