@@ -5,7 +5,7 @@ cap_cmim, 1.2 V). It samples a 0.6 Vppd differential input on a bootstrapped tra
 one LSB of redundancy in three gate-weighted StrongARM comparators, and hands the next stage two residues whose zero
 crossings bracket the input. The next stage interpolates between them, so the amplifiers' gain drops out when the
 two amplifiers match, and the stage needs neither a high-gain op-amp nor gain calibration. The stage contains its
-own bias generator. The decoder is synthesisable SystemVerilog, placed and routed on sg13g2_stdcell beside it.
+own bias generator. The decoder is synthesisable SystemVerilog, placed and routed on its own on sg13g2_stdcell.
 
 The next stage reconstructs the input from the stage's code d and the residues ra and rb as
 
@@ -20,21 +20,21 @@ the converter's overall gain.
 |---|---|---|---|
 | vdd, vss | supply | 1.14 to 1.26 V | analog supply and ground of the stage |
 | inp, inn | in | vcm +/- 0.15 V | differential input, 0.6 Vppd full scale, from a 50 ohm source per side |
-| vcm | out | 0.83 to 0.95 V over the corners | common mode of the input and of the residues, from the bias generator; drive the input's common mode from it |
+| vcm | out | 0.83 to 0.95 V over the corners | common mode of the input and of the residues, from the bias generator, which the input driver should follow |
 | ck_trk | in | 0 / vdd, 40 ps edges | track (high, 2.2 ns) and hold (low, 2.8 ns) |
 | ck_cmp | in | 0 / vdd | comparator strobe, rising 0.15 ns into the hold |
 | ck_top | in | 0 / vdd | top plates to vcm while high; its fall samples the residues |
 | ck_bot | in | 0 / vdd | bottom plates on the amplifiers while high, on vrest while low |
-| t0, t1, t2 | out | 0 / vdd | the 3:1, 2:2 and 1:3 comparators, held until the next strobe; to the decoder |
-| sela[7:0], selb[7:0], seld[7:0] | in | 0 / vdd | the units of interpolators a and b and the dummies on amplifier A; from the decoder |
-| rap, ran, rbp, rbn | out | about vcm, each pair within +/- 0.12 V differential | the two differential residues, valid from ck_bot's fall to the next ck_top's rise; load: the next stage's input pair |
+| t0, t1, t2 | out | 0 / vdd | the 3:1, 2:2 and 1:3 comparators to the decoder, held until the next strobe |
+| sela[7:0], selb[7:0], seld[7:0] | in | 0 / vdd | from the decoder, the units of interpolators a and b and the dummies that go to amplifier A |
+| rap, ran, rbp, rbn | out | about vcm, each pair within +/- 0.12 V differential | the two differential residues, valid from ck_bot's fall to the next ck_top's rise, each loaded by the next stage's input pair |
 
 The decoder's pins:
 
 | pin | direction | function |
 |---|---|---|
 | ck_trk | in | the code register loads on its rising edge |
-| rst_n | in | asynchronous reset, active low; clears the code to 0 |
+| rst_n | in | asynchronous reset, active low, which clears the code to 0 |
 | thermometer[2:0] | in | t0, t1, t2 |
 | sel_a[7:0], sel_b[7:0], sel_d[7:0] | out | to the stage's sela, selb, seld |
 | code[2:0] | out | the window's code d (0, 1, 3 or 4), registered |
@@ -68,11 +68,11 @@ and capacitors at wcs) and ff_hot and ff_cold (1.26 V, 85 and -40 C, bcs).
 
 ## Parameters
 
-Every figure below comes from one whole sign-off run at the five corners, the CI run of commit 775d300 (`bash .ci/run` on a clean clone) (the run column names it).
-Where a limit is not met, its status follows it in parentheses. Min and max are over the
-corners, and typical is tt. Source says what was simulated: the extracted core is Magic's capacitance extraction
-of the drawn amplifiers and interpolators, simulated beside the track-and-hold, comparators and bias generator as
-schematics; the model is the real-number stage model with the parameters of block runs at the same corner.
+Every figure below comes from one whole sign-off run at the five corners, the CI run of commit 775d300 (`bash
+.ci/run` on a clean clone), which the run column names. Min and max are over the corners, and typical is tt. Where a
+limit is not met, its status follows it in parentheses. The extracted core is Magic's capacitance extraction of
+the drawn amplifiers and interpolators, simulated beside the track-and-hold, comparators and bias generator as
+schematics. The model is the real-number stage model with the parameters of block runs at the same corner.
 
 | parameter | conditions | min | typical | max | limit | source | run |
 |---|---|---|---|---|---|---|---|
@@ -114,9 +114,10 @@ schematics; the model is the real-number stage model with the parameters of bloc
 The plots are made by `make plots` from the spec folder of the same run, and the layout's picture by
 `make layout_png`.
 
-The interpolation error after the best-fit line at each held level shows the amplifiers' cubic as a gentle S at
-every corner. The one point at ss_cold near x = -9 mV is the level next to the middle comparator's threshold,
-which that comparator decides late, so its selects move after the plates have connected.
+The interpolation error after the best-fit line at each held level follows the amplifiers' cubic, with small steps
+where the window changes (clearest at ss_hot, from the amplifiers' settling after the bottom plates connect). The
+one point at ss_cold near x = -9 mV is the level next to the middle comparator's threshold, which that comparator
+decides late, so its selects move after the plates have connected.
 
 ![interpolation error over the levels](interp_error.png)
 
@@ -138,8 +139,8 @@ it.
 
 ![core layout](talbit_core_layout.png)
 
-The model's ENOB over the first Nyquist zone at tt, from `make enob` (run on commit 589d4ac, `notes/model-enob.md`), with the parameters of the block
-runs of the extracted core. Each point converts 2048 samples with noise, which alone moves the SNDR by about 0.1 dB.
+The model's ENOB over the first Nyquist zone at tt, from `make enob` run on commit 589d4ac (`notes/model-enob.md`),
+with the parameters of the block runs of the extracted core. Each point converts 2048 samples with noise, which alone moves the SNDR by about 0.1 dB.
 
 | input (MHz) | SNDR (dB) | ENOB (bit) |
 |---|---|---|
