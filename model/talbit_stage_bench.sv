@@ -12,30 +12,7 @@ module talbit_stage_bench #(
     parameter integer CYCLES = 31,
     parameter integer SAMPLES = 64,
     parameter real    PHASE = 0.3,
-    parameter real    STEP_NS = 0.05,
-    parameter real    A0 = 0.195,
-    parameter real    A1 = 0.59,
-    parameter real    A2 = 0.0,
-    parameter real    A3 = 0.0,
-    parameter real    B0 = -0.195,
-    parameter real    B1 = 0.59,
-    parameter real    B2 = 0.0,
-    parameter real    B3 = 0.0,
-    parameter real    TAU_A_NS = 0.45,
-    parameter real    TAU_B_NS = 0.45,
-    parameter real    K_A = 0.75,
-    parameter real    K_B = 0.75,
-    parameter real    HOLD_NOISE = 0.0,
-    parameter real    AMP_NOISE_A = 0.0,
-    parameter real    AMP_NOISE_B = 0.0,
-    parameter real    RESIDUE_NOISE = 0.0,
-    parameter real    CMP_OFFSET_0 = 0.0,
-    parameter real    CMP_OFFSET_1 = 0.0,
-    parameter real    CMP_OFFSET_2 = 0.0,
-    parameter real    CMP_HYSTERESIS_0 = 0.0,
-    parameter real    CMP_HYSTERESIS_1 = 0.0,
-    parameter real    CMP_HYSTERESIS_2 = 0.0,
-    parameter integer SEED = 1
+    parameter real    STEP_NS = 0.05
 );
 
     localparam real PERIOD = 5.0;
@@ -49,17 +26,8 @@ module talbit_stage_bench #(
     logic [7:0] sel_a, sel_b, sel_d;
     integer file;
 
-    talbit_stage #(
-        .A0(A0), .A1(A1), .A2(A2), .A3(A3),
-        .B0(B0), .B1(B1), .B2(B2), .B3(B3),
-        .TAU_A_NS(TAU_A_NS), .TAU_B_NS(TAU_B_NS), .K_A(K_A), .K_B(K_B),
-        .HOLD_NOISE(HOLD_NOISE), .AMP_NOISE_A(AMP_NOISE_A), .AMP_NOISE_B(AMP_NOISE_B),
-        .RESIDUE_NOISE(RESIDUE_NOISE),
-        .CMP_OFFSET_0(CMP_OFFSET_0), .CMP_OFFSET_1(CMP_OFFSET_1), .CMP_OFFSET_2(CMP_OFFSET_2),
-        .CMP_HYSTERESIS_0(CMP_HYSTERESIS_0), .CMP_HYSTERESIS_1(CMP_HYSTERESIS_1),
-        .CMP_HYSTERESIS_2(CMP_HYSTERESIS_2),
-        .SEED(SEED)
-    ) stage (.*);
+    // The stage's own parameters come as defparams from the run, because Icarus sets only a root's with -P.
+    talbit_stage stage (.*);
 
     // input of conversion n, as held
     function automatic real sine_at(input real time_ns);

@@ -180,6 +180,13 @@ def verilog_value(value):
     return repr(float(value))
 
 
+def stage_defparams(stage):
+    """The stage model's parameters as a module of defparams for the bench's instance."""
+    lines = ["// Written by scripts/talbit_model.py for one model run", "module talbit_stage_parameters;"]
+    lines += [f"    defparam {BENCH}.stage.{key} = {verilog_value(value)};" for key, value in sorted(stage.items())]
+    return "\n".join(lines + ["endmodule", ""])
+
+
 def run_model(folder, name, stage, **bench):
     """Compiles and runs the model bench; returns x, code, ra and rb of each counted conversion."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
@@ -189,13 +196,15 @@ def run_model(folder, name, stage, **bench):
     output = folder / f"{name}.txt"
     if output.exists():
         output.unlink()
-    values = dict(stage)
-    values.update({key.upper(): value for key, value in bench.items()})
+    values = {key.upper(): value for key, value in bench.items()}
     values["OUTPUT"] = output.name
     overrides = [f"-P{BENCH}.{key}={verilog_value(value)}" for key, value in sorted(values.items())]
+    parameters = folder / f"{name}_parameters.sv"
+    parameters.write_text(stage_defparams(stage))
     binary = folder / f"{name}.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + overrides
-                              + [str(ROOT / source) for source in SOURCES], capture_output=True, text=True)
+                              + [str(ROOT / source) for source in SOURCES] + [str(parameters)],
+                              capture_output=True, text=True)
     if compiled.returncode != 0:
         raise MeasureError(f"iverilog failed: {compiled.stderr.strip()}")
     ran = subprocess.run(["vvp", "-n", binary.name], cwd=folder, capture_output=True, text=True)

@@ -283,3 +283,20 @@ def test_agree_without_a_corner_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(measure.MeasureError):
         model.transistor_levels(tmp_path)
+
+
+def test_stage_parameters_reach_the_model_instance(tmp_path):
+    written = model.stage_defparams({"A1": 0.5, "SEED": 7})
+    assert "defparam talbit_stage_bench.stage.A1 = 0.5;" in written
+    assert "defparam talbit_stage_bench.stage.SEED = 7;" in written
+    # a gain twice as large doubles the model's residues
+    params = model.synthetic_parameters()
+    _, _, ra, _ = model.run_model(tmp_path, "single", model.stage_parameters(params, noise=False), mode="levels",
+                                  count=32)
+    params["amp_a"]["a1"] *= 2
+    params["amp_b"]["a1"] *= 2
+    params["amp_a"]["a0"] *= 2
+    params["amp_b"]["a0"] *= 2
+    _, _, doubled, _ = model.run_model(tmp_path, "double", model.stage_parameters(params, noise=False),
+                                       mode="levels", count=32)
+    assert np.allclose(doubled, 2 * ra, rtol=1e-3, atol=1e-6)
