@@ -32,7 +32,7 @@ decoder_cells: build/decoder/talbit_decoder_cells.spice
 
 DECODER_FLOW := $(CURDIR)/build/decoder_flow
 DECODER_ROUTED := $(DECODER_FLOW)/results/ihp-sg13g2/talbit_decoder/base
-DECODER_PORTS := ck_trk ck_sel rst_n thermometer[2:0] sel_a[7:0] sel_b[7:0] sel_d[7:0] code[2:0]
+DECODER_PORTS := ck_trk rst_n thermometer[2:0] sel_a[7:0] sel_b[7:0] sel_d[7:0] code[2:0]
 FLOW_CORES ?= 2
 
 $(DECODER_ROUTED)/6_final.v: rtl/talbit_decoder.sv $(wildcard flow/*) scripts/talbit_flow.py

@@ -9,9 +9,9 @@ Vdd vdd 0 {vdd}
 Vddc vddc 0 {vdd}
 Vddh vddh 0 {vdd}
 
-* strobe, high from 0.15 to 1.0 ns and from 5.15 to 6.0 ns, through a kit buffer for each bank of three, as in the
+* strobe, high from 0.15 to 0.65 ns and from 5.15 to 5.65 ns, through a kit buffer for each bank of three, as in the
 * stage
-Vck ckd 0 PWL(0 0 0.15n 0 0.19n {vdd} 1.0n {vdd} 1.04n 0 5.15n 0 5.19n {vdd} 6.0n {vdd} 6.04n 0)
+Vck ckd 0 PWL(0 0 0.15n 0 0.19n {vdd} 0.65n {vdd} 0.69n 0 5.15n 0 5.19n {vdd} 5.65n {vdd} 5.69n 0)
 Vddk vddk 0 {vdd}
 Xdrive_ck ck ckd vddk 0 sg13g2_buf_8
 Xdrive_ckh ckh ckd vddk 0 sg13g2_buf_8
@@ -72,8 +72,8 @@ XLB22h lb22h qb22h vdd 0 sg13g2_inv_1
 XL13h l13h q13h vdd 0 sg13g2_inv_1
 XLB13h lb13h qb13h vdd 0 sg13g2_inv_1
 
-.ic v(q31)=0 v(qb31)={vdd} v(q22)=0 v(qb22)={vdd} v(q13)=0 v(qb13)={vdd}
-.ic v(q31h)={vdd} v(qb31h)=0 v(q22h)={vdd} v(qb22h)=0 v(q13h)={vdd} v(qb13h)=0
+.ic v(x31.qi)=0 v(x31.qbi)={vdd} v(x22.qi)=0 v(x22.qbi)={vdd} v(x13.qi)=0 v(x13.qbi)={vdd}
+.ic v(x31h.qi)={vdd} v(x31h.qbi)=0 v(x22h.qi)={vdd} v(x22h.qbi)=0 v(x13h.qi)={vdd} v(x13h.qbi)=0
 .options method=gear reltol=1e-4
 .save v(ck) v(vdd) v(q31) v(qb31) v(q22) v(qb22) v(q13) v(qb13) v(q31h) v(qb31h) v(q22h) v(qb22h)
 .save v(oap) v(oan) v(sap) v(san) i(Vddc)
@@ -124,10 +124,10 @@ let power = -ic*v(vdd)[0]/3
 * kickback on oap
 let kickv = v(oap) - v(sap)
 let kickd = v(oap) - v(oan) - (v(sap) - v(san))
-meas tran kick_lo min kickv from=0.15n to=1n
-meas tran kick_hi max kickv from=1.0n to=1.8n
-meas tran kdiff_lo min kickd from=0.15n to=1n
-meas tran kdiff_hi max kickd from=0.15n to=1n
+meas tran kick_lo min kickv from=0.15n to=0.65n
+meas tran kick_hi max kickv from=0.65n to=1.45n
+meas tran kdiff_lo min kickd from=0.15n to=0.65n
+meas tran kdiff_hi max kickd from=0.15n to=0.65n
 meas tran kick_end when kickv=-1m rise=last from=0.15n to=2.7n
 let kick = -kick_lo
 let kick_reset = kick_hi

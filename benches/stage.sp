@@ -41,7 +41,7 @@ Xstage vdd 0 inp inn ck_trk ck_cmp ck_top ck_bot vcm t0 t1 t2
 * The decoder as routed by the flow, its cells as kit transistors with the routed wires' capacitance
 * (make decoder_cells), on the stage's supply. The selects drive the arrays' own inverters.
 .include ../build/decoder/talbit_decoder_cells.spice
-Xdecoder vdd 0 ck_trk ck_sel rst_n t2 t1 t0
+Xdecoder vdd 0 ck_trk rst_n t2 t1 t0
 + sela7 sela6 sela5 sela4 sela3 sela2 sela1 sela0
 + selb7 selb6 selb5 selb4 selb3 selb2 selb1 selb0
 + seld7 seld6 seld5 seld4 seld3 seld2 seld1 seld0

@@ -32,25 +32,33 @@ XMRR rb ck_cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u
 XMXS xs ck_cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clears xs, no memory of the last decision
 XMXR xr ck_cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; matched to XMXS
 
-* output inverters
+* sense inverters
 XMIS s sb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u ; trips low, stays off at the latch midpoint
 XMIS2 s sb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u ; drives XMBD only
 XMIR r rb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u ; matched to XMIS
 XMIR2 r rb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u ; matched to XMIS2
 
 * set-reset stage
-* q is pulled up by sb directly and pulled down by r, so either edge of q is one gate after the latch.
-* The state of q loads sb a little differently from rb, a hysteresis of about 3 mV; the buffered
-* alternative removed it but added 70 ps.
-XMQU q sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; one inv_1 input plus keeper in about 25 ps
-XMQD q r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; makes up for the later r
-XMBU qb rb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; mirror image of XMQU
-XMBD qb s vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; mirror image of XMQD
+* The latch sits on its own light nodes and drives the decoder through inverters. A decision that is still
+* regenerating when the strobe falls leaves these nodes between the rails, and this latch settles them within
+* about 0.2 ns of the fall. Driving q straight from sb saved two gate delays, but its weak keeper on the decoder's
+* load took up to 2 ns after such a cut.
+XMQU qi sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; sets qi one gate after the latch; 2u doubled the hysteresis
+XMQD qi r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; resets qi one gate after r
+XMBU qbi rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; mirror image of XMQU
+XMBD qbi s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; mirror image of XMQD
 
-* keeper
-XMKQP q qb vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak, holds q while ck_cmp is low
-XMKQN q qb vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak, loses to XMQU at once
-XMKBP qb q vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; matched to XMKQP
-XMKBN qb q vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; matched to XMKQN
+* latch
+XMKQP qi qbi vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u ; loses to XMBD by about 3:1
+XMKQN qi qbi vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u ; about as strong as XMQU, which XMBD helps
+XMKBP qbi qi vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u pd=2.18u ; matched to XMKQP
+XMKBN qbi qi vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.116p ad=0.116p ps=1.38u pd=1.38u ; matched to XMKQN
+
+* outputs
+* The sizes of sg13g2_inv_2, the driving cell in the decoder's timing constraints.
+XMOQN q qbi vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.503p ad=0.281p ps=4.32u pd=2.24u
+XMOQP q qbi vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.762p ad=0.426p ps=5.84u pd=3u
+XMOBN qb qi vss vss sg13_lv_nmos w=1.48u l=0.13u ng=2 as=0.503p ad=0.281p ps=4.32u pd=2.24u
+XMOBP qb qi vdd vdd sg13_lv_pmos w=2.24u l=0.13u ng=2 as=0.762p ad=0.426p ps=5.84u pd=3u
 
 .ends talbit_cmp

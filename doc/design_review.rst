@@ -255,6 +255,7 @@ carries one of its findings so far.
    * - 27
      - Selects moved after ck_bot, 287 ps at ss_cold.
      - blocks
-     - Decisions registered at ck_sel 0.50 ns into the hold, ck_bot at 1.15 ns, routed decoder cells in the
-       stage; margin negative at the slow corners.
+     - Comparators hold their decisions from ck_cmp's fall at 0.65 ns, each select follows one through one gate,
+       comparator latch behind inverters, routed decoder cells in the stage; selects settle 117 ps or more before
+       ck_bot.
      - rows ``select_margin``, ``interp_error``

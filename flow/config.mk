@@ -12,14 +12,8 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# Buffering cannot speed up the select path, which is short of its constraint at both corners. Left to buffer,
-# the repair chased that path and hung a chain of buffers on the code register's inputs instead, so setup
-# repair only sizes and swaps cells here.
-export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,vt_swap
-
-# The thermometer drives the deadline register straight from its port, and the placer buffers the select wires
-# where they need it. Port buffers on both ends took 0.1 ns more of the 0.65 ns from ck_sel to ck_bot.
-export DONT_BUFFER_PORTS = 1
+# The comparators' output inverters drive the decoder's gates directly, so only the outputs get port buffers.
+export BUFFER_PORTS_ARGS = -outputs
 
 # floorplan
 # The stock power grid's rings and TopMetal straps need about 85 um of core, far more than the cells.

@@ -3,7 +3,7 @@ read_liberty $::env(LIBERTY)
 read_db $::env(RESULTS)/6_final.odb
 read_sdc $::env(RESULTS)/6_final.sdc
 read_spef $::env(RESULTS)/6_final.spef
-set_propagated_clock [get_clocks {ck_trk ck_sel}]
+set_propagated_clock [get_clocks ck_trk]
 
 puts "setup_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
 puts "hold_slack_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"

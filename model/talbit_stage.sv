@@ -1,6 +1,6 @@
 // Real-number model of the Talbit stage. The track-and-hold takes x at the falling ck_trk, two amplifiers
 // with offsets of +V_OFF and -V_OFF settle toward their polynomial of the held value, the comparators decide at
-// ck_cmp, the real decoder registers their decisions at ck_sel, the interpolators connect their units when ck_bot
+// ck_cmp, the real decoder turns their decisions into selects, the interpolators connect their units when ck_bot
 // rises, and they sample -k (m A + (8 - m) B)/8 when ck_top falls.
 // Noise enters where it arises: kT/C on the hold capacitors, each amplifier's own noise at its output, and kT/C
 // on each residue, all from one seeded generator.
@@ -34,7 +34,6 @@ module talbit_stage #(
     input  real        x,
     input  logic       ck_trk,
     input  logic       ck_cmp,
-    input  logic       ck_sel,
     input  logic       ck_top,
     input  logic       ck_bot,
     input  logic       rst_n,
@@ -148,7 +147,6 @@ module talbit_stage #(
 
     talbit_decoder decoder (
         .ck_trk(ck_trk),
-        .ck_sel(ck_sel),
         .rst_n(rst_n),
         .thermometer(thermometer),
         .sel_a(sel_a),

@@ -22,16 +22,14 @@ module talbit_stage_bench #(
     // clock plan, from the start of each hold
     localparam real TOP_RISE = 0.05;
     localparam real STROBE = 0.15;
-    localparam real DEADLINE = 0.5;
-    localparam real STROBE_FALL = 1.0;
+    localparam real STROBE_FALL = 0.65;
     localparam real CONNECT = 1.15;
-    localparam real DEADLINE_FALL = 2.95;
     localparam real SAMPLE = 3.06;
     localparam real RELEASE = 3.18;
     localparam real HOLD = 3.4;
 
     real x;
-    logic ck_trk, ck_cmp, ck_sel, ck_top, ck_bot, rst_n;
+    logic ck_trk, ck_cmp, ck_top, ck_bot, rst_n;
     real ra, rb;
     logic [2:0] code;
     logic [7:0] sel_a, sel_b, sel_d;
@@ -65,7 +63,6 @@ module talbit_stage_bench #(
     initial begin
         ck_trk = 1'b1;
         ck_cmp = 1'b0;
-        ck_sel = 1'b0;
         ck_top = 1'b0;
         ck_bot = 1'b0;
         rst_n = 1'b0;
@@ -75,11 +72,9 @@ module talbit_stage_bench #(
             ck_trk = 1'b0;
             #(TOP_RISE) ck_top = 1'b1;
             #(STROBE - TOP_RISE) ck_cmp = 1'b1;
-            #(DEADLINE - STROBE) ck_sel = 1'b1;
-            #(STROBE_FALL - DEADLINE) ck_cmp = 1'b0;
+            #(STROBE_FALL - STROBE) ck_cmp = 1'b0;
             #(CONNECT - STROBE_FALL) ck_bot = 1'b1;
-            #(DEADLINE_FALL - CONNECT) ck_sel = 1'b0;
-            #(SAMPLE - DEADLINE_FALL) ck_top = 1'b0;
+            #(SAMPLE - CONNECT) ck_top = 1'b0;
             #(RELEASE - SAMPLE) ck_bot = 1'b0;
             #(HOLD - RELEASE) ck_trk = 1'b1;
             #(PERIOD - HOLD);

@@ -1,12 +1,11 @@
 // One input and one output vector, because vlnggen reorders ports.
 module talbit_decoder_cosim (
-    input  logic [5:0]  sensed,
+    input  logic [4:0]  sensed,
     output logic [26:0] decoded
 );
 
     talbit_decoder decoder (
-        .rst_n(sensed[5]),
-        .ck_sel(sensed[4]),
+        .rst_n(sensed[4]),
         .ck_trk(sensed[3]),
         .thermometer(sensed[2:0]),
         .sel_a(decoded[7:0]),

@@ -32,7 +32,7 @@ PREVIOUS_STEP = 0.1
 
 # strobe as in the stage, in ns into each hold, and the hold's length
 STROBE_NS = 0.15
-STROBE_END_NS = 1.0
+STROBE_END_NS = 0.65
 HOLD_NS = 3.4
 
 # amplifier drain loads of talbit_amp at tt, the comparators' source resistance
@@ -260,7 +260,8 @@ def comparator_deck(header, netlist, x, outputs, centres):
             q, qb = f"q{slot}_{bank}", f"qb{slot}_{bank}"
             lines += [f"X{slot}_{bank} vdd 0 oap{bank} oan{bank} obp{bank} obn{bank} ck {q} {qb} talbit_cmp "
                       f"wa={weight_a} wb={weight_b}",
-                      f"Cq{slot}_{bank} {q} 0 3f", f"Cqb{slot}_{bank} {qb} 0 2f", f".ic v({q})=0 v({qb})={{vdd}}"]
+                      f"Cq{slot}_{bank} {q} 0 3f", f"Cqb{slot}_{bank} {qb} 0 2f",
+                      f".ic v(x{slot}_{bank}.qi)=0 v(x{slot}_{bank}.qbi)={{vdd}}"]
         lines.append("")
     searched = [(bank, f"q{index}_{bank}", f"qb{index}_{bank}", centre, sign)
                 for bank, (index, _, sign, centre) in enumerate(banks)]

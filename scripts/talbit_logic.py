@@ -15,7 +15,7 @@ CHECK = ROOT / "benches/logic/decoder_check.sv"
 RESET = ROOT / "benches/logic/decoder_reset.sv"
 
 # conversions of the self-checking bench, and samples of the reset test, that a whole run reaches
-CHECKED = 7588
+CHECKED = 8164
 SAMPLES = 20103
 
 

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# registered thermometer (t2 t1 t0): sel_a, sel_b, sel_d and the code
+# thermometer (t2 t1 t0): sel_a, sel_b, sel_d and the code
 EXPECTED = {
     "000": ("11111111", "00001111", "00000000", 0),
     "001": ("01111111", "00000111", "00010001", 1),
@@ -19,7 +19,7 @@ EXPECTED = {
     "111": ("00001111", "00000000", "11111111", 4),
 }
 
-# the combinational decoder before the deadline register: units of a and b on A for each number of ones
+# thermometer codes: units of a and b on A for each number of ones
 THERMOMETER_UNITS = {"000": (8, 4), "001": (7, 3), "011": (5, 1), "111": (4, 0)}
 
 ROW = re.compile(r"^(\w+) thermometer=([01]{3}) sel_a=([01xz]{8}) sel_b=([01xz]{8}) sel_d=([01xz]{8}) code=(\S+)$",
@@ -36,14 +36,14 @@ def rows(tmp_path_factory):
                     str(ROOT / "rtl/talbit_decoder.sv")], check=True)
     printed = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
     found = ROW.findall(printed)
-    assert [label for label, *_ in found] == ["loaded", "reset"] + ["before", "deadline", "late", "taken"] * 8, printed
+    assert [label for label, *_ in found] == ["loaded", "reset"] + ["decided", "taken", "tracking"] * 8, printed
     return [(label, thermometer, (sel_a, sel_b, sel_d), code) for label, thermometer, sel_a, sel_b, sel_d, code in found]
 
 
 @pytest.fixture(scope="module")
 def steps(rows):
-    """Each thermometer value with its four rows: before the deadline, at it, after a late change, after ck_trk."""
-    return [dict((label, row) for label, *row in rows[2 + 4 * n:6 + 4 * n]) for n in range(8)]
+    """Each thermometer value with its three rows: in the hold, after the rising ck_trk, after a change in tracking."""
+    return [dict((label, row) for label, *row in rows[2 + 3 * n:5 + 3 * n]) for n in range(8)]
 
 
 def selects(value):
@@ -55,38 +55,35 @@ def ones(bits):
 
 
 @pytest.mark.parametrize("value", sorted(EXPECTED))
-def test_every_thermometer_value_sets_its_selects(steps, value):
-    step = steps[int(value, 2)]
-    thermometer, registered, _ = step["deadline"]
+def test_every_thermometer_value_sets_its_selects_at_once(steps, value):
+    thermometer, selected, _ = steps[int(value, 2)]["decided"]
     assert thermometer == value
-    assert registered == selects(value)
+    assert selected == selects(value)
 
 
 @pytest.mark.parametrize("value", sorted(EXPECTED))
-def test_the_code_is_the_value_registered_at_the_deadline(steps, value):
-    _, _, code = steps[int(value, 2)]["taken"]
+def test_the_code_is_taken_at_the_rising_ck_trk(steps, value):
+    thermometer, _, code = steps[int(value, 2)]["taken"]
+    assert thermometer == value
     assert int(code) == EXPECTED[value][3]
 
 
-def test_selects_change_only_at_the_deadline(steps):
-    previous = "000"
+def test_selects_follow_a_change_in_tracking_at_once(steps):
     for value, step in zip(sorted(EXPECTED), steps):
-        # the new value waits at the input, and then a late change after the deadline is not taken
-        assert step["before"][1] == selects(previous), value
-        assert step["late"][0] != value
-        assert step["late"][1] == selects(value), value
-        assert step["taken"][1] == selects(value), value
-        previous = value
+        moved = format(7 - int(value, 2), "03b")
+        assert step["tracking"][0] == moved, value
+        assert step["tracking"][1] == selects(moved), value
 
 
-def test_the_code_holds_until_the_rising_ck_trk(steps):
+def test_the_code_changes_only_at_the_rising_ck_trk(steps):
     previous = 0
     for value, step in zip(sorted(EXPECTED), steps):
-        assert [int(step[label][2]) for label in ("before", "deadline", "late")] == [previous] * 3, value
+        codes = [int(step[label][2]) for label in ("decided", "taken", "tracking")]
+        assert codes == [previous, EXPECTED[value][3], EXPECTED[value][3]], value
         previous = EXPECTED[value][3]
 
 
-def test_thermometer_values_keep_the_old_decoders_windows():
+def test_thermometer_codes_fill_the_units_from_bit_0():
     for value, (units_a, units_b) in THERMOMETER_UNITS.items():
         sel_a, sel_b, _, _ = EXPECTED[value]
         assert (ones(sel_a), ones(sel_b)) == (units_a, units_b), value
@@ -116,7 +113,8 @@ def test_the_code_is_the_window_of_the_selects():
         assert [8 - ones(sel_a), 4 - ones(sel_b), ones(sel_d[:4]), ones(sel_d[4:])] == [code] * 4, value
 
 
-def test_reset_clears_the_window_and_the_code_without_a_clock(rows):
+def test_reset_clears_the_code_without_a_clock_and_leaves_the_selects(rows):
     loaded, reset = rows[0], rows[1]
-    assert loaded[0] == "loaded" and loaded[2] == selects("111") and loaded[3] == "4"
-    assert reset[0] == "reset" and reset[2] == selects("000") and reset[3] == "0"
+    assert loaded[0] == "loaded" and loaded[1] == "111" and loaded[2] == selects("111") and loaded[3] == "4"
+    # the selects have no reset and keep following the thermometer
+    assert reset[0] == "reset" and reset[1] == "111" and reset[2] == selects("111") and reset[3] == "0"

@@ -144,8 +144,8 @@ def test_comparator_deck_holds_every_bank():
     deck = params.comparator_deck("header.spice", "cells.spice", data["x"], data, centres)
     assert deck.count(" talbit_cmp ") == 18
     assert deck.count("echo \"low_") == 6 and deck.count("echo \"high_") == 6
-    # strobe high from 0.15 to 1.0 ns into the hold, trial input during the next track
-    assert "Vck ck 0 pulse(0 {vdd} 0.15n 40p 40p 0.81n 5n)" in deck
+    # strobe high from 0.15 to 0.65 ns into the hold, trial input during the next track
+    assert "Vck ck 0 pulse(0 {vdd} 0.15n 40p 40p 0.46n 5n)" in deck
     assert "Vstep1 xc1 trial1 pwl(0 0.1 3.5n 0.1 3.55n 0)" in deck
     assert "Vstep0 xc0 trial0 pwl(0 -0.1 3.5n -0.1 3.55n 0)" in deck
 

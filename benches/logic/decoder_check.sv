@@ -12,10 +12,18 @@ module decoder_check;
     localparam real HOLD = 3.4;
     localparam real TRACK = PERIOD - HOLD;
     localparam real STROBE = 0.15;
-    localparam real DEADLINE = 0.5;
-    localparam real DEADLINE_HIGH = 2.5;
+    localparam real STROBE_FALL = 0.65;
     localparam real CONNECT = 1.15;
+    localparam real DISCONNECT = 3.18;
     localparam real FIRST_RELEASE = 0.8;
+    localparam real RESET_AT = 1.0;
+
+    // The model decides at the rising strobe, and the bench passes its decision on 1 ps later. A decision that
+    // was regenerating when the strobe fell reaches the decoder by LATEST, and a comparator cut at the fall
+    // shows an unknown level from UNKNOWN_FROM until it resolves.
+    localparam real SETTLE = 0.001;
+    localparam real LATEST = 0.75;
+    localparam real UNKNOWN_FROM = 0.6;
 
     // checks this long before ck_bot rises and ck_trk rises, and after ck_trk rises
     localparam real LOOK = 0.05;
@@ -25,22 +33,28 @@ module decoder_check;
     localparam int OFFSET_SETS = 24;
     localparam int PER_SET = 250;
 
-    // late decisions: every comparator, input kind and arrival in each set
+    // how the chosen comparator's decision reaches the decoder
+    localparam int ON_TIME = 0;
+    localparam int LATE = 1;
+    localparam int CUT = 2;
+    localparam int METASTABLE = 3;
+
+    // every comparator, input kind, late arrival and cut in each set, then the metastable ones
     localparam int ARRIVALS = 5;
+    localparam int CUTS = 2;
     localparam int LATE_KINDS = 4;
-    localparam int LATE_PER_SET = 3 * LATE_KINDS * ARRIVALS;
+    localparam int LATE_PER_SET = 3 * LATE_KINDS * (ARRIVALS + CUTS);
     localparam int UNKNOWN_PER_SET = 6;
+    localparam int RESOLUTIONS = 5;
     localparam real NEAR = 0.5e-3;
-    localparam real UNKNOWN_BEFORE = 0.05;
 
     logic       ck_trk = 1'b1;
     logic       ck_cmp = 1'b0;
-    logic       ck_sel = 1'b0;
     logic       rst_n = 1'b0;
     real        amp_a, amp_b;
     real        offset [3];
     logic [2:0] decision;
-    logic [2:0] thermometer;
+    logic [2:0] thermometer = 3'b000;
     logic [7:0] sel_a, sel_b, sel_d;
     logic [2:0] code;
 
@@ -52,20 +66,10 @@ module decoder_check;
 
     talbit_decoder dut (.*);
 
-    // A late comparator's set-reset output keeps its previous decision until the new one arrives, so the bench
-    // holds that bit on the decoder's input. A metastable one is unknown over the deadline instead.
-    logic [2:0] held = 3'b000;
-    logic [2:0] held_value = 3'b000;
-
-    for (genvar i = 0; i < 3; i++) begin : hold_bits
-        assign thermometer[i] = held[i] ? held_value[i] : decision[i];
-    end
-
     // The same decoder twice more, with an unknown input bit taken as 0 and as 1, gives what the two
     // resolutions of a metastable comparator would select.
     logic [2:0] as_low, as_high;
     logic [7:0] low_a, low_b, low_d, high_a, high_b, high_d;
-    logic [2:0] low_code, high_code;
 
     for (genvar i = 0; i < 3; i++) begin : resolve_bits
         assign as_low[i] = $isunknown(thermometer[i]) ? 1'b0 : thermometer[i];
@@ -73,13 +77,13 @@ module decoder_check;
     end
 
     talbit_decoder resolved_low (
-        .ck_trk(ck_trk), .ck_sel(ck_sel), .rst_n(rst_n), .thermometer(as_low),
-        .sel_a(low_a), .sel_b(low_b), .sel_d(low_d), .code(low_code)
+        .ck_trk(ck_trk), .rst_n(rst_n), .thermometer(as_low),
+        .sel_a(low_a), .sel_b(low_b), .sel_d(low_d), .code()
     );
 
     talbit_decoder resolved_high (
-        .ck_trk(ck_trk), .ck_sel(ck_sel), .rst_n(rst_n), .thermometer(as_high),
-        .sel_a(high_a), .sel_b(high_b), .sel_d(high_d), .code(high_code)
+        .ck_trk(ck_trk), .rst_n(rst_n), .thermometer(as_high),
+        .sel_a(high_a), .sel_b(high_b), .sel_d(high_d), .code()
     );
 
     real        x;
@@ -121,7 +125,7 @@ module decoder_check;
         return picked;
     endfunction
 
-    // window of the bits registered at the deadline, bubbles included
+    // window of the thermometer at the decoder's input, bubbles included
     function automatic int window_of(input logic [2:0] bits);
         case (bits)
             3'b000: return 0;
@@ -135,10 +139,9 @@ module decoder_check;
         endcase
     endfunction
 
-    // For a thermometer code the selects must be those of the combinational decoder before the deadline
-    // register, filled from bit 0.
-    function automatic bit as_before(input logic [2:0] bits, input logic [7:0] a, input logic [7:0] b,
-                                     input logic [7:0] d);
+    // a thermometer code keeps each interpolator's units filled from bit 0
+    function automatic bit fills_from_bit_0(input logic [2:0] bits, input logic [7:0] a, input logic [7:0] b,
+                                            input logic [7:0] d);
         int picked;
         if (bits != 3'b000 && bits != 3'b001 && bits != 3'b011 && bits != 3'b111) return 1;
         picked = window_of(bits);
@@ -158,27 +161,39 @@ module decoder_check;
         return threshold(kind) + step;
     endfunction
 
-    // within NEAR of a comparator's threshold, on the side away from its last decision or on the same side
+    // within NEAR of a comparator's threshold, on the side away from the bit it shows or on the same side
     function automatic real near_threshold(input int comparator, input bit flip);
-        real side = (decision[comparator] ^ flip) ? 1.0 : -1.0;
+        real side = (thermometer[comparator] ^ flip) ? 1.0 : -1.0;
         return threshold(comparator) + side * uniform(NEAR / 1000, NEAR);
     endfunction
 
-    // anywhere in the range on the side away from a comparator's last decision
+    // anywhere in the range on the side away from the bit a comparator shows
     function automatic real across(input int comparator);
-        if (decision[comparator]) return uniform(-V_OFF, threshold(comparator));
+        if (thermometer[comparator]) return uniform(-V_OFF, threshold(comparator));
         return uniform(threshold(comparator), V_OFF);
     endfunction
 
-    // arrivals of a late decision: just after the deadline, before ck_bot rises, while the plates are connected,
-    // after ck_sel falls and just before tracking
+    // arrivals of a late decision: soon after the strobe, halfway, just before its fall, while still
+    // regenerating after it, and at the latest
     function automatic real arrival_at(input int index);
         case (index)
-            0: return DEADLINE + 0.01;
-            1: return CONNECT - 0.3;
-            2: return 2.0;
-            3: return DEADLINE + DEADLINE_HIGH + 0.05;
-            default: return HOLD - 0.02;
+            0: return STROBE + 0.05;
+            1: return 0.45;
+            2: return STROBE_FALL - 0.01;
+            3: return 0.7;
+            default: return LATEST;
+        endcase
+    endfunction
+
+    // resolutions of a metastable comparator: by the latest decision, before the selects are checked, just
+    // before ck_bot rises, while the plates are connected, and just before tracking
+    function automatic real resolution_at(input int index);
+        case (index)
+            0: return LATEST;
+            1: return 1.0;
+            2: return CONNECT - 0.02;
+            3: return 2.0;
+            default: return HOLD - 0.1;
         endcase
     endfunction
 
@@ -192,36 +207,55 @@ module decoder_check;
         end
     endtask
 
-    // late and metastable decisions
-    int  late = -1;
-    real arrival;
-    bit  metastable = 0;
-    int  late_changes = 0;
-    int  index;
+    // comparator outputs at the decoder's input
+    int   chosen = -1;
+    int   how = ON_TIME;
+    real  arrival;
+    bit   resolves_new;
+    logic kept;
+    real  thermometer_moved_at = -1.0;
+    int   late_changes = 0;
+    int   cut_changes = 0;
 
-    always @(posedge ck_cmp) if (late >= 0) begin
-        index = late;
-        held_value[index] = decision[index];
-        held[index] = 1'b1;
-        if (metastable) begin
-            #(DEADLINE - STROBE - UNKNOWN_BEFORE) held_value[index] = 1'bx;
-            #(arrival - DEADLINE + UNKNOWN_BEFORE) held[index] = 1'b0;
-        end else begin
-            #(arrival - STROBE);
-            if (thermometer[index] !== decision[index]) late_changes++;
-            held[index] = 1'b0;
+    task automatic drive(input logic [2:0] bits);
+        if (bits !== thermometer) thermometer_moved_at = $realtime;
+        thermometer = bits;
+    endtask
+
+    // Each comparator's set-reset output shows its previous decision until the new one arrives. A cut one
+    // keeps it until the next strobe, and a metastable one goes unknown and resolves either way.
+    always @(posedge ck_cmp) begin : outputs
+        logic [2:0] bits;
+        int index;
+        index = chosen;
+        if (index >= 0) kept = thermometer[index];
+        #(SETTLE);
+        bits = decision;
+        if (index >= 0) bits[index] = kept;
+        drive(bits);
+        if (index >= 0 && how == LATE) begin
+            #(arrival - STROBE - SETTLE);
+            bits[index] = decision[index];
+            drive(bits);
+        end else if (index >= 0 && how == METASTABLE) begin
+            #(UNKNOWN_FROM - STROBE - SETTLE);
+            bits[index] = 1'bx;
+            drive(bits);
+            #(arrival - UNKNOWN_FROM);
+            bits[index] = resolves_new ? decision[index] : kept;
+            drive(bits);
         end
     end
 
-    // The selects must not move from the deadline until the next hold starts, so that they never change
-    // while the bottom plates are connected.
-    bit  frozen = 0;
-    real deadline_at;
+    // While the bottom plates are connected the selects may move only with the thermometer, which happens
+    // only when a metastable comparator resolves.
+    bit  connected = 0;
+    real connected_at;
 
     always @(sel_a, sel_b, sel_d)
-        if (frozen && $realtime != deadline_at)
-            fail($sformatf("selects moved %.3f ns after the deadline to a=%b b=%b d=%b",
-                           $realtime - deadline_at, sel_a, sel_b, sel_d));
+        if (connected && $realtime != thermometer_moved_at)
+            fail($sformatf("selects moved %.3f ns after ck_bot rose to a=%b b=%b d=%b with the thermometer steady",
+                           $realtime - connected_at, sel_a, sel_b, sel_d));
 
     function automatic bit matches_resolutions(input logic [7:0] value, input logic [7:0] low,
                                                input logic [7:0] high);
@@ -241,96 +275,117 @@ module decoder_check;
             fail($sformatf("x = %.6f V outside the window of code %0d%s (f = %.4f)", x, picked, which, f));
     endtask
 
-    // One conversion from the start of its tracking phase. late names a comparator whose decision arrives
-    // after the deadline (-1 for none), and window_checked asks for x inside the selected window.
-    task automatic convert(input real input_x, input int late_comparator, input real late_arrival,
-                           input bit unknown, input bit window_checked);
-        logic [2:0] at_deadline;
+    // selects of the bits at the decoder's input
+    task automatic check_selects(input logic [2:0] bits, input bit window_checked);
         int picked, expected, low_window, high_window;
+        if ($isunknown(bits)) begin
+            low_window = window_code(low_a, low_b, low_d);
+            high_window = window_code(high_a, high_b, high_d);
+            if (!matches_resolutions(sel_a, low_a, high_a) || !matches_resolutions(sel_b, low_b, high_b)
+                    || !matches_resolutions(sel_d, low_d, high_d))
+                fail($sformatf("x = %.6f V, bits %b: selects a=%b b=%b d=%b are not unknown exactly where %s",
+                               x, bits, sel_a, sel_b, sel_d, "the resolutions differ"));
+            if (low_window != window_of(resolved(bits, 1'b0)) || high_window != window_of(resolved(bits, 1'b1)))
+                fail($sformatf("x = %.6f V, bits %b: resolutions select windows %0d and %0d", x, bits, low_window,
+                               high_window));
+            else if (window_checked) begin
+                in_window(low_window, " when it resolves low");
+                in_window(high_window, " when it resolves high");
+            end
+        end else begin
+            picked = window_code(sel_a, sel_b, sel_d);
+            expected = window_of(bits);
+            if (picked < 0)
+                fail($sformatf("x = %.6f V: selects a=%b b=%b d=%b are not a window", x, sel_a, sel_b, sel_d));
+            else if (picked != expected)
+                fail($sformatf("x = %.6f V: selects in window %0d, but the thermometer %b gives %0d", x, picked,
+                               bits, expected));
+            else if (!fills_from_bit_0(bits, sel_a, sel_b, sel_d))
+                fail($sformatf("x = %.6f V: selects a=%b b=%b d=%b for %b are not filled from bit 0", x, sel_a,
+                               sel_b, sel_d, bits));
+            else if (window_checked)
+                in_window(picked, "");
+        end
+    endtask
+
+    // One conversion from the start of its tracking phase. way says how the comparator's decision reaches the
+    // decoder, when is the time it arrives or resolves, and window_checked asks for x inside the selected window.
+    task automatic convert(input real input_x, input int way, input int comparator, input real when,
+                           input bit window_checked);
+        logic [2:0] bits;
+        int used;
 
         // track: a new input on the amplifiers
         x = input_x;
         amp_a = GAIN * (x + V_OFF);
         amp_b = GAIN * (x - V_OFF);
-        late = late_comparator;
-        arrival = late_arrival;
-        metastable = unknown;
+        chosen = (way == ON_TIME) ? -1 : comparator;
+        how = way;
+        arrival = when;
+        if (way == METASTABLE) resolves_new = uniform(-1.0, 1.0) < 0;
         #(TRACK - spent);
-        frozen = 0;
         ck_trk = 1'b0;
 
-        // hold: decision, deadline, then the selects at the units
+        // hold: the strobe
         #(STROBE) ck_cmp = 1'b1;
-        #(DEADLINE - STROBE);
-        at_deadline = thermometer;
-        deadline_at = $realtime;
-        frozen = 1;
-        ck_sel = 1'b1;
-        #(CONNECT - LOOK - DEADLINE);
-        picked = window_code(sel_a, sel_b, sel_d);
-        if (unknown) begin
-            low_window = window_code(low_a, low_b, low_d);
-            high_window = window_code(high_a, high_b, high_d);
-            if (!$isunknown(at_deadline[late_comparator]))
-                fail($sformatf("t%0d was not unknown at the deadline (bits %b)", late_comparator, at_deadline));
-            if (!matches_resolutions(sel_a, low_a, high_a) || !matches_resolutions(sel_b, low_b, high_b)
-                    || !matches_resolutions(sel_d, low_d, high_d))
-                fail($sformatf("x = %.6f V, t%0d unknown: selects a=%b b=%b d=%b are not unknown exactly where %s",
-                               x, late_comparator, sel_a, sel_b, sel_d, "its resolutions differ"));
-            if (low_window != window_of(resolved(at_deadline, 1'b0))
-                    || high_window != window_of(resolved(at_deadline, 1'b1)))
-                fail($sformatf("x = %.6f V, t%0d unknown: resolutions select windows %0d and %0d, bits %b",
-                               x, late_comparator, low_window, high_window, at_deadline));
-            else begin
-                in_window(low_window, " when it resolves low");
-                in_window(high_window, " when it resolves high");
-            end
-        end else begin
-            expected = window_of(at_deadline);
-            if (picked < 0)
-                fail($sformatf("x = %.6f V: selects a=%b b=%b d=%b are not a window", x, sel_a, sel_b, sel_d));
-            else if (picked != expected)
-                fail($sformatf("x = %.6f V: selects in window %0d, but the bits at the deadline %b give %0d",
-                               x, picked, at_deadline, expected));
-            else if (!as_before(at_deadline, sel_a, sel_b, sel_d))
-                fail($sformatf("x = %.6f V: selects a=%b b=%b d=%b for %b are not filled from bit 0",
-                               x, sel_a, sel_b, sel_d, at_deadline));
-            else if (window_checked)
-                in_window(picked, "");
+        #(STROBE_FALL - STROBE) ck_cmp = 1'b0;
+        if (way == METASTABLE) begin
+            bits = thermometer;
+            if (!$isunknown(bits[comparator]))
+                fail($sformatf("t%0d was not unknown at the strobe's fall (bits %b)", comparator, bits));
+            else
+                check_selects(bits, window_checked);
+        end
+
+        // selects at the units, just before ck_bot rises
+        #(CONNECT - LOOK - STROBE_FALL);
+        bits = thermometer;
+        check_selects(bits, window_checked);
+        if (way == LATE) begin
+            if (bits[comparator] !== decision[comparator])
+                fail($sformatf("t%0d due %.2f ns into the hold did not reach the decoder", comparator, when));
+            else if (kept !== decision[comparator])
+                late_changes++;
+        end
+        if (way == CUT) begin
+            if (bits[comparator] !== kept)
+                fail($sformatf("t%0d cut by the strobe did not keep its bit (bits %b)", comparator, bits));
+            else if (kept !== decision[comparator])
+                cut_changes++;
         end
         if (code !== previous)
             fail($sformatf("code %b changed before the hold ended, %b expected", code, previous));
 
+        // bottom plates on the amplifiers
+        #(LOOK);
+        connected_at = $realtime;
+        connected = 1;
+        #(DISCONNECT - CONNECT) connected = 0;
+
         // end of the hold: the register takes the code of the window the selects used
-        #(DEADLINE + DEADLINE_HIGH - (CONNECT - LOOK)) ck_sel = 1'b0;
-        #(HOLD - LOOK - DEADLINE - DEADLINE_HIGH);
+        #(HOLD - LOOK - DISCONNECT);
+        if (thermometer !== bits) begin
+            bits = thermometer;
+            if ($isunknown(bits))
+                fail($sformatf("t%0d still unknown at the end of the hold (bits %b)", comparator, bits));
+            else
+                check_selects(bits, window_checked);
+        end
+        used = window_code(sel_a, sel_b, sel_d);
+        if (used < 0) used = window_of(bits);
         if (code !== previous)
             fail($sformatf("code %b changed before the hold ended, %b expected", code, previous));
-        #(LOOK);
-        ck_trk = 1'b1;
-        ck_cmp = 1'b0;
+        #(LOOK) ck_trk = 1'b1;
         #(LOADED);
         spent = LOADED;
-        if (unknown) begin
-            if (low_code !== 3'(low_window) || high_code !== 3'(high_window))
-                fail($sformatf("t%0d unknown: resolutions registered codes %0d and %0d, not %0d and %0d",
-                               late_comparator, low_code, high_code, low_window, high_window));
-            for (int i = 0; i < 3; i++)
-                if (low_code[i] !== high_code[i] ? code[i] !== 1'bx : code[i] !== low_code[i] && code[i] !== 1'bx)
-                    fail($sformatf("t%0d unknown: code %b registered, %b or %b expected", late_comparator, code,
-                                   low_code, high_code));
-            previous = code;
-        end else begin
-            if (picked >= 0 && code !== 3'(picked))
-                fail($sformatf("x = %.6f V: code %0d registered, %0d expected", x, code, picked));
-            previous = 3'(picked >= 0 ? picked : expected);
-        end
-        late = -1;
+        if (code !== 3'(used))
+            fail($sformatf("x = %.6f V: code %0d registered, %0d expected", x, code, used));
+        previous = code;
+        chosen = -1;
         checked++;
     endtask
 
-    int  comparator, kind;
-    real when;
+    int kind, comparator, way, step;
 
     initial begin
         offset[0] = 0.0;
@@ -339,62 +394,69 @@ module decoder_check;
         amp_a = GAIN * V_OFF;
         amp_b = -GAIN * V_OFF;
 
-        // reset during the first hold, as in the stage
+        // reset released during the first hold, before any strobe
         #(TRACK) ck_trk = 1'b0;
-        #(DEADLINE) ck_sel = 1'b1;
-        #(FIRST_RELEASE - DEADLINE) rst_n = 1'b1;
-        #(DEADLINE + DEADLINE_HIGH - FIRST_RELEASE) ck_sel = 1'b0;
-        #(HOLD - DEADLINE - DEADLINE_HIGH) ck_trk = 1'b1;
+        #(FIRST_RELEASE) rst_n = 1'b1;
+        #(HOLD - FIRST_RELEASE) ck_trk = 1'b1;
 
-        // every decision before the deadline
+        // every decision on time
         for (int set = 0; set < OFFSET_SETS; set++) begin
             draw_offsets(set);
             for (int n = 0; n < PER_SET; n++)
-                convert(next_input(set * PER_SET + n), -1, 0.0, 0, 1);
+                convert(next_input(set * PER_SET + n), ON_TIME, 0, 0.0, 1);
         end
 
-        // The design review's case: t1 falls after the deadline, so the selects and the code must both stay in
-        // the window of d = 3 that the previous conversion left. Taking the late bit gives d = 1.
+        // The design review's case: t1 is cut by the strobe, so the selects and the code must both stay in the
+        // window of d = 3 that the previous conversion left. Taking the new decision gives d = 1.
         for (int i = 0; i < 3; i++) offset[i] = 0.0;
-        convert(0.1, -1, 0.0, 0, 1);
-        convert(-0.005, 1, 1.5, 0, 1);
-        if (code !== 3'd3) fail($sformatf("x = -5 mV after +0.1 V with t1 late: code %0d, 3 expected", code));
+        convert(0.1, ON_TIME, 0, 0.0, 1);
+        convert(-0.005, CUT, 1, 0.0, 1);
+        if (code !== 3'd3) fail($sformatf("x = -5 mV after +0.1 V with t1 cut: code %0d, 3 expected", code));
 
-        // One comparator late in each conversion. Near its threshold the input goes to the side away from its
-        // last decision, to the same side, or to either at random. Anywhere across from its last decision, the
-        // bit it keeps can make a bubble, and x need not lie in the window.
+        // One comparator late or cut in each conversion. Near its threshold the input goes to the side away
+        // from the bit it shows, to the same side, or to either at random. Anywhere across from that bit, a cut
+        // comparator can make a bubble, and x need not lie in the window.
         for (int set = 0; set < OFFSET_SETS; set++) begin
             draw_offsets(set);
             for (int n = 0; n < LATE_PER_SET; n++) begin
+                step = n / (3 * LATE_KINDS);
                 kind = n % LATE_KINDS;
                 comparator = (n / LATE_KINDS) % 3;
-                when = arrival_at(n / (3 * LATE_KINDS));
+                way = step < ARRIVALS ? LATE : CUT;
                 case (kind)
-                    0: convert(near_threshold(comparator, 1), comparator, when, 0, 1);
-                    1: convert(near_threshold(comparator, 0), comparator, when, 0, 1);
-                    2: convert(near_threshold(comparator, uniform(-1.0, 1.0) < 0), comparator, when, 0, 1);
-                    default: convert(across(comparator), comparator, when, 0, 0);
+                    0: convert(near_threshold(comparator, 1), way, comparator, arrival_at(step), 1);
+                    1: convert(near_threshold(comparator, 0), way, comparator, arrival_at(step), 1);
+                    2: convert(near_threshold(comparator, uniform(-1.0, 1.0) < 0), way, comparator,
+                               arrival_at(step), 1);
+                    default: convert(across(comparator), way, comparator, arrival_at(step), way == LATE);
                 endcase
             end
             for (int n = 0; n < UNKNOWN_PER_SET; n++)
-                convert(near_threshold(n % 3, n < 3), n % 3, arrival_at(set % ARRIVALS), 1, 1);
+                convert(near_threshold(n % 3, n < 3), METASTABLE, n % 3,
+                        resolution_at((set * UNKNOWN_PER_SET + n) % RESOLUTIONS), 1);
         end
-        if (late_changes < OFFSET_SETS * LATE_PER_SET / 2)
-            fail($sformatf("only %0d late decisions changed their bit after the deadline", late_changes));
+        if (late_changes < OFFSET_SETS * 3 * LATE_KINDS * ARRIVALS / 2)
+            fail($sformatf("only %0d late decisions changed their bit", late_changes));
+        if (cut_changes < OFFSET_SETS * 3 * LATE_KINDS * CUTS / 2)
+            fail($sformatf("only %0d cut decisions kept a bit other than the new one", cut_changes));
 
         // a conversion near full scale, then an asynchronous reset in the middle of the next hold
-        convert(0.9 * V_OFF, -1, 0.0, 0, 1);
-        #(TRACK - spent);
-        frozen = 0;
-        ck_trk = 1'b0;
-        #(1.0);
+        convert(0.9 * V_OFF, ON_TIME, 0, 0.0, 1);
+        #(TRACK - spent) ck_trk = 1'b0;
+        #(STROBE) ck_cmp = 1'b1;
+        #(STROBE_FALL - STROBE) ck_cmp = 1'b0;
+        #(RESET_AT - STROBE_FALL);
         if (code !== 3'd4) fail($sformatf("code %0d before the reset, 4 expected", code));
         rst_n = 1'b0;
-        #(0.05);
-        if (code !== 3'd0) fail($sformatf("code %0d during reset", code));
-        if (window_code(sel_a, sel_b, sel_d) != 0)
-            fail($sformatf("selects a=%b b=%b d=%b during reset, window 0 expected", sel_a, sel_b, sel_d));
+        #(LOOK);
+        if (code !== 3'd0) fail($sformatf("code %0d during reset, 0 expected", code));
+        if (window_code(sel_a, sel_b, sel_d) != window_of(thermometer))
+            fail($sformatf("selects a=%b b=%b d=%b during reset are not the window of the thermometer %b", sel_a,
+                           sel_b, sel_d, thermometer));
         rst_n = 1'b1;
+        #(HOLD - RESET_AT - LOOK) ck_trk = 1'b1;
+        #(LOADED);
+        if (code !== 3'd4) fail($sformatf("code %0d registered after the reset, 4 expected", code));
         checked++;
 
         $display("checked = %0d", checked);

@@ -9,8 +9,7 @@ module decoder_reset;
     localparam real HOLD = 3.4;
     localparam real TRACK = PERIOD - HOLD;
     localparam real STROBE = 0.15;
-    localparam real DEADLINE = 0.5;
-    localparam real DEADLINE_HIGH = 2.5;
+    localparam real STROBE_FALL = 0.65;
     localparam int CONVERSIONS = 200;
     localparam int SEED = 7;
 
@@ -18,7 +17,6 @@ module decoder_reset;
     logic       rst_n;
     logic       ck_trk = 1'b1;
     logic       ck_cmp = 1'b0;
-    logic       ck_sel = 1'b0;
     real        amp_a = 0.0;
     real        amp_b = 0.0;
     logic [2:0] thermometer;
@@ -46,11 +44,8 @@ module decoder_reset;
         amp_b = GAIN * (x - V_OFF);
         #(TRACK) ck_trk = 1'b0;
         #(STROBE) ck_cmp = 1'b1;
-        #(DEADLINE - STROBE) ck_sel = 1'b1;
-        #(DEADLINE_HIGH) ck_sel = 1'b0;
-        #(HOLD - DEADLINE - DEADLINE_HIGH);
-        ck_trk = 1'b1;
-        ck_cmp = 1'b0;
+        #(STROBE_FALL - STROBE) ck_cmp = 1'b0;
+        #(HOLD - STROBE_FALL) ck_trk = 1'b1;
     end
 
     // every output bit every 50 ps from just after the reset is asserted
@@ -70,7 +65,7 @@ module decoder_reset;
         #0.04 watching = 1;
         #2.86 rst_n = 1'b1;
 
-        // once more in the middle of the run, between clock edges
+        // once more in the middle of the run, over a rising ck_trk
         #(PERIOD * CONVERSIONS / 2 + 1.0) rst_n = 1'b0;
         #1.3 rst_n = 1'b1;
         #(PERIOD * CONVERSIONS / 2);

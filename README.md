@@ -20,7 +20,7 @@ Pipeline ADC using Low-Gain Open-Loop Amplifiers", section 2.1).
           │                     │ gate-weighted   ├──►[decoder]──► d (code)
           │                     └─────────────────┘
   bias generator: amplifier and offset currents, vcm (input and residue common mode), vrest (CDAC rest level)
-  clock phases ck_trk ck_cmp ck_sel ck_top ck_bot
+  clock phases ck_trk ck_cmp ck_top ck_bot
 ```
 
 ## Results
@@ -130,8 +130,8 @@ test and its flow. `make model` runs the stage model at typical after the block 
 ## How it works
 
 Each conversion takes one 5 ns period. The track-and-hold follows the input for 1.6 ns and holds it for 3.4 ns.
-During the hold the comparators decide 0.15 ns in, the decoder registers their decisions at the select deadline
-0.50 ns in and sets the interpolators, and the interpolators' bottom plates sit on the amplifier outputs for 1.9 ns
+During the hold the comparators decide between 0.15 and 0.65 ns in and hold their decisions, the decoder sets the
+interpolators from them, and the interpolators' bottom plates sit on the amplifier outputs for 1.9 ns
 before the top plates are released (ck_top) and the bottom plates are returned to vrest (ck_bot). The residues then
 settle toward their final value for the rest of the period; the benches read them 20 ps before the next hold, and at
 the slow corners they are still settling early in that interval.
@@ -140,9 +140,8 @@ the slow corners they are still settling early in that interval.
 |---|---|
 | 0.00 | ck_trk falls, the input is held |
 | 0.05 | ck_top rises, top plates to vcm |
-| 0.15 | ck_cmp rises, the comparators decide |
-| 0.50 | ck_sel rises, the decoder registers the decisions and sets the selects |
-| 1.00 | ck_cmp falls, the comparators reset |
+| 0.15 | ck_cmp rises, the comparators decide, and the selects follow each decision |
+| 0.65 | ck_cmp falls, the comparators reset and their outputs hold |
 | 1.15 | ck_bot rises, bottom plates onto the selected amplifiers |
 | 3.06 | ck_top falls, the residue is sampled |
 | 3.18 | ck_bot falls, bottom plates to vrest, the residue appears |
@@ -182,7 +181,7 @@ Both interpolators share one clock block (the ck_top chain and the phase generat
 are released by the same edge. Every path to a bottom plate is one PMOS, and the A and B switches have the same
 size on both plates, so the charge they draw is common mode.
 
-The decoder (`rtl/talbit_decoder.sv`) moves each of the variable units with one registered decision, so every
+The decoder (`rtl/talbit_decoder.sv`) moves each of the variable units with one decision, so every
 thermometer code gives its window from the table above. The bubbles 010 and 101 give the window between those
 of k = 1 and k = 2 (6 units of a and 2 of b on A, code 2), which the redundancy absorbs. In the benches the
 decoder runs in ngspice through d_cosim and Verilator, between bridges with 100 ps of delay and 40 ps edges; its
@@ -192,27 +191,26 @@ own delay at each corner.
 
 ## Decoder
 
-The decoder registers the thermometer at the select deadline, the rising ck_sel 0.50 ns into the hold, and drives
-the selects from that register, each through one inverter or buffer. They are due at the units when ck_bot rises at
-1.15 ns and never change while the bottom plates are connected. A comparator that has not decided by the deadline
-still shows its previous decision on its set-reset output, so the register takes that bit and the window moves by at
-most one, which the redundancy absorbs. The code is loaded from the same register on the rising ck_trk at the end of
-the hold, so it is always the window that the selects used. The code of a conversion is valid from the end of its
+The decoder drives each select from one comparator through one gate and an output buffer. The comparators decide
+only while ck_cmp is high, from 0.15 to 0.65 ns into the hold, and their set-reset outputs hold each decision until
+the next strobe, so the selects settle before ck_bot rises at 1.15 ns and never change while the bottom plates are
+connected. A comparator that has not decided when the strobe falls keeps its previous decision, and the window moves
+by at most one, which the redundancy absorbs. The code register loads the thermometer on the rising ck_trk at the
+end of the hold, so the code is the window that the selects used. The code of a conversion is valid from the end of its
 hold until the end of the next one, the interval in which the next stage reads its residues. The benches sample the code where they
 sample ra and rb, 20 ps before the next hold.
 
 | port | direction | function |
 |---|---|---|
 | ck_trk | in | track-and-hold clock; the code register loads on its rising edge |
-| ck_sel | in | select deadline; the decision register loads on its rising edge |
-| rst_n | in | asynchronous reset, active low; clears both registers, which gives window 0 and code 0 |
+| rst_n | in | asynchronous reset, active low; clears the code register to 0 |
 | thermometer[2:0] | in | the 3:1, 2:2 and 1:3 comparators (t0, t1, t2) |
 | sel_a[7:0], sel_b[7:0] | out | units of interpolators a and b on amplifier A |
 | sel_d[7:0] | out | dummy units on A, [3:0] in interpolator a and [7:4] in b |
-| code[2:0] | out | d = t0 + 2 t1 + t2 of the registered decisions: 0, 1, 3 or 4, and 2 for a bubble |
+| code[2:0] | out | d = t0 + 2 t1 + t2 at the end of the hold: 0, 1, 3 or 4, and 2 for a bubble |
 
 Units 0 to 3 of interpolator a stay on A and units 4 to 7 of b stay on B. Each of the others follows one
-registered decision, and a dummy of each interpolator takes its place on A when it leaves:
+decision, and a dummy of each interpolator takes its place on A when it leaves:
 
 | decision | units leaving A when it is high | dummies going to A |
 |---|---|---|
@@ -222,32 +220,31 @@ registered decision, and a dummy of each interpolator takes its place on A when 
 
 In the stage deck rst_n comes from a sg13g2_buf_2 and is released 1 ns into the run, during the first track
 phase. In the core, mc and agree decks the reset is released at the same time and reaches the d_cosim decoder
-through the same bridge as the thermometer, ck_trk and ck_sel.
+through the same bridge as the thermometer and ck_trk. The selects have no reset and follow the comparators
+throughout.
 
 The logic bench (`benches/logic/decoder_check.sv`) drives the decoder from the stage model's comparators
 (`model/talbit_comparators.sv`) with the stage's clock phases, with fixed seeds and under 24 sets of comparator
-offsets up to 0.99 V_OFF/4 of input (the first eight take every sign pattern at that size). It checks 7,588
-conversions. For each one the selects must be a window with twelve units on A, 1.05 ns into the hold, and must be
-the window of the bits that the decoder saw at the deadline. For a thermometer code they must also be filled from
-bit 0, as the combinational decoder left them. They must not move from the rising ck_sel until the next hold
-starts. The code must hold the previous conversion's value until the end of the hold, and the rising
-ck_trk must load the code of the window that the selects used.
+offsets up to 0.99 V_OFF/4 of input (the first eight take every sign pattern at that size). It checks 8,164
+conversions. For each one the selects must be a window with twelve units on A, 1.10 ns into the hold, and must be
+the window of the thermometer at the decoder's input. For a thermometer code they must also be filled from bit 0.
+While the bottom plates are connected they may move only when a metastable bit resolves. The code must hold the
+previous conversion's value until the end of the hold, and the rising ck_trk must load the window of the selects.
 
 | conversions | inputs | window must contain x |
 |---|---|---|
 | 6,000 | whole range, and within 1 uV and V_OFF/4 of each comparator's actual threshold | yes |
-| 2 | the design review's case: x = -5 mV after +0.1 V, t1 late, code 3 expected | yes |
-| 1,080 | within 0.5 mV of the late comparator's threshold | yes |
-| 360 | anywhere across from the late comparator's last decision, so that its kept bit can make a bubble | no |
-| 144 | within 0.5 mV of a comparator's threshold, with that comparator unknown over the deadline | yes, for both resolutions |
-| 2 | near full scale, then an asynchronous reset in the middle of a hold that must give window 0 and code 0 | yes |
+| 2 | the design review's case: x = -5 mV after +0.1 V, t1 cut by the strobe, code 3 expected | yes |
+| 1,440 | one comparator's decision late, at 0.20, 0.45, 0.64, 0.70 or 0.75 ns, near its threshold or across from its last decision | yes |
+| 432 | one comparator cut by the strobe, keeping its last decision, within 0.5 mV of its threshold | yes |
+| 144 | one comparator cut by the strobe, anywhere across from its last decision, so that its kept bit can make a bubble | no |
+| 144 | within 0.5 mV of a comparator's threshold, with that comparator unknown from 0.60 ns until it resolves at 0.75 to 3.3 ns | yes, for both resolutions |
+| 2 | near full scale, then an asynchronous reset in the middle of a hold that must give code 0 | yes |
 
-A late decision reaches the decoder just after the deadline, before ck_bot rises, while the plates are connected,
-after ck_sel falls or just before tracking, and until then the bit keeps its previous value. Icarus cannot resolve
-an unknown input at the register as a flip-flop would, so for the unknown bit the bench runs the decoder twice
-more with the bit taken as 0 and as 1. The selects must be unknown exactly where those two differ, the code must
-not show a known value where they differ, and both windows must contain x. The time a real register takes to
-resolve such an input is not modelled.
+Icarus cannot resolve an unknown bit as a latch would, so for the unknown bit the bench runs the decoder twice
+more with the bit taken as 0 and as 1. The selects must be unknown exactly where those two differ, and both windows
+must contain x. The time that the comparator's latch takes to resolve is the transistors' part
+(`notes/cmp-strobe-cut.md`).
 
 The reset test (`benches/logic/decoder_reset.sv`) samples every output bit every 50 ps from just after the reset
 is asserted at power-up, through 200 conversions and a second reset, and counts each unknown bit.
@@ -259,18 +256,20 @@ and times the routed block at each corner alone with a 5 % derate. The constrain
 | constraint | value |
 |---|---|
 | ck_trk | 5 ns, falling 1.6 ns after it rises |
-| ck_sel | 5 ns, rising 0.50 ns after ck_trk falls and high for 2.5 ns |
-| thermometer valid after ck_trk falls | 0.50 ns at the latest, 0.15 ns at the earliest |
-| selects due at the units after ck_trk falls | 1.15 ns, less 50 ps of skew, with 20 fF on each |
+| thermometer valid after ck_trk falls | 0.85 ns at the latest, 0.15 ns at the earliest, driven like sg13g2_inv_2 |
+| selects due at the units after ck_trk falls | 1.19 ns, when ck_bot crosses mid-supply at the core, less 50 ps of skew, with 65 fF on each |
 | code into the next stage's register, at the next rising ck_trk | 0.30 ns setup, 0.10 ns hold |
 | rst_n | released 1.0 ns after ck_trk rises, from a sg13g2_buf_1 |
 
-Timing reports propagate the clock tree of ck_trk and ck_sel. The flow inserts no port buffers
-(`DONT_BUFFER_PORTS`), which took about 0.1 ns off the select path at the slow Liberty corner.
+The thermometer's latest time is that of a decision still regenerating when the strobe falls, at ss_cold with the
+decoder's load, and each select's load is one unit's gates, the drawn core's wiring and 20 fF between the blocks.
+Timing reports propagate the clock tree of ck_trk. The flow buffers the output ports only (`BUFFER_PORTS_ARGS`), so
+the comparators drive the decoder's gates directly.
 
-The routed decoder meets its setup at the fast Liberty corner and misses it at the slow one, on the path from
-ck_sel to the selects: the clock tree, the register and a select buffer take about 0.85 ns there against the
-0.60 ns that the constraints leave (`notes/flow-select-path-timing.md`, and the results table above).
+The routed decoder meets its setup at the fast Liberty corner and misses it at the slow one (1.08 V, 125 C), on the
+path from the thermometer through two buffers to sel_d (`notes/flow-select-path-timing.md`, and the results table
+above). On transistors the same routed netlist settles the selects before ck_bot at every analog corner
+(select_margin).
 
 `make decoder_cells` runs the same flow in `build/decoder_flow` and turns its routed netlist and SPEF into
 `build/decoder/talbit_decoder_cells.spice` with `scripts/decoder_netlist.py`, so that a deck can simulate the
@@ -288,8 +287,8 @@ which the transistors already give.
 kT/C. Each amplifier is a cubic in its input, A(x) = a0 + a1 x + a2 x^2 + a3 x^3 crossing zero at x = -V_OFF and B
 crossing at +V_OFF, and its output settles toward that value with its time constant from wherever it was, so the
 last sample leaves its trace exactly as in the circuit. The comparators (`model/talbit_comparators.sv`) read the
-outputs at ck_cmp with their threshold errors, and the real decoder (`rtl/talbit_decoder.sv`) registers their
-decisions at ck_sel. The units take the selects when ck_bot rises, and when ck_top falls each interpolator takes
+outputs at ck_cmp with their threshold errors and hold them, and the real decoder (`rtl/talbit_decoder.sv`) turns
+their decisions into selects. The units take the selects when ck_bot rises, and when ck_top falls each interpolator takes
 -k (m A + (8 - m) B)/8, with m the ones of its select, as the circuit does once its bottom plates return to vrest
 (the sign cancels in f). Each amplifier's own noise is
 drawn afresh at every instant that reads it, and each residue gets its own kT/C. The time constants scale with the

@@ -22,7 +22,7 @@ the converter's overall gain.
 | inp, inn | in | vcm +/- 0.15 V | differential input, 0.6 Vppd full scale, from a 50 ohm source per side |
 | vcm | out | 0.83 to 0.95 V over the corners | common mode of the input and of the residues, from the bias generator, which the input driver should follow |
 | ck_trk | in | 0 / vdd, 40 ps edges | track (high, 1.6 ns) and hold (low, 3.4 ns) |
-| ck_cmp | in | 0 / vdd | comparator strobe, high from 0.15 to 1.0 ns into the hold |
+| ck_cmp | in | 0 / vdd | comparator strobe, high from 0.15 to 0.65 ns into the hold; a comparator that has not decided when it falls keeps its last decision |
 | ck_top | in | 0 / vdd | top plates to vcm while high; its fall samples the residues |
 | ck_bot | in | 0 / vdd | bottom plates on the amplifiers while high, on vrest while low |
 | t0, t1, t2 | out | 0 / vdd | the 3:1, 2:2 and 1:3 comparators to the decoder, held until the next strobe |
@@ -34,11 +34,10 @@ The decoder's pins:
 | pin | direction | function |
 |---|---|---|
 | ck_trk | in | the code register loads on its rising edge |
-| ck_sel | in | select deadline, rising 0.50 ns into the hold; the decision register loads on its rising edge and the selects follow it |
-| rst_n | in | asynchronous reset, active low, which clears both registers: window 0 and code 0 |
+| rst_n | in | asynchronous reset, active low, which clears the code to 0 |
 | thermometer[2:0] | in | t0, t1, t2 |
-| sel_a[7:0], sel_b[7:0], sel_d[7:0] | out | to the stage's sela, selb, seld |
-| code[2:0] | out | the window's code d (0, 1, 3 or 4, and 2 for a bubble), registered on the rising ck_trk from the decisions that set the selects |
+| sel_a[7:0], sel_b[7:0], sel_d[7:0] | out | to the stage's sela, selb, seld, each following one comparator through one gate and a buffer |
+| code[2:0] | out | the window's code d (0, 1, 3 or 4, and 2 for a bubble), registered on the rising ck_trk from the held decisions that set the selects |
 
 ## Operating conditions
 
@@ -61,9 +60,8 @@ and capacitors at wcs) and ff_hot and ff_cold (1.26 V, 85 and -40 C, bcs).
 |---|---|
 | 0.00 | the input is held |
 | 0.05 | ck_top rises, the top plates go to vcm |
-| 0.15 | ck_cmp rises, the comparators decide |
-| 0.50 | ck_sel rises, the decoder registers the decisions and sets the selects |
-| 1.00 | ck_cmp falls, the comparators reset |
+| 0.15 | ck_cmp rises, the comparators decide, and the selects follow each decision |
+| 0.65 | ck_cmp falls, the comparators reset and their outputs hold |
 | 1.15 | ck_bot rises, the bottom plates go onto the selected amplifiers; the selects are due here |
 | 3.06 | ck_top falls, the residues are sampled |
 | 3.18 | ck_bot falls, the bottom plates return to vrest and the residues appear; they settle for sampling at the end of the period, and at the slow corners they are still settling early in this interval |

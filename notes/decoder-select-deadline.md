@@ -1,4 +1,4 @@
-# Selects registered at a deadline before ck_bot
+# Selects settled before ck_bot
 
 The interpolators' units take their side (A or B) from the decoder's selects, and the selects must stand at the units
 before ck_bot puts the bottom plates on the amplifiers. A unit whose select moves after that starts on the wrong
@@ -29,18 +29,17 @@ between ck_cmp and ck_bot. At ss_cold the comparators decide 0.35 to 0.65 ns aft
 conversions and up to 0.97 ns next to a threshold (a copy of the stage deck that saved t0 to t2, 300 ns at ss_cold),
 and the routed decoder adds 0.3 to 0.4 ns at the slow corners.
 
-## Fix
+## First fix: a register at a select deadline
 
-The decoder registers the three decisions at a select deadline, the rising edge of a fifth clock phase, ck_sel, and
-every unit that can change sides follows one register bit through an inverter or a buffer (`rtl/talbit_decoder.sv`).
-The selects then move only once a period, one register delay after ck_sel, whatever the comparators do later. A
-comparator that has not decided by the deadline leaves its previous decision in the register, which moves the window
-by one, and the redundancy absorbs that. The code is loaded from the same register at the end of the hold, so it is
-always the window that the selects used. Counting ones needed two gate levels after the register (0.42 ns at the
-kit's slow Liberty corner, flow run with the register and the count), so each unit now follows one decision directly,
+The decoder registered the three decisions at a select deadline, the rising edge of a fifth clock phase, ck_sel, and
+every unit that could change sides followed one register bit through an inverter or a buffer. The selects then
+moved only once a period, one register delay after ck_sel, whatever the comparators did later. A
+comparator that had not decided by the deadline left its previous decision in the register, which moved the window
+by one, and the redundancy absorbed that. The code was loaded from the same register at the end of the hold. Counting ones needed two gate levels after the register (0.42 ns at the
+kit's slow Liberty corner, flow run with the register and the count), so each unit followed one decision directly,
 which gives the same selects for every thermometer code.
 
-The register path still takes about 0.8 ns at the slow corners from ck_sel at the decoder's pin to selects settled
+The register path still took about 0.8 ns at the slow corners from ck_sel at the decoder's pin to selects settled
 at the units: two clock buffers from the flow's clock tree, the flip-flop, an inverter and the select buffer with
 four units and their wires on it. The comparators need until about 0.5 to 0.6 ns after the hold at ss_cold. So the
 hold grew from 2.8 to 3.4 ns, ck_bot moved from 0.55 to 1.15 ns, and the 1.9 ns that the bottom plates spend on the
@@ -50,11 +49,11 @@ track-and-hold could only take once its switch turned on in 0.3 ns instead of 0.
 stage run that only lengthened the hold by 0.6 ns, with the old track-and-hold and the 100 ps decoder, gave a stage
 sine SFDR of 51.9 dB at ss_hot and 51.1 dB at ss_cold.
 
-ck_cmp now falls 1.0 ns into the hold, once the decisions are registered, so the comparators reset before the plates
-connect and have 4.15 ns to clear their latches instead of 2.35 ns. The decoder goes through the flow without port
-buffers, which took 0.1 ns off the select path at the slow Liberty corner.
+ck_cmp fell 1.0 ns into the hold, once the decisions were registered, so the comparators reset before the plates
+connected. The decoder went through the flow without port buffers, which took 0.1 ns off the select path at the
+slow Liberty corner.
 
-| time after ck_trk falls (ns) | before | now |
+| time after ck_trk falls (ns) | before | registered |
 |---|---|---|
 | ck_cmp rises | 0.15 | 0.15 |
 | ck_sel rises | - | 0.50 |
@@ -112,11 +111,11 @@ buffers, which took 0.1 ns off the select path at the slow Liberty corner.
   gave 0.572 mV and 56.1 dB, as with the short strobe. So the loss at ss_cold is the cells' late selects, and the
   short strobe costs nothing.
 
-## Results
+## Results of the registered decoder
 
 The stage deck on the clock plan above, with the decoder as its routed cells and the working point found by gmin
-stepping at every corner (`signoff sim signoff/talbit.toml stage`, core extracted, one run a corner; the CI run gives
-the same figures, see the README):
+stepping at every corner (`signoff sim signoff/talbit.toml stage`, core extracted, one run a corner; the CI run of commit
+f5ad63a gave the same figures):
 
 | corner | interpolation error | select margin | stage sine SFDR, SNDR | power |
 |---|---|---|---|---|
@@ -127,13 +126,54 @@ the same figures, see the README):
 | ff_cold | 0.60 mV | +227 ps | 59.5 dB, 58.6 dB | 7.23 mW |
 
 Against the decoder of commit 16def87 in the same deck (2.80, 9.61 and 9.81 mV at tt, ss_hot and ss_cold) the
-registered selects take the error back under the limit at tt and ss_hot, and the sine's SFDR at tt, ss_hot and
-ss_cold from 52.0, 44.5 and 46.5 dB to 68.6, 64.6 and 64.4 dB. At ss_cold one level is still off: level 26 (x =
+registered selects took the error back under the limit at tt and ss_hot, and the sine's SFDR at tt, ss_hot and
+ss_cold from 52.0, 44.5 and 46.5 dB to 68.6, 64.6 and 64.4 dB. At ss_cold one level was still off: level 26 (x =
 +196.9 mV), the first whose window moves from 3 to 4, lies 4.6 mV off because its selects settle 564 ps after
 ck_bot, while every other level is within 0.65 mV. Which level that is depends on how the comparators decided the
 conversions before it: the same deck with its working point from the transient fallback moved the window one level
 later at ss_cold and gave 0.58 mV there. At ff_cold the selects are in time, and the largest error is level 0 (x =
 -290.6 mV, +0.60 mV) at the bottom of window 0, where the core bench alone gives +0.50 mV. A copy of the core bench
 with four more periods before the first level gave the same errors there (+0.52 mV), so that is not the start of the
-run. interp_error, select_margin and stage_sine_sfdr (59.5 dB at ff_cold) stay open, and the select path's cure,
-more time between the comparators' decisions and ck_bot or a shorter register path, is not built.
+run. interp_error, select_margin and stage_sine_sfdr (59.5 dB at ff_cold) stayed open with this decoder.
+
+## Second fix: comparators that hold, selects through one gate
+
+The register's setup, clock to output and select buffer took about 0.76 ns at the slow Liberty corner, and no clock
+plan left that much between the comparators' decisions and ck_bot. The comparators already hold a decision on their
+set-reset outputs, so the deadline moved into them. ck_cmp now falls 0.65 ns into the hold. A comparator that has
+not decided by then resets without changing its output and keeps its previous decision, which moves the window by
+one, as the register's deadline did. The decoder drives each select from one comparator through one gate and an
+output buffer, and registers only the code, on the rising ck_trk. ck_sel is gone, and ck_cmp's fall at 0.65 ns
+still resets the comparators before the bottom plates connect.
+
+| time after ck_trk falls (ns) | registered | now |
+|---|---|---|
+| ck_cmp rises | 0.15 | 0.15 |
+| ck_sel rises | 0.50 | - |
+| ck_cmp falls | 1.00 | 0.65 |
+| ck_bot rises | 1.15 | 1.15 |
+
+The first stage run of this plan, with the comparator as it was, moved every select in time but one: a decision
+that met the strobe's fall at ss_hot left t0 between the rails and settled 585 ps after ck_bot. The comparator's
+latch now sits on its own light nodes behind output inverters (notes/cmp-strobe-cut.md). A second run showed the
+sel_d outputs rising in 0.9 ns at ss_hot, because the flow had sized their buffers for 20 fF while each select
+carries about 65 fF. The constraints now give the selects that load and the comparators' real drive
+(notes/flow-select-path-timing.md).
+
+The stage deck with the decoder as its routed cells gives (`signoff sim signoff/talbit.toml stage`, core extracted,
+one run a corner):
+
+| corner | interpolation error | select margin | stage sine SFDR, SNDR | power |
+|---|---|---|---|---|
+| tt | 0.33 mV | +448 ps | 68.8 dB, 64.1 dB | 6.52 mW |
+| ss_hot | 0.42 mV | +209 ps | 65.4 dB, 62.1 dB | 5.85 mW |
+| ss_cold | 0.23 mV | +117 ps | 66.0 dB, 61.5 dB | 5.97 mW |
+| ff_hot | 0.26 mV | +607 ps | 66.0 dB, 63.6 dB | 7.12 mW |
+| ff_cold | 0.588 mV | +612 ps | 59.9 dB, 58.8 dB | 7.29 mW |
+
+The selects settle before ck_bot on every conversion at every corner, and the interpolation error meets 0.59 mV at
+each. At ff_cold it does so by 2.5 uV: the largest error is still level 0 at the bottom of window 0, where the core
+bench alone gives 0.51 mV, and the sine's SFDR of 59.9 dB there stays open with the same cause untraced. Power at tt
+rose from 6.46 to 6.52 mW. A decision that lands within a few uV of the strobe's fall can
+still hold its comparator's latch for a few hundred ps, and such a conversion would miss ck_bot; none of the 96
+conversions does at any corner.

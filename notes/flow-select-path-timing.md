@@ -26,11 +26,32 @@ ck_top falls.
 
 ## The registered decoder
 
-The decoder now registers the decisions at ck_sel, 0.50 ns into the hold, and ck_bot rises 1.15 ns into it
-(notes/decoder-select-deadline.md). The constraints give the path from ck_sel to the selects 0.65 ns less 50 ps
-of skew, with 20 fF on each select, and timing reports propagate the clock tree of ck_trk and ck_sel. The flow
-run of commit 58c5c19 (flow bench, routed with no violation, no port buffers) meets setup at the fast Liberty
-corner with +0.03 ns and misses it at the slow one with -0.25 ns. The worst path there is ck_sel's clock tree
-(0.28 ns), the register (sg13g2_dfrbpq_2, 0.38 ns) and a sg13g2_buf_8 (0.19 ns) to sel_d[3]. flow_setup stays
-open at the slow corner. The stage deck simulates the same routed netlist as kit cells, and its select margin
-shows the same path on transistors at each analog corner.
+The decoder then registered the decisions at ck_sel, 0.50 ns into the hold, and ck_bot rises 1.15 ns into it
+(notes/decoder-select-deadline.md). The constraints gave the path from ck_sel to the selects 0.65 ns less 50 ps
+of skew, with 20 fF on each select, and timing reports propagated the clock tree of ck_trk and ck_sel. The flow
+run of commit 58c5c19 (flow bench, routed with no violation, no port buffers) met setup at the fast Liberty
+corner with +0.03 ns and missed it at the slow one with -0.25 ns. The worst path there was ck_sel's clock tree
+(0.28 ns), the register (sg13g2_dfrbpq_2, 0.38 ns) and a sg13g2_buf_8 (0.19 ns) to sel_d[3].
+
+## Selects straight from the comparators
+
+The comparators now hold their decisions from the strobe's fall at 0.65 ns, and the selects follow the
+thermometer through one gate and an output buffer (notes/decoder-select-deadline.md). A decision that is still
+regenerating when the strobe falls reaches the decoder's input about 0.85 ns into the hold at ss_cold with the
+decoder's load (a deck with one comparator, notes/cmp-strobe-cut.md), and the selects are due when ck_bot crosses
+mid-supply at the core, 1.19 to 1.21 ns after ck_trk falls at the decoder in the stage deck. That leaves the path
+0.29 ns after 50 ps of skew. The constraints drive the thermometer from sg13g2_inv_2, the size of the comparators'
+output inverters, and load each select with 65 fF: one unit's gates (9 fF), the drawn core's wiring (35 fF on
+seld0 and 24 fF on sela4 in the extraction) and the 20 fF that the stage deck puts between the blocks. With the old
+20 fF the flow put sg13g2_buf_1 on the sel_d outputs, and in the stage their edges took 0.9 ns at ss_hot.
+
+Port buffers go on the outputs only (`BUFFER_PORTS_ARGS = -outputs`), so the comparators drive the decoder's
+gates directly. With buffers on both ends the input buffer alone took 0.18 ns at the slow corner. Setup repair may
+insert buffers again, since the code register's paths start at the thermometer with more than 1.5 ns to spare. Only
+ck_trk has a clock tree.
+
+The flow bench of this decoder (routed with no violation) meets setup at the fast Liberty corner with +0.11 ns and
+misses it at the slow one with -0.14 ns. The worst path there goes through the output port's sg13g2_buf_2 and the
+sg13g2_buf_8 that repair put after it, 0.43 ns into 65 fF. flow_setup stays open at the slow corner, whose 1.08 V
+and 125 C lie outside the analog corners. On transistors at ss_hot and ss_cold the same routed netlist settles
+every select 209 and 117 ps before ck_bot.

@@ -1,6 +1,6 @@
 # Track-and-hold: switch turn-on for the shorter track phase
 
-The hold grew to 3.4 ns so that the decoder's registered selects settle before ck_bot (notes/decoder-select-deadline.md),
+The hold grew to 3.4 ns so that the decoder's selects can settle before ck_bot (notes/decoder-select-deadline.md),
 which leaves 1.6 ns of tracking in the 5 ns period, and the switch has to conduct about 0.3 ns after ck_trk rises.
 The first cut needed 0.9 ns at ss_hot and lost 10.7 mV of a 0.58 V step with 1.7 ns of tracking. The th_step bench
 measures this memory of the previous sample. Its differential input alternates between +0.29 and -0.29 V every
