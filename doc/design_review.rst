@@ -164,8 +164,8 @@ here are schematic unless the row says otherwise; the README gives each figure w
        asymmetric; with the next stage's input as an amplifier with equal loads the sine has 76 dB at tt on the
        schematic. The 54 dB at ss_cold came from a run whose T/H had started wrong at that corner. With the core drawn, the layout's coupling to
        the dummies' top plates made a second harmonic of its own until it was balanced; the sine now has 61.8 to
-       70.8 dB over the corners (extracted core). The comparator needs 469 ps at ss_cold after three recorded
-       attempts, which leaves one level at ss_cold 1.04 mV off. Still open for the comparator.
+       70.8 dB over the corners (extracted core). The comparator needs 493 ps at ss_cold after three recorded
+       attempts. Still open for the comparator.
      - ``stage.sine_sfdr_db`` (own row ``stage_sine_sfdr``); ``cmp.delay_thr_ps`` (own row
        ``cmp_decision``); notes ``cdac-plate-reset-memory``, ``cdac-select-margin``,
        ``cmp-regeneration-at-ss-cold``, ``bench-next-stage-load``, ``stage-sine-onset-at-ss-cold``,

@@ -25,7 +25,7 @@ Pipeline ADC using Low-Gain Open-Loop Amplifiers", section 2.1).
 
 ## Results
 
-The figures below come from one whole CI run, `bash .ci/run` on a clean clone of commit f5ad63a with an empty
+The figures below come from one whole CI run, `bash .ci/run` on a clean clone of commit 62edca4 with an empty
 `HOME`, which runs the tests and `signoff run` on `signoff/talbit.toml` and `signoff/talbit_core.toml` at the five
 locked corners: tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and
 -40 C). It exited 0 with both configurations SIGNOFF OPEN. The stage, the mismatch run, the core bench and the
@@ -40,66 +40,66 @@ The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no perio
 | row | limit | result | source | status |
 |---|---|---|---|---|
 | stage_works_typical, stage_works: window misses, 32 levels and 64 sine samples | 0 | 0 at every corner | extracted core, decoder as cells | met |
-| interp_error: interpolation error after best fit | 0.59 mV | 0.29 (ff_hot) to 0.41 mV (ss_hot), 0.34 mV at tt; 0.597 mV at ff_cold and 4.62 mV at ss_cold | extracted core, decoder as cells | open at ss_cold and ff_cold |
-| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 1.187 mV (mean 0.50, sigma 0.23 mV) | extracted core | met |
-| power, converting the sine at tt | 6.0 mW | 6.46 mW, with the decoder's cells | extracted core, decoder as cells | open |
+| interp_error: interpolation error after best fit | 0.59 mV | 0.23 (ss_cold) to 0.588 mV (ff_cold), 0.33 mV at tt | extracted core, decoder as cells | met |
+| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 1.217 mV (mean 0.50, sigma 0.24 mV) | extracted core | open; 1.187 mV on the same core with other draws |
+| power, converting the sine at tt | 6.0 mW | 6.52 mW, with the decoder's cells | extracted core, decoder as cells | open |
 | th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 86.4 (tt) to 96.5 dB (ss_hot) | schematic | met, stretch 68 dB met too |
 | noise, input-referred (estimate, every source counted once) | 220 uV | 256 (ss_cold) to 336 uV (ff_hot), 295 uV at tt | schematic | out of reach after three recorded attempts |
 | bias_startup | 1000 ns | 262 (ff_cold) to 618 ns (ss_cold) | schematic | met |
 | boot_startup | 1000 ns | 0.078 (ff_cold) to 0.123 ns (ss_hot) | schematic | met |
-| sndr: converter SNDR at 96.875 MHz, ideal 8-bit back end | 54 dB | 54.91 (ff_hot) to 56.33 dB (ss_cold), 55.98 dB at tt | model | met |
-| agreement: model against transistors, 32 levels | 0.3 mV | 0.003 (ff_hot) to 0.360 mV (ss_hot), 0.038 mV at tt | model, extracted core | open at ss_hot |
+| sndr: converter SNDR at 96.875 MHz, ideal 8-bit back end | 54 dB | 54.91 (ff_hot) to 56.33 dB (ss_cold), 55.96 dB at tt | model | met |
+| agreement: model against transistors, 32 levels | 0.3 mV | 0.001 (ff_hot) to 0.371 mV (ss_hot), 0.031 mV at tt | model, extracted core | open at ss_hot |
 | model_linear, model_hd3, model_enob: the model's own tests | 0.01 uV, 2 %, 0.1 bit | 1.7e-10 uV, 0.70 %, 0.009 bit | model | met |
-| logic_bench: failures of the decoder's self-checking bench | 0 | 0 over 7,588 conversions | RTL, Icarus | met |
+| logic_bench: failures of the decoder's self-checking bench | 0 | 0 over 8,164 conversions | RTL, Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | RTL, Icarus | met |
 | flow_routed: detailed-route violations | 0 | 0 | routed decoder | met |
-| flow_setup: worst setup slack, 5 % derate | 0 ns | -0.25 (slow) and +0.03 ns (fast), on the path from ck_sel to the selects | routed decoder | open at the slow corner |
-| flow_hold: worst hold slack, 5 % derate | 0 ns | 0.44 (slow) and 0.14 ns (fast) | routed decoder | met |
-| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.13 (ff_hot) to 0.50 mV (ff_cold), 0.18 mV at tt | extracted core, schematic bias | met there; open while the bias generator is not drawn |
+| flow_setup: worst setup slack, 5 % derate | 0 ns | -0.14 (slow) and +0.11 ns (fast), on the path from the thermometer to sel_d | routed decoder | open at the slow corner |
+| flow_hold: worst hold slack, 5 % derate | 0 ns | 0.52 (slow) and 0.17 ns (fast) | routed decoder | met |
+| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.13 (ff_hot) to 0.51 mV (ff_cold), 0.19 mV at tt | extracted core, schematic bias | met there; open while the bias generator is not drawn |
 | amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 51.9 (ss_hot) to 152.0 mV (ff_cold) | schematic | met |
 | amp_offset (own row): V_OFF | 0.315 V | 0.334 (ff_cold) to 0.369 V (ss_hot) | schematic | met |
 | amp_linearity (own row): \|c3 - c2/V_OFF\| | 0.034 V^-2 | 0.0010 (ss_hot) to 0.0328 V^-2 (ff_cold) | schematic | met |
 | bias_working_point (own row) | 10 % | 0.04 (ff_hot) to 0.17 % (ss_cold) | schematic | met |
 | bias_loop_pm (own row): phase margin of the vcm and vrest buffers | 60 deg | 65.3 (ss_cold) to 80.3 deg (ff_hot) | schematic | met |
-| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 59.5 (ff_cold) to 68.6 dB (tt) | extracted core, decoder as cells | open at ff_cold |
-| select_margin (own row): selects settled before ck_bot | 0 ps | +62 (tt), +197 (ff_hot) and +227 ps (ff_cold); -254 (ss_hot) and -564 ps (ss_cold) | extracted core, decoder as cells | open at ss_hot and ss_cold |
-| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.059 (ss_hot) to 0.79 % (ss_cold) | extracted core, decoder as cells | open |
-| cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 469 ps | schematic | open after three attempts |
+| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 59.9 (ff_cold) to 68.8 dB (tt) | extracted core, decoder as cells | open at ff_cold |
+| select_margin (own row): selects settled before ck_bot | 0 ps | +117 (ss_cold) to +612 ps (ff_cold), +448 ps at tt | extracted core, decoder as cells | met |
+| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.060 (ss_hot) to 0.35 % (ff_cold) | extracted core, decoder as cells | open |
+| cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 493 ps | schematic | open after three attempts |
 
 The core's layout passes the kit's KLayout DRC with no violation, matches its schematic in LVS and measures
 186,080 um2. The four planted faults are caught in the same run: a Via3 left out on the amplifier inputs fails LVS,
 the T/H's boost gate on the track clock fails th_sfdr, the amplifier's high load drawn too wide (drawn and
 extracted again) drops the model's sndr, and a code register whose reset is missing from its sensitivity list
 leaves the code unknown from power-up to the first rising ck_trk, which the reset test counts. The stage's sine
-without noise has an SNDR of 58.6 (ff_cold) to 63.9 dB (tt). Every open row stands in
+without noise has an SNDR of 58.8 (ff_cold) to 64.1 dB (tt). Every open row stands in
 `signoff/pending` with its reason, and `notes/` gives the runs behind each.
 
-The decoder registers the comparators' decisions at ck_sel, 0.50 ns into the hold, and its selects must settle
-before ck_bot rises 0.65 ns later. They do at tt and the fast corners. At ss_hot and ss_cold the register path
-takes about 0.8 ns, and at ss_cold one level, the first past the 1:3 comparator's threshold, moves its window
-564 ps after the bottom plates connected and lies 4.6 mV off (`notes/decoder-select-deadline.md`).
+The comparators decide while ck_cmp is high, from 0.15 to 0.65 ns into the hold, and hold their decisions, and the
+decoder's selects follow them through one gate. Every select settles before ck_bot rises at every corner, by
+117 ps at ss_cold (`notes/decoder-select-deadline.md`). The mismatch row reads 1.217 mV on a core that gave
+1.187 mV before: the deck lost one clock buffer, and every core device drew other mismatch values
+(`notes/bench-mismatch-draws.md`).
 
-The CI run of commit 9b9a4ef, which added these documents, gave the same figures in both configurations. CPU time
-of each bench in that run (signoff's default of eight runs at a time on an 8-core host with nothing else running,
-one thread a run; each run's time from its deck to its last output, which is its CPU time because no more runs than
-cores were started):
+CPU time of each bench in that run (signoff's default of eight runs at a time on an 8-core host with nothing else
+running, one thread a run; each run's time from its deck to its last output, which is its CPU time because no more
+runs than cores were started):
 
 | bench | runs | each | together |
 |---|---|---|---|
-| stage (core extracted, decoder as cells) | 5 | 15.3 to 18.7 min | 85.2 min |
-| mc, mismatch (core extracted) | 24 | 2.5 to 3.5 min | 69.9 min |
-| agree (block runs and the core deck) | 5 | 4.0 to 4.4 min | 21.3 min |
-| core (`talbit_core.toml`, core extracted) | 5 | 2.6 to 2.9 min | 13.5 min |
-| startup | 5 | 1.8 to 2.3 min | 10.1 min |
-| model under the planted amplifier fault | 5 | 1.3 to 1.7 min | 7.4 min |
-| model (block runs and the model) | 5 | 1.2 to 1.4 min | 6.6 min |
-| th under the planted T/H fault | 5 | 0.8 to 0.9 min | 4.3 min |
-| th | 5 | 0.7 to 0.9 min | 3.9 min |
-| flow (OpenROAD, both Liberty corners) | 1 | 1.5 min wall | 1.5 min |
-| cmp, noise, amp_dc, bias_loop, logic, model_tests, logic fault | 19 | | 2.3 min |
-| sum | | | 225.9 min |
+| stage (core extracted, decoder as cells) | 5 | 16.5 to 19.5 min | 87.1 min |
+| mc, mismatch (core extracted) | 24 | 2.4 to 3.3 min | 66.9 min |
+| agree (block runs and the core deck) | 5 | 4.0 to 4.4 min | 21.2 min |
+| core (`talbit_core.toml`, core extracted) | 5 | 2.7 to 2.8 min | 13.7 min |
+| startup | 5 | 2.2 to 2.5 min | 11.8 min |
+| model (block runs and the model) | 5 | 1.6 to 2.0 min | 8.9 min |
+| model under the planted amplifier fault | 5 | 1.3 to 1.6 min | 7.4 min |
+| th | 5 | 0.8 to 1.0 min | 4.6 min |
+| th under the planted T/H fault | 5 | 0.8 to 0.9 min | 4.1 min |
+| flow (OpenROAD, both Liberty corners) | 1 | 1.9 min wall | 1.9 min |
+| cmp, noise, amp_dc, bias_loop, logic, model_tests, logic fault | 19 | | 2.4 min |
+| sum | | | 230.0 min |
 
-The whole `.ci/run` took 37.3 minutes of wall time and 229.0 CPU-minutes of user time (`time bash .ci/run`) on this
+The whole `.ci/run` took 38.2 minutes of wall time and 233.8 CPU-minutes of user time (`time bash .ci/run`) on this
 project's 8-core AMD EPYC virtual machine with 24 GiB. The benches' sum is above the 180 CPU-minutes that keep CI
 within 120 minutes on a 2-core machine, and the budget stands open in `signoff/pending` (cpu-budget). Earlier runs
 and what changed their CPU time are in `notes/bench-cpu-budget.md`.

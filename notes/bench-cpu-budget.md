@@ -92,3 +92,7 @@ time and 37.3 minutes of wall time. Its benches took 225.9 CPU-minutes: the stag
 mismatch run 69.9, agree 21.3, the core bench 13.5, startup 10.1, the model and its planted fault 14.0, th and its
 planted fault 8.2, and the rest 3.8. The CI run of commit f5ad63a, with the same decks, ran beside other simulations
 on the same host and took 246.2 CPU-minutes, so its times are not used.
+
+In the CI run of commit 62edca4, with the selects driven from the comparators' held outputs and the decoder's
+select buffers sized for 65 fF (288 kit transistors in its cells), the stage took 16.5 to 19.5 CPU-minutes a corner
+and the benches 230.0 CPU-minutes together.

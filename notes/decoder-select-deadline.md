@@ -161,7 +161,7 @@ carries about 65 fF. The constraints now give the selects that load and the comp
 (notes/flow-select-path-timing.md).
 
 The stage deck with the decoder as its routed cells gives (`signoff sim signoff/talbit.toml stage`, core extracted,
-one run a corner):
+one run a corner; the CI run of commit 62edca4 gave the same figures):
 
 | corner | interpolation error | select margin | stage sine SFDR, SNDR | power |
 |---|---|---|---|---|
