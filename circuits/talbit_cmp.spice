@@ -43,7 +43,7 @@ XMIR2 r rb vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.232p ad=0.232p ps=2.18u
 * regenerating when the strobe falls leaves these nodes between the rails, and this latch settles them within
 * about 0.2 ns of the fall. Driving q straight from sb saved two gate delays, but its weak keeper on the decoder's
 * load took up to 2 ns after such a cut.
-XMQU qi sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; sets qi one gate after the latch; 2u doubled the hysteresis
+XMQU qi sb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; sets qi one gate after the latch; with 2u the hysteresis at tt was 8.1 mV, not 4.7
 XMQD qi r vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; resets qi one gate after r
 XMBU qbi rb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; mirror image of XMQU
 XMBD qbi s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; mirror image of XMQD

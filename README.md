@@ -191,7 +191,7 @@ own delay at each corner.
 
 ## Decoder
 
-The decoder drives each select from one comparator through one gate and an output buffer. The comparators decide
+The decoder drives each select from one comparator through one gate and the flow's output buffers. The comparators decide
 only while ck_cmp is high, from 0.15 to 0.65 ns into the hold, and their set-reset outputs hold each decision until
 the next strobe, so the selects settle before ck_bot rises at 1.15 ns and never change while the bottom plates are
 connected. A comparator that has not decided when the strobe falls keeps its previous decision, and the window moves

@@ -34,6 +34,13 @@ The cmp bench with the 0.5 ns strobe (`signoff sim signoff/talbit.toml cmp`) giv
 | tt | 285 ps | 281 ps | 5.1 mV | 4.7 mV |
 | ss_cold | 461 ps | 493 ps | 1.45 mV | 1.16 mV |
 
+The one-comparator deck at ss_cold, with the strobe falling at 0.65 ns and 36 fF on q (about the decoder's
+load), put the latest q edge of a decision that the fall let through 0.90 ns after the deck's hold start, about
+0.85 ns after ck_trk falls at the decoder, whose clock buffer takes about 50 ps. The decoder's constraints first
+assumed 0.75 ns, an estimate from the old output stage with a light load and a later fall, and with that and 20 fF
+on each select the flow met the path at the slow Liberty corner. With 0.85 ns, 65 fF and the due edge at 1.19 ns it
+misses there by 0.14 ns (notes/flow-select-path-timing.md).
+
 The benches that start from a stored decision now set qi and qbi, because an initial condition on q alone leaves
 the latch at its midpoint.
 

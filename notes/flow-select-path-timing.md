@@ -17,7 +17,7 @@ corner, and the code meets the next stage's 0.10 ns hold with 0.17 ns to spare a
 
 A first run let setup repair insert buffers. It could not speed up the select path, and it hung a chain of about
 twenty buffers on the thermometer's branch to the code register, which then missed its setup by 0.44 ns too.
-The flow now repairs setup by sizing and swapping cells only (`SETUP_MOVE_SEQUENCE` in `flow/config.mk`).
+The flow then repaired setup by sizing and swapping cells only (`SETUP_MOVE_SEQUENCE`), until the decoder below.
 
 The constraint stayed as the clock phases set it, and flow_setup stayed open. In the transistor benches the
 decoder was then a d_cosim model behind 100 ps bridges, so the stage figures assumed the 100 ps that the cells
@@ -36,7 +36,7 @@ corner with +0.03 ns and missed it at the slow one with -0.25 ns. The worst path
 ## Selects straight from the comparators
 
 The comparators now hold their decisions from the strobe's fall at 0.65 ns, and the selects follow the
-thermometer through one gate and an output buffer (notes/decoder-select-deadline.md). A decision that is still
+thermometer through one gate and the flow's buffers (notes/decoder-select-deadline.md). A decision that is still
 regenerating when the strobe falls reaches the decoder's input about 0.85 ns into the hold at ss_cold with the
 decoder's load (a deck with one comparator, notes/cmp-strobe-cut.md), and the selects are due when ck_bot crosses
 mid-supply at the core, 1.19 to 1.21 ns after ck_trk falls at the decoder in the stage deck. That leaves the path
