@@ -136,24 +136,32 @@ enob: extract
 		--folder $(RUNS)/enob/spec/model/tt --note notes/model-enob.md \
 		--run "the run of make enob on commit $$(git rev-parse --short HEAD)"
 
-# core layout from the kit's PCells, its extraction and a picture of it
+# core and bias layouts from the kit's PCells, their extraction and a picture of the core
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout: build/layout/talbit_core.gds
+layout: build/layout/talbit_core.gds build/layout/talbit_bias.gds
 
 build/layout/talbit_core.gds: layout/talbit_core.py layout/talbit_rows.py circuits/talbit_core.spice \
 		circuits/talbit_amp.spice circuits/talbit_cdac.spice
 	mkdir -p build/layout
 	klayout -zz -r layout/talbit_core.py
 
+build/layout/talbit_bias.gds: layout/talbit_bias.py layout/talbit_rows.py circuits/talbit_bias.spice
+	mkdir -p build/layout
+	klayout -zz -r layout/talbit_bias.py
+
 # Magic's netlist (the configuration's own extraction set empty for this one run), then its equal parallel fingers
 # written once with m, which both configurations simulate
-extract: build/extracted/talbit_core.m.spice
+extract: build/extracted/talbit_core.m.spice build/extracted/talbit_bias.m.spice
 
 build/extracted/talbit_core.m.spice: build/layout/talbit_core.gds scripts/merge_fingers.py
 	$(SIGNOFF) extract signoff/talbit_core.toml talbit_core -D core_extracted=
 	$(PYTHON) scripts/merge_fingers.py build/extracted/talbit_core.spice $@
+
+build/extracted/talbit_bias.m.spice: build/layout/talbit_bias.gds scripts/merge_fingers.py
+	$(SIGNOFF) extract signoff/talbit_core.toml talbit_bias -D bias_extracted=
+	$(PYTHON) scripts/merge_fingers.py build/extracted/talbit_bias.spice $@
 
 # datasheet plots from the spec folder of the last whole sign-off run, named after that run
 # (make plots PLOT_RUN="CI run of commit abc1234"); the layout's picture is layout_png

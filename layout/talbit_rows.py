@@ -1,4 +1,4 @@
-# Netlist reading, PCells and rows of devices around a channel of tracks, for the Talbit core layout
+# Netlist reading, PCells and rows of devices around a channel of tracks, for the Talbit core and bias layouts
 import re
 
 import pya
@@ -214,23 +214,26 @@ class Row:
         low, high = self.extent[side]
         self.extent[side] = [min(low, v1, v2), max(high, v1, v2)]
 
-    def upper(self, devices, well):
-        self._place("upper", devices, well)
+    def upper(self, devices, well, body=None):
+        self._place("upper", devices, well, body)
 
-    def lower(self, devices, well):
-        self._place("lower", devices, well)
+    def lower(self, devices, well, body=None):
+        self._place("lower", devices, well, body)
 
-    def _place(self, side, devices, well):
-        """Transistors first, next to their tap strip and well; resistors and MIMs after them."""
+    def _place(self, side, devices, well, body=None):
+        """Transistors first, next to their tap strip and well; resistors and MIMs after them.
+
+        body names the net of the side's well or substrate tap, by default vdd for PMOS and vss for NMOS.
+        """
         self.wells[side] = well
         cursor = self.x0 + SLOT      # first slot holds the tap jumper
         transistors = [d for d in devices if d.kind in ("nmos", "pmos")]
         if transistors:
             # the tap strip's jumper, placed once the strip's height is known
-            net = "vdd" if transistors[0].kind == "pmos" else "vss"
+            net = body or ("vdd" if transistors[0].kind == "pmos" else "vss")
             self.ports.append((side, Port(net, self.slot(side, self.x0 + 500), None, 1)))
         for device in transistors:
-            cursor = self._mos(side, device, cursor) + 300
+            cursor = self._mos(side, device, cursor, body) + 300
         self.tap_right[side] = cursor + SLOT
         self.tap_high[side] = self.extent[side][1]
         if transistors and len(transistors) < len(devices):
@@ -243,11 +246,11 @@ class Row:
         self.right = max(self.right, cursor + SLOT)
         self.sides[side] = devices
 
-    def _mos(self, side, device, cursor):
+    def _mos(self, side, device, cursor, body=None):
         canvas = self.canvas
         params = {"w": device.params["w"], "l": device.params["l"], "ng": device.params.get("ng", "1")}
         pcell = canvas.pcell(device.kind, params)
-        bulk = "vdd" if device.kind == "pmos" else "vss"
+        bulk = body or ("vdd" if device.kind == "pmos" else "vss")
         assert device.nets[3] == bulk, f"{device.name}: bulk must be {bulk}"
         drain, gate, source = device.nets[:3]
         active = max(canvas.shapes_of(pcell, "activ"), key=lambda b: b.area())
@@ -269,7 +272,7 @@ class Row:
 
         # drain bus on Metal2 over the active area
         drains = strips[1::2]
-        middle = height // 2
+        middle = height // 2 // 5 * 5       # on the 5 nm grid for a width such as 2.975 um
         for s in drains:
             self.draw(side, "m1", s - 105, middle - 145, s + 105, middle + 145)
             self.draw(side, "via1", s - 95, middle - 95, s + 95, middle + 95)
@@ -310,7 +313,10 @@ class Row:
         size = nm(value(device.params["w"]))
         assert size == nm(value(device.params["l"]))
         pcell = canvas.pcell("cmim", {"w": device.params["w"], "l": device.params["l"]})
-        x = cursor + 1200
+        # Some sizes have their TopMetal1 plate reach past the MIM, so the gap grows by that much to keep
+        # TM1.b to the strap on the left.
+        plate = min(canvas.shapes_of(pcell, "tm1"), key=lambda b: b.left)
+        x = cursor + 1200 + max(0, 150 - plate.left)
         self.instances.append((side, pcell, x))
         top, bottom = device.nets[0], device.nets[1]
 
