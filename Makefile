@@ -44,8 +44,9 @@ build/decoder/talbit_decoder_cells.spice: $(DECODER_ROUTED)/6_final.v scripts/de
 test: decoder
 	$(PYTHON) -m pytest -q tests
 
-# benches whose decks hold the core simulate its extraction, and the stage's decoder is its routed cells
-stage corners mc stage_reverse stage_cm stage_skew crossed: extract
+# every bench that holds the core or the bias generator simulates their extractions, and the stage's decoder is its
+# routed cells
+stage corners mc stage_reverse stage_cm stage_skew crossed th th_step noise startup amp_dc cmp: extract
 stage corners stage_reverse stage_cm stage_skew: decoder_cells
 
 # one bench at typical, with its CPU time
@@ -102,7 +103,7 @@ crossed: decoder
 benches/levels.inc: scripts/make_levels.py
 	$(PYTHON) scripts/make_levels.py $@
 
-signoff: decoder decoder_cells layout
+signoff: decoder decoder_cells extract
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 pending:
@@ -164,13 +165,14 @@ build/extracted/talbit_bias.m.spice: build/layout/talbit_bias.gds scripts/merge_
 	$(PYTHON) scripts/merge_fingers.py build/extracted/talbit_bias.spice $@
 
 # datasheet plots from the spec folder of the last whole sign-off run, named after that run
-# (make plots PLOT_RUN="CI run of commit abc1234"); the layout's picture is layout_png
+# (make plots PLOT_RUN="CI run of commit abc1234"); the layouts' pictures are layout_png
 PLOT_RUN ?= the last whole sign-off run
 plots:
 	$(PYTHON) scripts/talbit_plots.py build/signoff/talbit/spec --out doc --run "$(PLOT_RUN)"
 
 layout_png: layout
 	klayout -zz -rd png=doc/talbit_core_layout.png -r layout/talbit_core.py
+	klayout -zz -rd png=doc/talbit_bias_layout.png -r layout/talbit_bias.py
 
 clean:
 	rm -rf build

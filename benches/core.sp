@@ -35,16 +35,16 @@ Cload_obp obp 0 20f
 Cload_obn obn 0 20f
 
 * nominal decisions, 0.35 ns after each hold
-* Levels 0 to 6 lie below -V_OFF/2, 7 to 15 below 0, 16 to 24 below +V_OFF/2 (conversion n holds at 12.2 + 5n ns).
-Vt0 t0 0 pwl(0 0 47.53n 0 47.57n {vdd})
-Vt1 t1 0 pwl(0 0 92.53n 0 92.57n {vdd})
-Vt2 t2 0 pwl(0 0 137.53n 0 137.57n {vdd})
+* Levels 0 to 6 lie below -V_OFF/2, 7 to 15 below 0, 16 to 24 below +V_OFF/2 (conversion n holds at 27.2 + 5n ns).
+Vt0 t0 0 pwl(0 0 62.53n 0 62.57n {vdd})
+Vt1 t1 0 pwl(0 0 107.53n 0 107.57n {vdd})
+Vt2 t2 0 pwl(0 0 152.53n 0 152.57n {vdd})
 
 .include decoder.inc
 
 .include next_stage.inc
 
-.tran 200p 178n
+.tran 200p 193n
 .save v(ck_trk) v(rap) v(ran) v(rbp) v(rbn) v(code0) v(code1) v(code2)
 
 .include residues.inc

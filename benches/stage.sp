@@ -23,12 +23,12 @@ Vvdd vdd 0 {vdd}
 * for its extracted netlist, so xstage.xcore.xca.dtopp would name no node.
 
 * input driver, 50 ohm per side
-* The sine starts at 175 ns, after the held levels, so conversions 32 to 95 sample it coherently
+* The sine starts at 190 ns, after the held levels, so conversions 32 to 95 sample it coherently
 * (31 cycles in 64 samples).
 .include levels.inc
-Vsine_p sine_p level_p sin(0 0.15 96.875meg 175n 0 0)
+Vsine_p sine_p level_p sin(0 0.15 96.875meg 190n 0 0)
 Rsource_p sine_p inp 50
-Vsine_n sine_n level_n sin(0 -0.15 96.875meg 175n 0 0)
+Vsine_n sine_n level_n sin(0 -0.15 96.875meg 190n 0 0)
 Rsource_n sine_n inn 50
 
 Xstage vdd 0 inp inn ck_trk ck_cmp ck_top ck_bot vcm t0 t1 t2
@@ -82,13 +82,13 @@ Xdrive_rst rst_n rst_source vdd_clock 0 sg13g2_buf_2
 
 .include next_stage.inc
 
-.tran 200p 498n
+.tran 200p 513n
 .save v(ck_trk) v(rap) v(ran) v(rbp) v(rbn) v(code0) v(code1) v(code2) i(vvdd)
 .save v(ck_bot) v(sela4) v(sela5) v(sela6) v(sela7) v(selb0) v(selb1) v(selb2) v(selb3)
 .save v(seld0) v(seld1) v(seld2) v(seld3) v(seld4) v(seld5) v(seld6) v(seld7)
 
 * supply power over the sine, conversions 32 to 95
-.meas tran supply_a avg i(vvdd) from=177.2n to=497.2n
+.meas tran supply_a avg i(vvdd) from=192.2n to=512.2n
 .meas tran power_mw param='-supply_a*vdd*1000'
 
 * selects that can change, for the select margin before ck_bot

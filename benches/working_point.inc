@@ -11,7 +11,9 @@
 * top plates near vcm
 * Held while the working point is found and released when the transient starts, so the next stage's inputs do
 * not start at ground. Over the corners vcm lies between 0.82 and 0.99 V. At ss_cold, where it is 0.945 V, the
-* first counted level was still about 3 mV off after two conversions, so three come before it.
+* first counted level was still about 3 mV off after two conversions.
+* Six conversions come before the first counted level. With three, vcm in the stage at tt still stood 1.7 mV above
+* its clocked level and fell by 0.5 mV a conversion, and the first level carried the largest error of the 32.
 .ic v(rap)=0.88 v(ran)=0.88 v(rbp)=0.88 v(rbn)=0.88
 
 * truncation tolerance

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
-from talbit_rows import Canvas, Row, read_netlist, flatten, nm, value  # noqa: E402
+from talbit_rows import Canvas, Row, read_netlist, flatten, nm, picture, value  # noqa: E402
 
 OUTPUT = "build/layout/talbit_bias.gds"
 NETLIST = "circuits/talbit_bias.spice"
@@ -109,5 +109,9 @@ def main():
     canvas.layout.write(OUTPUT)
 
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-main()
+# klayout -rd png=FILE draws a picture of the built layout instead
+if "png" in globals():
+    picture(OUTPUT, globals()["png"], size=(900, 850))
+else:
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    main()

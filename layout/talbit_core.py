@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
-from talbit_rows import Canvas, Row, read_netlist, flatten, nm, value  # noqa: E402
+from talbit_rows import Canvas, Row, read_netlist, flatten, nm, picture, value  # noqa: E402
 
 OUTPUT = "build/layout/talbit_core.gds"
 NETLISTS = ["circuits/talbit_core.spice", "circuits/talbit_amp.spice", "circuits/talbit_cdac.spice"]
@@ -556,18 +556,9 @@ def main():
     canvas.layout.write(OUTPUT)
 
 
-def picture(path):
-    view = pya.LayoutView()
-    view.load_layout(OUTPUT, "sg13g2")
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(path, 1200, 900)
-
-
 # klayout -rd png=FILE draws a picture of the built layout instead
 if "png" in globals():
-    picture(globals()["png"])
+    picture(OUTPUT, globals()["png"])
 else:
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     main()

@@ -1,4 +1,5 @@
 # Netlist reading, PCells and rows of devices around a channel of tracks, for the Talbit core and bias layouts
+import os
 import re
 
 import pya
@@ -450,3 +451,13 @@ class Row:
             if high - low < 400:
                 low, high = (low + high) // 2 - 200, (low + high) // 2 + 200
             canvas.box(cell, "m3", low - 150, y - 130, high + 150, y + 130)
+
+
+def picture(gds, path, size=(1200, 900)):
+    """A PNG of a built layout in the kit's layer colours."""
+    view = pya.LayoutView()
+    view.load_layout(gds, "sg13g2")
+    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, *size)

@@ -10,7 +10,7 @@ import talbit_measure as measure  # noqa: E402
 import talbit_plots as plots  # noqa: E402
 from test_measure import ideal_conversion, write_stage  # noqa: E402
 
-SKIP = 3
+SKIP = 6
 
 
 def stage_file(path, level_inputs, sine_inputs):

@@ -11,3 +11,24 @@ conversions skipped, gave 0.34 mV on the first level and 1.38 mV in all, the res
 middle comparator's threshold (one change, same corner). The level driver (`scripts/make_levels.py`) now starts
 at 15 ns, the sine at 175 ns, the decks end 5 ns later and the measure skips three conversions, which costs about
 1 % of the stage's and core deck's time.
+
+## Six conversions before the first level
+
+With the bias generator drawn, the stage at tt gave 0.77 mV of interpolation error against 0.33 mV with its
+schematic, and again nearly all of it was on the first counted level (0.77 mV there, 0.19 mV on the next and at
+most 0.28 mV on any other). With the schematic the first level was also the largest, at 0.33 mV. A copy of each
+stage deck at tt that also saved vcm, vrest, ibias_a and both amplifiers' tail gates showed why (one run each,
+three skipped conversions). Averaged over each 5 ns period, vcm stood 1.7 mV (schematic) and 2.9 mV (drawn) above
+its level at the end of the run during the first counted conversion, fell by about 0.5 and 1.5 mV by the next,
+and from the third on by about 0.05 mV a conversion. vrest stood about 3 mV above its late level and then fell by
+0.1 to 0.4 mV a conversion. The tail gates and ibias_a stayed within 0.4 mV of their late levels. The input
+driver's common mode follows vcm, so the first level was converted while the common mode of the input and of the
+top plates was still falling fast.
+
+Every level deck now holds level 0 for six conversions before the first counted one (the levels start at 30.6 ns,
+the sine at 190 ns, the stage's power window and the core deck's thermometer 15 ns later, and the measure skips
+six). That costs 3 % of the stage's simulated time and 8 % of the core deck's. With the drawn bias the stage then
+gave 0.22 mV at tt (0.33 mV before with the schematic bias), 0.52 mV at ff_cold (0.59) and 0.42 mV at ss_hot (0.42),
+and the core deck 0.48 mV at ff_cold (`signoff sim` stage and core, one run at a time). Both buffers' slow tail is
+still there. 80 ns into the run vcm and vrest still fall by about 0.03 and 0.1 mV a conversion, which the span
+drift row sees.
