@@ -25,13 +25,14 @@ Pipeline ADC using Low-Gain Open-Loop Amplifiers", section 2.1).
 
 ## Results
 
-The figures below come from one whole CI run, `bash .ci/run` on a clean clone of commit 62edca4 with an empty
+The figures below come from one whole CI run, `bash .ci/run` on a clean clone of commit d73d123 with an empty
 `HOME`, which runs the tests and `signoff run` on `signoff/talbit.toml` and `signoff/talbit_core.toml` at the five
 locked corners: tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and
--40 C). It exited 0 with both configurations SIGNOFF OPEN. The stage, the mismatch run, the core bench and the
-transistor half of the agreement simulate the core as drawn: Magic's extraction, capacitance only, with equal
-parallel fingers written once with m (`notes/extraction-finger-devices.md`), beside the track-and-hold,
-comparators and bias generator as schematics. In the stage the decoder is the flow's routed netlist as kit cells;
+-40 C). It exited 0, with `signoff/talbit_core.toml` SIGNOFF PASS and `signoff/talbit.toml` SIGNOFF OPEN. The
+stage, the mismatch run, the core bench and the transistor half of the agreement simulate the core as drawn, and
+every bench that holds the bias generator simulates it as drawn: Magic's extractions, capacitance only, with equal
+parallel fingers written once with m (`notes/extraction-finger-devices.md`). The track-and-hold and the comparators
+are schematics. In the stage the decoder is the flow's routed netlist as kit cells;
 in the core, mismatch and agreement decks it runs through d_cosim behind 100 ps bridges. The model takes its
 parameters from block runs of the same corner on the same netlists. The other block benches simulate schematics.
 The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
@@ -39,45 +40,48 @@ The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no perio
 
 | row | limit | result | source | status |
 |---|---|---|---|---|
-| stage_works_typical, stage_works: window misses, 32 levels and 64 sine samples | 0 | 0 at every corner | extracted core, decoder as cells | met |
-| interp_error: interpolation error after best fit | 0.59 mV | 0.23 (ss_cold) to 0.588 mV (ff_cold), 0.33 mV at tt | extracted core, decoder as cells | met |
-| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 1.217 mV (mean 0.50, sigma 0.24 mV) | extracted core | open; 1.187 mV on the same core with other draws |
-| power, converting the sine at tt | 6.0 mW | 6.52 mW, with the decoder's cells | extracted core, decoder as cells | open |
+| stage_works_typical, stage_works: window misses, 32 levels and 64 sine samples | 0 | 0 at every corner | extracted core and bias, decoder as cells | met |
+| interp_error: interpolation error after best fit | 0.59 mV | 0.22 (tt) to 0.52 mV (ff_cold) | extracted core and bias, decoder as cells | met |
+| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 1.499 mV (mean 0.52, sigma 0.33 mV) | extracted core and bias | open; 1.202 mV with the bias generator's schematic and its other draws |
+| power, converting the sine at tt | 6.0 mW | 6.51 mW, with the decoder's cells | extracted core and bias, decoder as cells | open |
 | th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 86.4 (tt) to 96.5 dB (ss_hot) | schematic | met, stretch 68 dB met too |
-| noise, input-referred (estimate, every source counted once) | 220 uV | 256 (ss_cold) to 336 uV (ff_hot), 295 uV at tt | schematic | out of reach after three recorded attempts |
-| bias_startup | 1000 ns | 262 (ff_cold) to 618 ns (ss_cold) | schematic | met |
-| boot_startup | 1000 ns | 0.078 (ff_cold) to 0.123 ns (ss_hot) | schematic | met |
-| sndr: converter SNDR at 96.875 MHz, ideal 8-bit back end | 54 dB | 54.91 (ff_hot) to 56.33 dB (ss_cold), 55.96 dB at tt | model | met |
-| agreement: model against transistors, 32 levels | 0.3 mV | 0.001 (ff_hot) to 0.371 mV (ss_hot), 0.031 mV at tt | model, extracted core | open at ss_hot |
+| noise, input-referred (estimate, every source counted once) | 220 uV | 256 (ss_cold) to 336 uV (ff_hot), 295 uV at tt | schematic amplifiers, extracted bias | out of reach after three recorded attempts |
+| bias_startup | 1000 ns | 270 (ff_cold) to 630 ns (ss_cold) | extracted bias, schematic T/H | met |
+| boot_startup | 1000 ns | 0.078 (ff_cold) to 0.123 ns (ss_hot) | extracted bias, schematic T/H | met |
+| sndr: converter SNDR at 96.875 MHz, ideal 8-bit back end | 54 dB | 54.91 (ff_hot) to 56.32 dB (ss_cold), 55.98 dB at tt | model | met |
+| agreement: model against transistors, 32 levels | 0.3 mV | 0.020 (ss_cold) to 0.336 mV (ss_hot), 0.033 mV at tt | model, extracted core and bias | open at ss_hot |
 | model_linear, model_hd3, model_enob: the model's own tests | 0.01 uV, 2 %, 0.1 bit | 1.7e-10 uV, 0.70 %, 0.009 bit | model | met |
 | logic_bench: failures of the decoder's self-checking bench | 0 | 0 over 8,164 conversions | RTL, Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | RTL, Icarus | met |
 | flow_routed: detailed-route violations | 0 | 0 | routed decoder | met |
 | flow_setup: worst setup slack, 5 % derate | 0 ns | -0.14 (slow) and +0.11 ns (fast), on the path from the thermometer to sel_d | routed decoder | open at the slow corner |
 | flow_hold: worst hold slack, 5 % derate | 0 ns | 0.52 (slow) and 0.17 ns (fast) | routed decoder | met |
-| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.13 (ff_hot) to 0.51 mV (ff_cold), 0.19 mV at tt | extracted core, schematic bias | met there; open while the bias generator is not drawn |
-| amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 51.9 (ss_hot) to 152.0 mV (ff_cold) | schematic | met |
-| amp_offset (own row): V_OFF | 0.315 V | 0.334 (ff_cold) to 0.369 V (ss_hot) | schematic | met |
-| amp_linearity (own row): \|c3 - c2/V_OFF\| | 0.034 V^-2 | 0.0010 (ss_hot) to 0.0328 V^-2 (ff_cold) | schematic | met |
-| bias_working_point (own row) | 10 % | 0.04 (ff_hot) to 0.17 % (ss_cold) | schematic | met |
-| bias_loop_pm (own row): phase margin of the vcm and vrest buffers | 60 deg | 65.3 (ss_cold) to 80.3 deg (ff_hot) | schematic | met |
-| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 59.9 (ff_cold) to 68.8 dB (tt) | extracted core, decoder as cells | open at ff_cold |
-| select_margin (own row): selects settled before ck_bot | 0 ps | +117 (ss_cold) to +612 ps (ff_cold), +448 ps at tt | extracted core, decoder as cells | met |
-| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.060 (ss_hot) to 0.35 % (ff_cold) | extracted core, decoder as cells | open |
+| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.15 (ff_hot) to 0.48 mV (ff_cold), 0.19 mV at tt | extracted core and bias | met |
+| amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 51.9 (ss_hot) to 152.0 mV (ff_cold) | schematic amplifier, extracted bias | met |
+| amp_offset (own row): V_OFF | 0.315 V | 0.334 (ff_cold) to 0.369 V (ss_hot) | schematic amplifier, extracted bias | met |
+| amp_linearity (own row): \|c3 - c2/V_OFF\| | 0.034 V^-2 | 0.0010 (ss_hot) to 0.0328 V^-2 (ff_cold) | schematic amplifier, extracted bias | met |
+| bias_working_point (own row) | 10 % | 0.04 (ff_hot) to 0.19 % (ss_cold) | extracted bias | met |
+| bias_loop_pm (own row): phase margin of the vcm and vrest buffers | 60 deg | 62.4 (ss_cold) to 76.7 deg (ff_hot) | extracted bias | met |
+| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 59.7 (ff_cold) to 68.2 dB (tt) | extracted core and bias, decoder as cells | open at ff_cold |
+| select_margin (own row): selects settled before ck_bot | 0 ps | +118 (ss_cold) to +612 ps (ff_cold), +448 ps at tt | extracted core and bias, decoder as cells | met |
+| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.092 (ss_hot) to 0.33 % (ff_cold) | extracted core and bias, decoder as cells | open |
 | cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 493 ps | schematic | open after three attempts |
 
-The core's layout passes the kit's KLayout DRC with no violation, matches its schematic in LVS and measures
-186,080 um2. The four planted faults are caught in the same run: a Via3 left out on the amplifier inputs fails LVS,
+The layouts of the core and the bias generator pass the kit's KLayout DRC with no violation and match their
+schematics in LVS. They measure 186,080 and 46,281 um2. The four planted faults are caught in the same run: a Via3 left out on the amplifier inputs fails LVS,
 the T/H's boost gate on the track clock fails th_sfdr, the amplifier's high load drawn too wide (drawn and
 extracted again) drops the model's sndr, and a code register whose reset is missing from its sensitivity list
 leaves the code unknown from power-up to the first rising ck_trk, which the reset test counts. The stage's sine
-without noise has an SNDR of 58.8 (ff_cold) to 64.1 dB (tt). Every open row stands in
+without noise has an SNDR of 58.7 (ff_cold) to 64.0 dB (tt). Every open row stands in
 `signoff/pending` with its reason, and `notes/` gives the runs behind each.
 
 The comparators decide while ck_cmp is high, from 0.15 to 0.65 ns into the hold, and hold their decisions, and the
 decoder's selects follow them through one gate. Every select settles before ck_bot rises at every corner, by
-117 ps at ss_cold (`notes/decoder-select-deadline.md`). The mismatch row reads 1.217 mV on a core that gave
-1.187 mV before: the deck lost one clock buffer, and every core device drew other mismatch values
+118 ps at ss_cold (`notes/decoder-select-deadline.md`). Every level bench holds level 0 for six conversions before
+the first counted one, because with three the first level was converted while vcm was still falling
+(`notes/bench-first-level-warm-up.md`). The mismatch row reads 1.499 mV with the drawn bias generator and 1.202 mV
+with its schematic: the extraction has other instances ahead of the core, so every device drew other mismatch
+values, and the core sits too close to the limit for either set of draws to settle it
 (`notes/bench-mismatch-draws.md`).
 
 CPU time of each bench in that run (signoff's default of eight runs at a time on an 8-core host with nothing else
@@ -86,22 +90,24 @@ runs than cores were started):
 
 | bench | runs | each | together |
 |---|---|---|---|
-| stage (core extracted, decoder as cells) | 5 | 16.5 to 19.5 min | 87.1 min |
-| mc, mismatch (core extracted) | 24 | 2.4 to 3.3 min | 66.9 min |
-| agree (block runs and the core deck) | 5 | 4.0 to 4.4 min | 21.2 min |
-| core (`talbit_core.toml`, core extracted) | 5 | 2.7 to 2.8 min | 13.7 min |
-| startup | 5 | 2.2 to 2.5 min | 11.8 min |
-| model (block runs and the model) | 5 | 1.6 to 2.0 min | 8.9 min |
-| model under the planted amplifier fault | 5 | 1.3 to 1.6 min | 7.4 min |
-| th | 5 | 0.8 to 1.0 min | 4.6 min |
-| th under the planted T/H fault | 5 | 0.8 to 0.9 min | 4.1 min |
-| flow (OpenROAD, both Liberty corners) | 1 | 1.9 min wall | 1.9 min |
-| cmp, noise, amp_dc, bias_loop, logic, model_tests, logic fault | 19 | | 2.4 min |
-| sum | | | 230.0 min |
+| stage (core and bias extracted, decoder as cells) | 5 | 5.7 to 6.8 min | 30.5 min |
+| mc, mismatch (core and bias extracted) | 24 | 0.9 to 1.1 min | 23.6 min |
+| agree (block runs and the core deck) | 5 | 1.4 min | 7.1 min |
+| startup | 5 | 1.0 to 1.1 min | 5.3 min |
+| core (`talbit_core.toml`, core and bias extracted) | 5 | 0.9 to 1.1 min | 4.9 min |
+| model (block runs and the model) | 5 | 0.5 to 0.7 min | 2.7 min |
+| model under the planted amplifier fault | 5 | 0.5 to 0.6 min | 2.8 min |
+| th | 5 | 0.3 to 0.4 min | 1.7 min |
+| th under the planted T/H fault | 5 | 0.4 min | 1.8 min |
+| flow (OpenROAD, both Liberty corners) | 1 | 0.6 min wall | 0.6 min |
+| cmp, noise, amp_dc, bias_loop, logic, model_tests, logic fault | 19 | | 0.9 min |
+| sum | | | 81.9 min |
 
-The whole `.ci/run` took 38.2 minutes of wall time and 233.8 CPU-minutes of user time (`time bash .ci/run`) on this
-project's 8-core AMD EPYC virtual machine with 24 GiB. The benches' sum is above the 180 CPU-minutes that keep CI
-within 120 minutes on a 2-core machine, and the budget stands open in `signoff/pending` (cpu-budget). Earlier runs
+The whole `.ci/run` took 13.8 minutes of wall time and 83.4 CPU-minutes of user time (`time bash .ci/run`) on an
+8-core AMD EPYC virtual machine with 24 GiB. The benches' sum is under the 180 CPU-minutes that keep CI within
+120 minutes on a 2-core machine, but earlier CI runs on machines of the same description took about 2.8 times as
+long for every bench (230.0 CPU-minutes in the run of commit 62edca4), so the budget stands open in
+`signoff/pending` (cpu-budget) until it holds there too. Earlier runs
 and what changed their CPU time are in `notes/bench-cpu-budget.md`.
 
 ## Getting started
@@ -114,18 +120,18 @@ failed is on the list of open items in `signoff/pending`.
 
 ```
 make stage      # the whole stage at typical, with its CPU time
-make layout     # the core's layout, build/layout/talbit_core.gds
+make layout     # the core's and the bias generator's layouts, build/layout/talbit_core.gds and talbit_bias.gds
 make ci         # what CI runs: tests, the layout, the whole sign-off of both configurations, the open items
 ```
 
 `.ci/run` installs what is missing and then calls `make ci`. Other targets run one bench at typical (`make th`,
 `make noise`, `make startup`, `make amp_dc`, `make cmp`), the stage at all five corners (`make corners`), the
-mismatch run (`make mc`), the core's extraction (`make extract`) and its picture (`make layout_png`). Sweeps that
-CI does not run, with their results in `notes/`: `make stage_reverse` (levels in reverse order), `make stage_cm`
-(driver common mode 30 mV off vcm), `make stage_skew` (each clock phase 50 ps early and late) and `make crossed`
-(the block benches at crossed corners, `benches/crossed.toml`). `make logic` runs the decoder's bench, its reset
-test and its flow. `make model` runs the stage model at typical after the block runs that give its parameters, and
-`make enob` sweeps its ENOB over the first Nyquist zone and writes `notes/model-enob.md`.
+mismatch run (`make mc`), the extraction of the core and the bias generator (`make extract`) and their pictures
+(`make layout_png`). Sweeps that CI does not run, with their results in `notes/`: `make stage_reverse` (levels in
+reverse order), `make stage_cm` (driver common mode 30 mV off vcm), `make stage_skew` (each clock phase 50 ps early
+and late) and `make crossed` (the block benches at crossed corners, `benches/crossed.toml`). `make logic` runs the
+decoder's bench, its reset test and its flow. `make model` runs the stage model at typical after the block runs that
+give its parameters, and `make enob` sweeps its ENOB over the first Nyquist zone and writes `notes/model-enob.md`.
 
 ## How it works
 
@@ -342,12 +348,22 @@ against the schematic and against Magic's capacitance.
 
 ![core layout](doc/talbit_core_layout.png)
 
+The bias generator is drawn the same way by `layout/talbit_bias.py`, with the same row helper. Its resistors stand
+whole in a column beside four rows of transistors, the decoupling capacitors sit above, and the two tail references
+are split into four groups each in common-centroid order, since G_A/G_B follows the ratio of their currents. The
+level shifts and sense devices of the two buffers sit in wells on their own body nets. The buffers' nets run on
+short tracks with empty tracks beside them, because neighbouring tracks across the block coupled them by about
+100 fF and slowed vcm's settling (`notes/layout-talbit-bias.md`). Every bench that holds the bias generator
+simulates its extraction.
+
+![bias generator layout](doc/talbit_bias_layout.png)
+
 ## Files
 
 | path | contents |
 |---|---|
 | `circuits/` | one block a file; `talbit_stage.spice` is the top level that the benches include |
-| `layout/` | the KLayout script that draws the core from the kit's PCells, and its netlist reader |
+| `layout/` | the KLayout scripts that draw the core and the bias generator from the kit's PCells, and their netlist reader and row helper |
 | `rtl/talbit_decoder.sv` | sub-ADC decoder; `talbit_decoder_cosim.sv` wraps it for d_cosim |
 | `flow/` | the decoder's flow configuration, constraints and timing report |
 | `benches/` | ngspice decks, one a figure group, the shared parts they include, and the crossed corners; `logic/` holds the decoder's Icarus benches |
@@ -356,4 +372,4 @@ against the schematic and against Magic's capacitance.
 | `tests/` | pytest tests of the measurements, the model, the decoder and its bench; `tests/cases/faults/` holds the planted faults |
 | `signoff/` | the two sign-off configurations, the copies of the locked limits, and the open items |
 | `notes/` | one note for each design failure met on the way, with its cause and fix |
-| `doc/` | the review's findings and the runs that cover them, and the picture of the core's layout |
+| `doc/` | the review's findings and the runs that cover them, and the pictures of the two layouts |

@@ -69,52 +69,53 @@ and capacitors at wcs) and ff_hot and ff_cold (1.26 V, 85 and -40 C, bcs).
 
 ## Parameters
 
-Every figure below comes from one whole sign-off run at the five corners, the CI run of commit 62edca4 (`bash
+Every figure below comes from one whole sign-off run at the five corners, the CI run of commit d73d123 (`bash
 .ci/run` on a clean clone), which the run column names. Min and max are over the corners, and typical is tt. Where a
-limit is not met, its status follows it in parentheses. The extracted core is Magic's capacitance extraction of
-the drawn amplifiers and interpolators, simulated beside the track-and-hold, comparators and bias generator as
-schematics; "decoder as cells" is the flow's routed decoder simulated as kit transistors with its wires'
+limit is not met, its status follows it in parentheses. The extracted core and bias generator are Magic's capacitance
+extractions of the drawn amplifiers, interpolators and bias generator, simulated beside the track-and-hold and
+comparators as schematics; "decoder as cells" is the flow's routed decoder simulated as kit transistors with its wires'
 capacitance. The model is the real-number stage model with the parameters of block runs at the same corner.
 
 | parameter | conditions | min | typical | max | limit | source | run |
 |---|---|---|---|---|---|---|---|
-| window misses | 32 held levels and 64 sine samples | 0 | 0 | 0 | 0 | extracted core, decoder as cells | CI 62edca4 |
-| interpolation error | 32 levels over 0.6 Vppd, input-referred after best-fit gain and offset | 0.23 mV (ss_cold) | 0.33 mV | 0.588 mV (ff_cold) | at most 0.59 mV | extracted core, decoder as cells | CI 62edca4 |
-| interpolation error under mismatch | mean + 3 sigma of 24 fixed seeds, tt |  | 1.217 mV (mean 0.50, sigma 0.24) |  | at most 1.2 mV (open) | extracted core | CI 62edca4 |
-| power | converting the 96.875 MHz sine at 200 MS/s, decoder included | 5.85 mW (ss_hot) | 6.52 mW | 7.29 mW (ff_cold) | at most 6.0 mW at tt (open) | extracted core, decoder as cells | CI 62edca4 |
-| select margin | least time by which the moving selects settle before ck_bot rises | +117 ps (ss_cold) | +448 ps | +612 ps (ff_cold) | at least 0 | extracted core, decoder as cells | CI 62edca4 |
-| stage sine SFDR | x_hat of 64 samples of a 96.875 MHz full-scale sine, no noise | 59.9 dB (ff_cold) | 68.8 dB | 68.8 dB | at least 60 dB (open at ff_cold) | extracted core, decoder as cells | CI 62edca4 |
-| stage sine SNDR | as above, no noise | 58.8 dB (ff_cold) | 64.1 dB | 64.1 dB |  | extracted core, decoder as cells | CI 62edca4 |
-| T/H SFDR | 96.875 MHz, 64 samples, 50 ohm source, the stage's load | 86.4 dB (tt) | 86.4 dB | 96.5 dB (ss_hot) | at least 60 dB (68 dB stretch) | schematic | CI 62edca4 |
-| input-referred noise | estimate: .noise of the amplifiers' active devices, kT/C of the residues and hold capacitors, each counted once | 256 uV | 295 uV | 336 uV (ff_hot) | at most 220 uV (out of reach) | schematic | CI 62edca4 |
-| converter SNDR | 96.875 MHz sine, 4096 conversions with noise, ideal 8-bit back end | 54.91 dB (ff_hot) | 55.96 dB | 56.33 dB | at least 54 dB | model | CI 62edca4 |
-| converter ENOB | as above | 8.83 bit | 9.00 bit | 9.07 bit |  | model | CI 62edca4 |
-| model agreement | difference of interpolation errors, model against the core on transistors, 32 levels | 0.001 mV | 0.031 mV | 0.371 mV (ss_hot) | at most 0.3 mV (open at ss_hot) | model, extracted core | CI 62edca4 |
-| interpolation error of the core alone | 32 levels, bias generator as a schematic, decoder bridged | 0.13 mV | 0.19 mV | 0.51 mV (ff_cold) | at most 0.59 mV (met; open while the bias generator is not drawn) | extracted core | CI 62edca4 |
-| bias start-up | from the end of a 1 us supply ramp to 2 % | 262 ns | 324 ns | 618 ns (ss_cold) | at most 1000 ns | schematic | CI 62edca4 |
-| bootstrap start-up | gate drive within 2 % after the ramp | 0.078 ns | 0.097 ns | 0.123 ns | at most 1000 ns | schematic | CI 62edca4 |
-| bias working point | largest deviation after start-up | 0.04 % | 0.04 % | 0.17 % (ss_cold) | at most 10 % | schematic | CI 62edca4 |
-| vcm and vrest buffers | least phase margin, plates released and connected | 65.3 deg (ss_cold) | 66.3 deg | 80.3 deg | at least 60 deg | schematic | CI 62edca4 |
-| vcm |  | 0.827 V | 0.885 V | 0.945 V |  | schematic | CI 62edca4 |
-| vrest |  | 0.872 V | 0.952 V | 1.033 V |  | schematic | CI 62edca4 |
-| amplifier offset V_OFF | input-referred | 0.334 V (ff_cold) | 0.352 V | 0.369 V | at least 0.315 V | schematic | CI 62edca4 |
-| amplifier gain G | differential, with 12 units of load | 0.559 | 0.585 | 0.622 |  | schematic | CI 62edca4 |
-| amplifier headroom | least V_DS - V_DSAT of pair and tails, x over +/-0.3 V | 51.9 mV (ss_hot) | 102.6 mV | 152.0 mV | at least 50 mV | schematic | CI 62edca4 |
-| amplifier linearity | \|c3 - c2/V_OFF\| | 0.001 V^-2 | 0.012 V^-2 | 0.033 V^-2 (ff_cold) | at most 0.034 V^-2 | schematic | CI 62edca4 |
-| amplifier time constant | with 12 units, A | 322 ps | 406 ps | 499 ps |  | extracted core | CI 62edca4 |
-| interpolator attenuation k | residue over amplifier output | 0.626 | 0.653 | 0.675 |  | extracted core | CI 62edca4 |
-| span drift | change of ra - rb over the levels, less its even part | 0.060 % | 0.29 % | 0.35 % (ff_cold) | at most 0.02 % (open) | extracted core, decoder as cells | CI 62edca4 |
-| comparator decision | 1 mV about the 3:1 threshold, ss_cold |  | 493 ps |  | at most 250 ps (open) | schematic | CI 62edca4 |
-| decoder bench | failures over 8,164 conversions with comparator offsets |  | 0 |  | 0 | RTL | CI 62edca4 |
-| decoder reset | unknown output bits after reset |  | 0 |  | 0 | RTL, Icarus | CI 62edca4 |
-| decoder route | detailed-route violations |  | 0 |  | 0 | routed | CI 62edca4 |
-| decoder setup slack | slow and fast Liberty corner, 5 % derate | -0.14 ns (slow) |  | +0.11 ns (fast) | at least 0 (open at the slow corner) | routed | CI 62edca4 |
-| decoder hold slack | as above | 0.17 ns (fast) |  | 0.52 ns (slow) | at least 0 | routed | CI 62edca4 |
-| core area | both amplifiers and both interpolators |  | 186,080 um^2 |  |  | layout | CI 62edca4 |
+| window misses | 32 held levels and 64 sine samples | 0 | 0 | 0 | 0 | extracted core and bias, decoder as cells | CI d73d123 |
+| interpolation error | 32 levels over 0.6 Vppd, input-referred after best-fit gain and offset | 0.22 mV (tt) | 0.22 mV | 0.52 mV (ff_cold) | at most 0.59 mV | extracted core and bias, decoder as cells | CI d73d123 |
+| interpolation error under mismatch | mean + 3 sigma of 24 fixed seeds, tt |  | 1.499 mV (mean 0.52, sigma 0.33) |  | at most 1.2 mV (open) | extracted core and bias | CI d73d123 |
+| power | converting the 96.875 MHz sine at 200 MS/s, decoder included | 5.85 mW (ss_hot) | 6.51 mW | 7.29 mW (ff_cold) | at most 6.0 mW at tt (open) | extracted core and bias, decoder as cells | CI d73d123 |
+| select margin | least time by which the moving selects settle before ck_bot rises | +118 ps (ss_cold) | +448 ps | +612 ps (ff_cold) | at least 0 | extracted core and bias, decoder as cells | CI d73d123 |
+| stage sine SFDR | x_hat of 64 samples of a 96.875 MHz full-scale sine, no noise | 59.7 dB (ff_cold) | 68.2 dB | 68.2 dB | at least 60 dB (open at ff_cold) | extracted core and bias, decoder as cells | CI d73d123 |
+| stage sine SNDR | as above, no noise | 58.7 dB (ff_cold) | 64.0 dB | 64.0 dB |  | extracted core and bias, decoder as cells | CI d73d123 |
+| T/H SFDR | 96.875 MHz, 64 samples, 50 ohm source, the stage's load | 86.4 dB (tt) | 86.4 dB | 96.5 dB (ss_hot) | at least 60 dB (68 dB stretch) | schematic | CI d73d123 |
+| input-referred noise | estimate: .noise of the amplifiers' active devices, kT/C of the residues and hold capacitors, each counted once | 256 uV | 295 uV | 336 uV (ff_hot) | at most 220 uV (out of reach) | schematic amplifiers, extracted bias | CI d73d123 |
+| converter SNDR | 96.875 MHz sine, 4096 conversions with noise, ideal 8-bit back end | 54.91 dB (ff_hot) | 55.98 dB | 56.32 dB | at least 54 dB | model | CI d73d123 |
+| converter ENOB | as above | 8.83 bit | 9.01 bit | 9.06 bit |  | model | CI d73d123 |
+| model agreement | difference of interpolation errors, model against the core on transistors, 32 levels | 0.020 mV | 0.033 mV | 0.336 mV (ss_hot) | at most 0.3 mV (open at ss_hot) | model, extracted core and bias | CI d73d123 |
+| interpolation error of the core alone | 32 levels, decoder bridged | 0.15 mV | 0.19 mV | 0.48 mV (ff_cold) | at most 0.59 mV | extracted core and bias | CI d73d123 |
+| bias start-up | from the end of a 1 us supply ramp to 2 % | 270 ns | 333 ns | 630 ns (ss_cold) | at most 1000 ns | extracted bias, schematic T/H | CI d73d123 |
+| bootstrap start-up | gate drive within 2 % after the ramp | 0.078 ns | 0.097 ns | 0.123 ns | at most 1000 ns | extracted bias, schematic T/H | CI d73d123 |
+| bias working point | largest deviation after start-up | 0.04 % | 0.04 % | 0.19 % (ss_cold) | at most 10 % | extracted bias | CI d73d123 |
+| vcm and vrest buffers | least phase margin, plates released and connected | 62.4 deg (ss_cold) | 62.9 deg | 76.7 deg | at least 60 deg | extracted bias | CI d73d123 |
+| vcm |  | 0.827 V | 0.885 V | 0.945 V |  | extracted bias | CI d73d123 |
+| vrest |  | 0.872 V | 0.952 V | 1.033 V |  | extracted bias | CI d73d123 |
+| amplifier offset V_OFF | input-referred | 0.334 V (ff_cold) | 0.352 V | 0.369 V | at least 0.315 V | schematic amplifier, extracted bias | CI d73d123 |
+| amplifier gain G | differential, with 12 units of load | 0.559 | 0.585 | 0.622 |  | schematic amplifier, extracted bias | CI d73d123 |
+| amplifier headroom | least V_DS - V_DSAT of pair and tails, x over +/-0.3 V | 51.9 mV (ss_hot) | 102.6 mV | 152.0 mV | at least 50 mV | schematic amplifier, extracted bias | CI d73d123 |
+| amplifier linearity | \|c3 - c2/V_OFF\| | 0.001 V^-2 | 0.012 V^-2 | 0.033 V^-2 (ff_cold) | at most 0.034 V^-2 | schematic amplifier, extracted bias | CI d73d123 |
+| amplifier time constant | with 12 units, A | 322 ps | 406 ps | 499 ps |  | extracted core | CI d73d123 |
+| interpolator attenuation k | residue over amplifier output | 0.627 | 0.653 | 0.677 |  | extracted core | CI d73d123 |
+| span drift | change of ra - rb over the levels, less its even part | 0.092 % | 0.26 % | 0.33 % (ff_cold) | at most 0.02 % (open) | extracted core and bias, decoder as cells | CI d73d123 |
+| comparator decision | 1 mV about the 3:1 threshold, ss_cold |  | 493 ps |  | at most 250 ps (open) | schematic | CI d73d123 |
+| decoder bench | failures over 8,164 conversions with comparator offsets |  | 0 |  | 0 | RTL | CI d73d123 |
+| decoder reset | unknown output bits after reset |  | 0 |  | 0 | RTL, Icarus | CI d73d123 |
+| decoder route | detailed-route violations |  | 0 |  | 0 | routed | CI d73d123 |
+| decoder setup slack | slow and fast Liberty corner, 5 % derate | -0.14 ns (slow) |  | +0.11 ns (fast) | at least 0 (open at the slow corner) | routed | CI d73d123 |
+| decoder hold slack | as above | 0.17 ns (fast) |  | 0.52 ns (slow) | at least 0 | routed | CI d73d123 |
+| core area | both amplifiers and both interpolators |  | 186,080 um^2 |  |  | layout | CI d73d123 |
+| bias generator area | drawn on its own |  | 46,281 um^2 |  |  | layout | CI d73d123 |
 
 ## Curves
 
-The plots are made by `make plots` from the spec folder of the same run, and the layout's picture by
+The plots are made by `make plots` from the spec folder of the same run, and the layouts' pictures by
 `make layout_png`.
 
 The interpolation error after the best-fit line at each held level follows the amplifiers' cubic, with small steps
@@ -140,6 +141,11 @@ at the bottom, the shared clock block on the axis and each array's switch rows a
 it.
 
 ![core layout](talbit_core_layout.png)
+
+The drawn bias generator, with its resistors in a column on the left beside the Metal4 spines, four transistor rows
+to their right (the two tail references in the second row from the bottom) and the decoupling capacitors above.
+
+![bias generator layout](talbit_bias_layout.png)
 
 The model's ENOB over the first Nyquist zone at tt, from `make enob` run on commit 589d4ac (`notes/model-enob.md`),
 with the parameters of the block runs of the extracted core. Each point converts 2048 samples with noise, which alone moves the SNDR by about 0.1 dB.
@@ -169,15 +175,14 @@ Each of these stands in the project's list of open items with its reason, and no
 
 | item | best figure | limit | what limits it |
 |---|---|---|---|
-| interpolation error under mismatch | 1.217 mV | 1.2 mV | the core at the limit: the same core gave 1.187 mV with the draws of a deck that had one clock buffer more |
-| stage sine SFDR at ff_cold | 59.9 dB | 60 dB | not traced; the selects settle 612 ps before ck_bot there, and the interpolation error peaks at the bottom of window 0 |
+| interpolation error under mismatch | 1.499 mV | 1.2 mV | the core at the limit: the same decks gave 1.202 mV with the bias generator as its schematic, because the extraction's other instances give every device other mismatch draws |
+| stage sine SFDR at ff_cold | 59.7 dB | 60 dB | mostly the amplifiers' cubic, which is largest at ff_cold (\|c3 - c2/V_OFF\| of 0.033 V^-2 in the DC sweep); the selects settle 612 ps before ck_bot there |
 | comparator decision at ss_cold | 493 ps for 1 mV | 250 ps | the latch regenerates near weak inversion at 1.14 V and -40 C; three recorded attempts |
 | decoder setup slack at the slow corner | -0.14 ns | 0 | two buffers into the select's 65 fF take 0.43 ns at 1.08 V and 125 C against 0.29 ns; on transistors every select settles before ck_bot |
-| power at tt | 6.52 mW | 6.0 mW | 0.22 mW of the drawn core's wiring, mostly the arrays' clock nets, and the decoder's cells |
+| power at tt | 6.51 mW | 6.0 mW | 0.22 mW of the drawn core's wiring, mostly the arrays' clock nets, and the decoder's cells |
 | input-referred noise | 336 uV at ff_hot | 220 uV | out of reach at 6 mW: the amplifiers' active devices and the residues' kT/C divided by k G of about 0.38; three recorded attempts |
-| span drift | 0.35 % | 0.02 % | not traced on the drawn core |
-| model agreement at ss_hot | 0.371 mV | 0.3 mV | the amplifiers settle after the bottom plates connect by an amount that depends on the window, which the model does not carry |
-| core interpolation error as a drawn block | 0.51 mV on the extracted core | 0.59 mV | met, but the row is judged only once the bias generator has a layout too |
+| span drift | 0.33 % | 0.02 % | vcm and vrest still settle through the run; not traced further on the drawn core |
+| model agreement at ss_hot | 0.336 mV | 0.3 mV | the amplifiers settle after the bottom plates connect by an amount that depends on the window, which the model does not carry |
 | amplifier headroom at the crossed corner ss_hot_bcs | 36.9 mV | 50 mV | tail current times rppd follows the reference's V_GS; outside the locked corners |
 
 The noise estimate is an estimate: ngspice has no periodic noise analysis, so it adds `.noise` of the amplifiers'

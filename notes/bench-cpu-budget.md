@@ -96,3 +96,14 @@ on the same host and took 246.2 CPU-minutes, so its times are not used.
 In the CI run of commit 62edca4, with the selects driven from the comparators' held outputs and the decoder's
 select buffers sized for 65 fF (288 kit transistors in its cells), the stage took 16.5 to 19.5 CPU-minutes a corner
 and the benches 230.0 CPU-minutes together.
+
+## A faster host
+
+The CI run of commit d73d123 (clean clone, empty `HOME`, eight runs at a time, nothing else running) took 83.4
+CPU-minutes of user time for the whole `.ci/run` and 13.8 minutes of wall time. Its benches took 81.9 CPU-minutes:
+the stage 30.5 (5.7 to 6.8 a corner), the mismatch run 23.6 (0.9 to 1.1 a sample), agree 7.1, startup 5.3, the
+core bench 4.9, the model and its planted fault 5.5, th and its planted fault 3.5, and the rest 1.5. The decks
+simulate 3 to 8 % more time than in the run of commit 62edca4, and the bias generator is now its extraction, yet
+every bench took about 2.8 times less CPU time. Single decks run by hand on this host agree: the core deck at tt
+took 55 s alone and 60 to 67 s with eight copies running at once. The host is a different machine of the same
+description, so the budget holds here and would not have held on the earlier hosts, and it stays open.

@@ -13,3 +13,16 @@ So the two figures are two sets of 24 draws of the same core. With a sigma near 
 samples moves by about 0.1 mV from one set to another, and the core sits at the limit. The row stays open with the
 figure of the current deck. A dead buffer kept only to restore the old draws would pick the sample by its result,
 so it was not done.
+
+## With the bias generator drawn
+
+The mismatch deck holds the bias generator ahead of the core, and its extraction has other instances than its
+schematic (38 merged devices, each tail reference in three sets of fingers), so once more every device of the core
+drew other values. With six conversions before the first counted level, the same deck gave 1.202 mV (mean 0.49,
+sigma 0.24 mV) with the bias generator as its schematic and 1.499 mV (mean 0.52, sigma 0.33 mV) with its extraction
+(`signoff sim signoff/talbit.toml mc --corner tt`, one run each). The kit's mismatch does not depend on where a
+device is drawn, and the two netlists hold the same sizes, so the two figures are two sets of 24 draws of one
+circuit. They lie 0.3 mV apart, more than the 0.1 mV seen before and about two and a half times the standard error
+(0.12 mV) of a mean + 3 sigma from 24 samples with this sigma. The row is open at the figure of the drawn bias
+generator. Either figure says that the core needs more margin than it has. Larger matched devices in the core would
+give it, and they were not tried here.

@@ -55,3 +55,23 @@ misses it at the slow one with -0.14 ns. The worst path there goes through the o
 sg13g2_buf_8 that repair put after it, 0.43 ns into 65 fF. flow_setup stays open at the slow corner, whose 1.08 V
 and 125 C lie outside the analog corners. On transistors at ss_hot and ss_cold the same routed netlist settles
 every select 209 and 117 ps before ck_bot.
+
+## Port buffers tried
+
+Flow runs outside the project, each the flow bench's script on a copy of `flow/` with one setting added, gave at
+the slow Liberty corner:
+
+| setting | setup slack, slow | setup slack, fast | worst path |
+|---|---|---|---|
+| as committed (`-outputs`, buf_2 port buffers) | -0.136 ns | +0.113 ns | buf_2 and a repair buf_8 |
+| port buffers sg13g2_buf_4 | -0.100 ns | +0.126 ns | buf_4 into 68 fF, 0.28 ns |
+| port buffers sg13g2_buf_8 | -0.128 ns | +0.110 ns | the thermometer's load, then inv_8 and buf_8 |
+| port buffers sg13g2_buf_16 | -0.255 ns | +0.053 ns | the thermometer's load, 0.23 ns |
+| no port buffers | -0.769 ns | -0.137 ns | the thermometer driving 293 fF |
+| no port buffers, at most 30 fF on the thermometer | -0.231 ns | +0.067 ns | buf_4, inv_8 and buf_16 |
+| at most four loads on every net | -0.181 ns | +0.086 ns | one more buffer |
+| 0.2 ns setup margin in repair | -0.136 ns | +0.113 ns | unchanged |
+
+The selects that are the inverse of a thermometer bit share one inverter, and the flow keeps a buffer after it, so
+those paths have two stages at best. None of these settings meets the slow corner, and none was taken into the
+flow, since the best of them gains 36 ps and changes the select edges that the stage's transistor runs measured.

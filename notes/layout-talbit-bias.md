@@ -78,8 +78,22 @@ Most of gp's wiring (271 fF) is to vdd, across the tail rows, where it only adds
 
 The core bench at tt with both the core and the bias extracted (`signoff sim signoff/talbit_core.toml core --corner
 tt`) gave an interpolation error of 0.191 mV and a span drift of 0.193 %. The same bench with the bias generator
-as a schematic gave 0.187 mV and 0.192 % on the same day. The other corners, mismatch, the stage benches of the
-Talbit configuration and a whole sign-off run were not run on the drawn bias.
+as a schematic gave 0.187 mV and 0.192 % on the same day.
+
+## In the benches
+
+Every bench that holds the bias generator now simulates this extraction, in both configurations. Run with three
+skipped conversions, the core bench gave 0.134 (ff_hot) to 0.549 mV (ff_cold) against 0.13 to 0.51 mV with the
+schematic, and the stage at tt 0.77 mV against 0.33 mV, nearly all of it on the first counted level, where vcm had
+not settled (notes/bench-first-level-warm-up.md). With six skipped conversions the CI run of commit d73d123 gave
+core_interp_error of 0.150 (ff_hot) to 0.483 mV (ff_cold), 0.192 mV at tt, and the core configuration signed off
+with SIGNOFF PASS. The same run gave the stage's interpolation error of 0.22 (tt) to 0.52 mV (ff_cold).
+
+The buffers' least phase margin fell from 65.3 to 62.4 degrees at ss_cold (62.9 at tt, 76.7 at ff_hot) with the
+extraction, most likely from the wiring on their drive, gate and sense nets, which no run separated. It still meets
+60 degrees. Start-up and the working point moved by a few percent (630 ns at ss_cold against 618). The mismatch run
+drew other values for every device, because the extraction has other instances ahead of the core
+(notes/bench-mismatch-draws.md).
 
 The core's GDS is the same as before these changes. strmxor finds no difference from the file built before them,
 and built with PYTHONHASHSEED=0 it is the same byte for byte once the time stamps of its library and cells are
