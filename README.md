@@ -25,17 +25,17 @@ Pipeline ADC using Low-Gain Open-Loop Amplifiers", section 2.1).
 
 ## Results
 
-The figures below come from one whole CI run, `bash .ci/run` on a clean clone of commit d73d123 with an empty
-`HOME`, which runs the tests and `signoff run` on `signoff/talbit.toml` and `signoff/talbit_core.toml` at the five
-locked corners: tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and
--40 C). It exited 0, with `signoff/talbit_core.toml` SIGNOFF PASS and `signoff/talbit.toml` SIGNOFF OPEN. The
-stage, the mismatch run, the core bench and the transistor half of the agreement simulate the core as drawn, and
-every bench that holds the bias generator simulates it as drawn: Magic's extractions, capacitance only, with equal
-parallel fingers written once with m (`notes/extraction-finger-devices.md`). The track-and-hold and the comparators
-are schematics. In the stage the decoder is the flow's routed netlist as kit cells;
-in the core, mismatch and agreement decks it runs through d_cosim behind 100 ps bridges. The model takes its
-parameters from block runs of the same corner on the same netlists. The other block benches simulate schematics.
-The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
+The figures below come from one whole CI run, `bash .ci/run` on a clean clone of commit d73d123 with an empty `HOME`,
+which runs the tests and `signoff run` on `signoff/talbit.toml` and `signoff/talbit_core.toml` at the five locked
+corners: tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and -40 C).
+It exited 0, with `signoff/talbit_core.toml` SIGNOFF PASS and `signoff/talbit.toml` SIGNOFF OPEN. The stage, the
+mismatch run, the core bench and the transistor half of the agreement simulate the core as drawn, and every bench
+that holds the bias generator simulates it as drawn: Magic's extractions, capacitance only, with equal parallel
+fingers written once with m (`notes/extraction-finger-devices.md`). The track-and-hold and the comparators are
+schematics. In the stage the decoder is the flow's routed netlist as kit cells; in the core, mismatch and agreement
+decks it runs through d_cosim behind 100 ps bridges. The model takes its parameters from block runs of the same
+corner on the same netlists. The other block benches simulate schematics, with the bias generator's extraction where
+they hold it. The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
 `doc/datasheet.md` gives the same figures as min, typical and max, with the plots.
 
 | row | limit | result | source | status |
@@ -68,11 +68,11 @@ The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no perio
 | cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 493 ps | schematic | open after three attempts |
 
 The layouts of the core and the bias generator pass the kit's KLayout DRC with no violation and match their
-schematics in LVS. They measure 186,080 and 46,281 um2. The four planted faults are caught in the same run: a Via3 left out on the amplifier inputs fails LVS,
-the T/H's boost gate on the track clock fails th_sfdr, the amplifier's high load drawn too wide (drawn and
-extracted again) drops the model's sndr, and a code register whose reset is missing from its sensitivity list
-leaves the code unknown from power-up to the first rising ck_trk, which the reset test counts. The stage's sine
-without noise has an SNDR of 58.7 (ff_cold) to 64.0 dB (tt). Every open row stands in
+schematics in LVS. They measure 186,080 and 46,281 um2. The four planted faults are caught in the same run: a Via3
+left out on the amplifier inputs fails LVS, the T/H's boost gate on the track clock fails th_sfdr, the amplifier's
+high load drawn too wide (drawn and extracted again) drops the model's sndr, and a code register whose reset is
+missing from its sensitivity list leaves the code unknown from power-up to the first rising ck_trk, which the reset
+test counts. The stage's sine without noise has an SNDR of 58.7 (ff_cold) to 64.0 dB (tt). Every open row stands in
 `signoff/pending` with its reason, and `notes/` gives the runs behind each.
 
 The comparators decide while ck_cmp is high, from 0.15 to 0.65 ns into the hold, and hold their decisions, and the
