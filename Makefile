@@ -46,7 +46,7 @@ test: decoder
 
 # every bench that holds the core or the bias generator simulates their extractions, and the stage's decoder is its
 # routed cells
-stage corners mc stage_reverse stage_cm stage_skew crossed th th_step noise startup amp_dc cmp: extract
+stage corners mc stage_reverse stage_cm stage_skew crossed noise startup amp_dc: extract
 stage corners stage_reverse stage_cm stage_skew: decoder_cells
 
 # one bench at typical, with its CPU time

@@ -3,7 +3,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
-from talbit_rows import Canvas, Row, read_netlist, flatten, nm, picture, value  # noqa: E402
+from talbit_rows import Canvas, Row, read_netlist, flatten, nm, picture, spines, value  # noqa: E402
 
 OUTPUT = "build/layout/talbit_bias.gds"
 NETLIST = "circuits/talbit_bias.spice"
@@ -13,15 +13,6 @@ TAIL_GROUPS = 4       # each tail reference in groups of 17 fingers
 # nets whose neighbours should move little
 QUIET = ["vcm", "vrest", "cm_sense", "rest_sense", "cm_drive", "rest_drive", "cm_gate", "rest_gate", "gp", "nref",
          "ibias_a", "ibias_b"]
-
-
-def spines(canvas, cell, spine_x, rows):
-    for net, x in spine_x.items():
-        ys = [row.track_y[net] for row in rows if net in row.track_y]
-        # at least 0.6 um long, for the Metal4 area rule on a net with one track
-        canvas.box(cell, "m4", x - 130, min(ys) - 300, x + 130, max(ys) + 300)
-        for track in ys:
-            canvas.square(cell, "via3", x, track, 190)
 
 
 def main():
@@ -100,7 +91,8 @@ def main():
     depth = max(nm(value(d.params["w"])) for d in small_caps) + 700
     finish(passives, max(0, y + depth - passives.extent["lower"][1] - 2300))
     rows = [passives] + [r for r, _ in rows]
-    spines(canvas, cell, spine_x, rows)
+    # at least 0.6 um long, for the Metal4 area rule on a net with one track
+    spines(canvas, cell, spine_x, rows, end=300)
 
     # port labels on the spines
     for net in ports:

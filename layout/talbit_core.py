@@ -5,7 +5,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.join(os.getcwd(), "layout"))
-from talbit_rows import Canvas, Row, read_netlist, flatten, nm, picture, value  # noqa: E402
+from talbit_rows import Canvas, Row, read_netlist, flatten, nm, picture, spines, value  # noqa: E402
 
 OUTPUT = "build/layout/talbit_core.gds"
 NETLISTS = ["circuits/talbit_core.spice", "circuits/talbit_amp.spice", "circuits/talbit_cdac.spice"]
@@ -30,15 +30,6 @@ def free_x(used, low, high, step=M4_PITCH, near=None):
 
 def m4_line(canvas, cell, x, y1, y2):
     canvas.box(cell, "m4", x - 130, min(y1, y2) - 150, x + 130, max(y1, y2) + 150)
-
-
-def spines(canvas, cell, spine_x, rows):
-    """A Metal4 spine a net, landing on that net's track in every row that has one."""
-    for net, x in spine_x.items():
-        ys = [row.track_y[net] for row in rows if net in row.track_y]
-        m4_line(canvas, cell, x, min(ys), max(ys))
-        for track in ys:
-            canvas.square(cell, "via3", x, track, 190)
 
 
 # ---- amplifier ------------------------------------------------------------------------------------

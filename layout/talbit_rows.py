@@ -453,6 +453,16 @@ class Row:
             canvas.box(cell, "m3", low - 150, y - 130, high + 150, y + 130)
 
 
+def spines(canvas, cell, spine_x, rows, end=150):
+    """A Metal4 spine a net, landing on that net's track in every row that has one and reaching end past the
+    outermost tracks."""
+    for net, x in spine_x.items():
+        ys = [row.track_y[net] for row in rows if net in row.track_y]
+        canvas.box(cell, "m4", x - 130, min(ys) - end, x + 130, max(ys) + end)
+        for track in ys:
+            canvas.square(cell, "via3", x, track, 190)
+
+
 def picture(gds, path, size=(1200, 900)):
     """A PNG of a built layout in the kit's layer colours."""
     view = pya.LayoutView()

@@ -14,6 +14,8 @@ BOLTZMANN = 1.380649e-23
 PERIOD = 5e-9
 V_OFF_NOMINAL = 0.33
 LEVEL_STEP = 18.75e-3
+# conversions of level 0 before the first counted one in the level decks (benches/levels.inc)
+WARM_UP = 6
 
 # selects that can change, as the stage deck writes them
 SELECTS = ([f"sela{bit}" for bit in range(4, 8)] + [f"selb{bit}" for bit in range(4)]

@@ -381,7 +381,7 @@ def transistor_levels(folder):
     (Path(folder) / "core_agree.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on the core deck: {(result.stdout + result.stderr).strip()[-400:]}")
-    figures, code, _ = measure.stage_figures(Path(folder) / "stage.txt", 6, 32, 0)
+    figures, code, _ = measure.stage_figures(Path(folder) / "stage.txt", measure.WARM_UP, 32, 0)
     return figures, code
 
 

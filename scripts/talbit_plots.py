@@ -13,7 +13,7 @@ import talbit_measure as measure
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 
 
-def level_errors(stage_file, skip=6, level_count=32, sine_count=64):
+def level_errors(stage_file, skip=measure.WARM_UP, level_count=32, sine_count=64):
     """Input levels and their x_hat error after the best-fit line, in mV."""
     _, code, f = measure.stage_figures(stage_file, skip, level_count, sine_count)
     x = measure.levels(level_count)
@@ -22,7 +22,7 @@ def level_errors(stage_file, skip=6, level_count=32, sine_count=64):
     return x, (x_hat - (gain * x + offset)) / gain * 1e3
 
 
-def sine_spectrum(stage_file, skip=6, level_count=32, sine_count=64):
+def sine_spectrum(stage_file, skip=measure.WARM_UP, level_count=32, sine_count=64):
     """Spectrum of the stage's x_hat over the sine, in dB below the tone, DC left out."""
     _, code, f = measure.stage_figures(stage_file, skip, level_count, sine_count)
     x_hat = measure.reconstruct(code, f)[level_count:]

@@ -10,7 +10,7 @@ import talbit_measure as measure  # noqa: E402
 import talbit_plots as plots  # noqa: E402
 from test_measure import ideal_conversion, write_stage  # noqa: E402
 
-SKIP = 6
+SKIP = measure.WARM_UP
 
 
 def stage_file(path, level_inputs, sine_inputs):

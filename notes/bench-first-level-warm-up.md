@@ -32,3 +32,12 @@ gave 0.22 mV at tt (0.33 mV before with the schematic bias), 0.52 mV at ff_cold 
 and the core deck 0.48 mV at ff_cold (`signoff sim` stage and core, one run at a time). Both buffers' slow tail is
 still there. 80 ns into the run vcm and vrest still fall by about 0.03 and 0.1 mV a conversion, which the span
 drift row sees.
+
+## Sense filters tried
+
+Before the warm-up was lengthened, two changes to the buffers' sense filters were tried on the core deck with the
+drawn bias generator and three skipped conversions (`signoff sim signoff/talbit_core.toml core`, a copy of the
+project, the bias generator drawn and extracted again for each). The filter resistors XRRF and XRCF at 10 kohm in
+place of 50 kohm gave 0.627 mV at ff_cold and 0.203 mV at tt, against 0.549 and 0.191 mV, with more span drift
+(0.37 % at ff_cold). The filter capacitors XCRF and XCCF at 6 pF in place of 2 pF gave 0.501 mV at ff_cold but
+0.260 mV at tt, and the span drift stayed at 0.29 and 0.21 %. Neither removed the tail, so neither was kept.
