@@ -24,9 +24,9 @@ Vdd_amp vdd_amp 0 {vdd}
 Xamp vdd_amp vss inp inn outp outn ibias talbit_amp
 
 * load: one array with all 12 units on this amplifier
-Xclocks vdd vss vdd vdd cktop cktopb rest_gate connect talbit_cdac_clocks
+Xclocks vdd vss vdd vdd cktop cktopb rest_gate connect topholdb talbit_cdac_clocks
 Xcdac vdd vss outp outn vrest vrest vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ cktop cktopb rest_gate connect vcm vrest resp resn talbit_cdac
++ cktop cktopb topholdb rest_gate connect vcm vrest resp resn talbit_cdac
 Cnext_p resp vss 100f ; next-stage input, estimate
 Cnext_n resn vss 100f ; next-stage input, estimate
 

@@ -23,9 +23,9 @@ Xamp vdd vss inp inn outp outn ibias talbit_amp
 * load: one array with all 12 units on this amplifier, plates connected, top plates at vcm
 Vtop ck_top 0 {vdd}
 Vbot ck_bot 0 {vdd}
-Xclocks vdd vss ck_top ck_bot cktop cktopb rest_gate connect talbit_cdac_clocks
+Xclocks vdd vss ck_top ck_bot cktop cktopb rest_gate connect topholdb talbit_cdac_clocks
 Xcdac vdd vss outp outn vrest vrest vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
-+ cktop cktopb rest_gate connect vcm vrest resp resn talbit_cdac
++ cktop cktopb topholdb rest_gate connect vcm vrest resp resn talbit_cdac
 
 * next stage on the top plates, as in the stage testbench
 Xnext vdd vss resp resn nextp nextn nextbias talbit_amp

@@ -14,14 +14,22 @@ XMp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ;
 XMp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ; matches XMp1
 .ends talbit_cdac_nand2
 
-* top-plate switch to vcm
+* top-plate switches to vcm
+* The release switch opens when cktopb rises and leaves part of its PMOS's channel charge on the plate; the kit draws
+* that channel's length with a sigma of 2 nm a device, so the charge, and with it the residue's offset, is only as
+* small as the switch. The hold switch carries the plate while the bottom plates land on the amplifiers and opens
+* about 1 ns later, so that the release switch has the rest of the hold to take its charge back to vcm.
 .subckt talbit_cdac_topsw vdd vss x y on off
 XMn x on y vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; helps at the fast corners only
-XMp x off y vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=16.4p ad=15.2p ps=96.5u pd=86.0u ; vcm is near 0.70 V at ss_cold, where the NMOS is almost off
+XMp x off y vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; vcm is near 0.70 V at ss_cold, where the NMOS is almost off; 80 um alone left 1.5 mV of mismatch figure
 .ends talbit_cdac_topsw
 
+.subckt talbit_cdac_topsw_hold vdd vss x y offb
+XMp x offb y vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; with the release switch 80 um, as one switch needed at ss_hot
+.ends talbit_cdac_topsw_hold
+
 .subckt talbit_cdac_topsw_half vdd vss x y on off
-XMn x on y vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; half of the active switch for 4 dummies
+XMn x on y vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; half of the active switches for 4 dummies
 XMp x off y vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43.0u ; half of the active switch
 .ends talbit_cdac_topsw_half
 
@@ -48,7 +56,7 @@ XCn topn botn cap_cmim w=6.05u l=6.05u ; 55 fF unit
 .ends talbit_cdac_unit
 
 .subckt talbit_cdac vdd vss oap oan obp obn sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 seld0 seld1 seld2 seld3
-+ cktop cktopb rest_gate connect vcm vrest outp outn
++ cktop cktopb topholdb rest_gate connect vcm vrest outp outn
 
 * active units
 XU0 vdd vss sel0 connect rest_gate oap oan obp obn vrest outp outn talbit_cdac_unit
@@ -68,7 +76,9 @@ XD3 vdd vss seld3 connect rest_gate oap oan obp obn vrest dtopp dtopn talbit_cda
 
 * top plates to vcm
 XTp vdd vss outp vcm cktop cktopb talbit_cdac_topsw
+XHp vdd vss outp vcm topholdb talbit_cdac_topsw_hold
 XTn vdd vss outn vcm cktop cktopb talbit_cdac_topsw
+XHn vdd vss outn vcm topholdb talbit_cdac_topsw_hold
 XTdp vdd vss dtopp vcm cktop cktopb talbit_cdac_topsw_half
 XTdn vdd vss dtopn vcm cktop cktopb talbit_cdac_topsw_half
 .ends talbit_cdac
@@ -79,7 +89,7 @@ XTdn vdd vss dtopn vcm cktop cktopb talbit_cdac_topsw_half
 * close. On the rising edge of ck_bot connect does not wait for rest_gate, but the A and B switches still
 * close after the vrest switches open, because their path has one stage more. On the falling edge the
 * NOR waits for connect at the far end of its net, and the weak pull-down closes the vrest switches slowly.
-.subckt talbit_cdac_clocks vdd vss ck_top ck_bot cktop cktopb rest_gate connect
+.subckt talbit_cdac_clocks vdd vss ck_top ck_bot cktop cktopb rest_gate connect topholdb
 
 * top-plate phase
 XMt1n cktop0b ck_top vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; one kit-buffer load on ck_top
@@ -104,5 +114,19 @@ XMcn ck_botb ck_bot vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=
 XMcp ck_botb ck_bot vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u ; twice the NMOS
 XMdn connect ck_botb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps=31.74u pd=21.16u ; 48 NAND inputs and the wire, about 0.3 pF
 XMdp connect ck_botb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u ; twice the NMOS
+
+* hold-switch phase: topholdb is low while cktop is high, until ck_bot has been high for about 1 ns
+* Two long-channel inverters delay ck_bot by 0.66 (ff_cold) to 1.19 ns (ss_hot), well before the release 1.9 ns
+* after ck_bot rises; if the delay ran out, the NAND would still open the hold switches with cktop.
+XMh1n ckd1 ck_bot vss vss sg13_lv_nmos w=0.5u l=0.7u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; slow on purpose
+XMh1p ckd1 ck_bot vdd vdd sg13_lv_pmos w=1u l=0.7u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; twice the NMOS
+XMh2n ckd ckd1 vss vss sg13_lv_nmos w=0.5u l=0.7u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; slow on purpose
+XMh2p ckd ckd1 vdd vdd sg13_lv_pmos w=1u l=0.7u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; twice the NMOS
+XMh3n ckdb ckd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; squares the slow edge
+XMh3p ckdb ckd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=4.58u ; twice the NMOS
+XMh4n topholdb cktop h1 vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u ; closes the hold switches with the release switches
+XMh5n h1 ckdb vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u ; matches XMh4n
+XMh4p topholdb cktop vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=0.87p ps=13.16u pd=6.58u ; 128 um of hold-switch gates and the wire
+XMh5p topholdb ckdb vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2 as=3.48p ad=1.74p ps=25.16u pd=12.58u ; opens the hold switches
 
 .ends talbit_cdac_clocks

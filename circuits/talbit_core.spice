@@ -15,9 +15,9 @@ XB vdd vss hn hp obn obp ibias_b talbit_amp
 
 * arrays
 XCA vdd vss oap oan obp obn sela0 sela1 sela2 sela3 sela4 sela5 sela6 sela7 seld0 seld1 seld2 seld3
-+ cktop cktopb rest_gate connect vcm vrest rap ran talbit_cdac
++ cktop cktopb topholdb rest_gate connect vcm vrest rap ran talbit_cdac
 XCB vdd vss oap oan obp obn selb0 selb1 selb2 selb3 selb4 selb5 selb6 selb7 seld4 seld5 seld6 seld7
-+ cktop cktopb rest_gate connect vcm vrest rbp rbn talbit_cdac
-XCK vdd vss ck_top ck_bot cktop cktopb rest_gate connect talbit_cdac_clocks
++ cktop cktopb topholdb rest_gate connect vcm vrest rbp rbn talbit_cdac
+XCK vdd vss ck_top ck_bot cktop cktopb rest_gate connect topholdb talbit_cdac_clocks
 
 .ends talbit_core

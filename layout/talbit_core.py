@@ -276,7 +276,7 @@ def array(canvas, subckts):
         # A and B outputs interleaved, so a track's nearest neighbour mostly moves the same way;
         # the order turns round from row to row, for balance
         quiet = ["oap", "obp", "oan", "obn"] if index % 2 == 0 else ["obn", "oan", "obp", "oap"]
-        quiet += ["vrest", "vcm", "rest_gate", "connect", "cktop", "cktopb"]
+        quiet += ["vrest", "vcm", "rest_gate", "connect", "cktop", "cktopb", "topholdb"]
         # quiet nets met only by the upper (PMOS) row take the tracks next to it
         sides = {}
         for side, port in row.ports:
@@ -406,7 +406,7 @@ def clocks(canvas, subckts, name):
 # supplies stand between the quiet levels, the clocks and the amplifier outputs
 CENTRE = 11000
 SPINE_PITCH = 1500
-SPINE_ORDER = ["vcm", "vrest", "vdd", "rest_gate", "connect", "cktop", "cktopb", "ck_top", "ck_bot", "vss",
+SPINE_ORDER = ["vcm", "vrest", "vdd", "rest_gate", "connect", "cktop", "cktopb", "topholdb", "ck_top", "ck_bot", "vss",
                "oap", "oan", "obn", "obp"]
 
 
@@ -468,7 +468,7 @@ def main():
             if port in row.nets():
                 reach[port] = [spine_x[net] - dx] if net in spine_x else [-1000]
         row.y0 = 0
-        row.finish(reach, quiet=["cktop", "cktopb", "rest_gate", "connect"])
+        row.finish(reach, quiet=["cktop", "cktopb", "topholdb", "rest_gate", "connect"])
         top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(dx, y)))
         for port, net in ports.items():
             if port not in row.track_y:

@@ -82,7 +82,10 @@ the first counted one, because with three the first level was converted while vc
 (`notes/bench-first-level-warm-up.md`). The mismatch row reads 1.499 mV with the drawn bias generator and 1.202 mV
 with its schematic: the extraction has other instances ahead of the core, so every device drew other mismatch
 values, and the core sits too close to the limit for either set of draws to settle it
-(`notes/bench-mismatch-draws.md`).
+(`notes/bench-mismatch-draws.md`). Runs with the mismatch left on in one group of devices at a time put the spread
+on the arrays' PMOS top-plate switches: their channel charge follows the kit's length draw and offsets the two
+residues differently, which tilts every window. Narrower switches cut it but raised the core's error at ss_hot over
+0.59 mV, so none was kept (`notes/cdac-top-switch-mismatch.md`, runs outside CI).
 
 CPU time of each bench in that run (signoff's default of eight runs at a time on an 8-core host with nothing else
 running, one thread a run; each run's time from its deck to its last output, which is its CPU time because no more

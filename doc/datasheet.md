@@ -175,7 +175,7 @@ Each of these stands in the project's list of open items with its reason, and no
 
 | item | best figure | limit | what limits it |
 |---|---|---|---|
-| interpolation error under mismatch | 1.499 mV | 1.2 mV | the core at the limit: the same decks gave 1.202 mV with the bias generator as its schematic, because the extraction's other instances give every device other mismatch draws |
+| interpolation error under mismatch | 1.499 mV | 1.2 mV | the arrays' PMOS top-plate switches: their channel charge follows the kit's length draw and offsets the two residues differently, tilting every window; narrower switches cut the spread but raise the core's error at ss_hot over 0.59 mV (runs outside CI, notes/cdac-top-switch-mismatch.md); the same decks gave 1.202 mV with the bias generator as its schematic, which draws other values |
 | stage sine SFDR at ff_cold | 59.7 dB | 60 dB | mostly the amplifiers' cubic, which is largest at ff_cold (\|c3 - c2/V_OFF\| of 0.033 V^-2 in the DC sweep); the selects settle 612 ps before ck_bot there |
 | comparator decision at ss_cold | 493 ps for 1 mV | 250 ps | the latch regenerates near weak inversion at 1.14 V and -40 C; three recorded attempts |
 | decoder setup slack at the slow corner | -0.14 ns | 0 | two buffers into the select's 65 fF take 0.43 ns at 1.08 V and 125 C against 0.29 ns; on transistors every select settles before ck_bot |

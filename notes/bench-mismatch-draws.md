@@ -24,5 +24,12 @@ sigma 0.24 mV) with the bias generator as its schematic and 1.499 mV (mean 0.52,
 device is drawn, and the two netlists hold the same sizes, so the two figures are two sets of 24 draws of one
 circuit. They lie 0.3 mV apart, more than the 0.1 mV seen before and about two and a half times the standard error
 (0.12 mV) of a mean + 3 sigma from 24 samples with this sigma. The row is open at the figure of the drawn bias
-generator. Either figure says that the core needs more margin than it has. Larger matched devices in the core would
-give it, and they were not tried here.
+generator. Either figure says that the core needs more margin than it has; the next section says where it is lost.
+
+## Where the spread comes from
+
+Runs with the kit's mismatch left on in one group of devices at a time (notes/cdac-top-switch-mismatch.md) showed
+that the spread is not the amplifiers', the units' or the bias generator's: each of those alone leaves the figure
+within 0.05 mV of the 0.18 mV without mismatch. It comes from the PMOS top-plate switches of the arrays, whose
+channel charge varies with the kit's length draw and offsets the two residues differently. Larger matched devices
+would not move the row.

@@ -18,7 +18,7 @@ signoff run signoff/talbit_core.toml --only drc,lvs,pex,faults    # about 1 min
 
 A and B are mirror images about the vertical axis x = 0: amplifier A and array a on the left, amplifier B and
 array b on the right. Between them runs a 22 um channel of Metal4 spines for the nets that the blocks share
-(vcm vrest vdd rest_gate connect cktop cktopb vss oap oan obn obp, supplies standing between the quiet levels,
+(vcm vrest vdd rest_gate connect cktop cktopb topholdb vss oap oan obn obp, supplies standing between the quiet levels,
 the clocks and the amplifier outputs). The clock block that serves both arrays (talbit_cdac_clocks) sits on the
 axis between the amplifiers and the arrays, so its outputs reach both arrays over the same spines.
 
