@@ -25,7 +25,7 @@ Pipeline ADC using Low-Gain Open-Loop Amplifiers", section 2.1).
 
 ## Results
 
-The figures below come from one whole CI run, `bash .ci/run` on a clean clone of commit d73d123 with an empty `HOME`,
+The figures below come from one whole CI run, `bash .ci/run` on a clean clone of commit 199ee4d with an empty `HOME`,
 which runs the tests and `signoff run` on `signoff/talbit.toml` and `signoff/talbit_core.toml` at the five locked
 corners: tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and -40 C).
 It exited 0, with `signoff/talbit_core.toml` SIGNOFF PASS and `signoff/talbit.toml` SIGNOFF OPEN. The stage, the
@@ -41,51 +41,52 @@ they hold it. The noise figure is an estimate from `.noise` plus kT/C, as ngspic
 | row | limit | result | source | status |
 |---|---|---|---|---|
 | stage_works_typical, stage_works: window misses, 32 levels and 64 sine samples | 0 | 0 at every corner | extracted core and bias, decoder as cells | met |
-| interp_error: interpolation error after best fit | 0.59 mV | 0.22 (tt) to 0.52 mV (ff_cold) | extracted core and bias, decoder as cells | met |
-| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 1.499 mV (mean 0.52, sigma 0.33 mV) | extracted core and bias | open; 1.202 mV with the bias generator's schematic and its other draws |
-| power, converting the sine at tt | 6.0 mW | 6.51 mW, with the decoder's cells | extracted core and bias, decoder as cells | open |
+| interp_error: interpolation error after best fit | 0.59 mV | 0.22 (ss_cold) to 0.50 mV (ss_hot), 0.43 mV at tt | extracted core and bias, decoder as cells | met |
+| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 1.056 mV (mean 0.44, sigma 0.21 mV) | extracted core and bias | met |
+| power, converting the sine at tt | 6.0 mW | 6.56 mW, with the decoder's cells | extracted core and bias, decoder as cells | open |
 | th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 86.4 (tt) to 96.5 dB (ss_hot) | schematic | met, stretch 68 dB met too |
-| noise, input-referred (estimate, every source counted once) | 220 uV | 256 (ss_cold) to 336 uV (ff_hot), 295 uV at tt | schematic amplifiers, extracted bias | out of reach after three recorded attempts |
+| noise, input-referred (estimate, every source counted once) | 220 uV | 258 (ss_cold) to 337 uV (ff_hot), 296 uV at tt | schematic amplifiers, extracted bias | out of reach after three recorded attempts |
 | bias_startup | 1000 ns | 270 (ff_cold) to 630 ns (ss_cold) | extracted bias, schematic T/H | met |
 | boot_startup | 1000 ns | 0.078 (ff_cold) to 0.123 ns (ss_hot) | extracted bias, schematic T/H | met |
-| sndr: converter SNDR at 96.875 MHz, ideal 8-bit back end | 54 dB | 54.91 (ff_hot) to 56.32 dB (ss_cold), 55.98 dB at tt | model | met |
-| agreement: model against transistors, 32 levels | 0.3 mV | 0.020 (ss_cold) to 0.336 mV (ss_hot), 0.033 mV at tt | model, extracted core and bias | open at ss_hot |
+| sndr: converter SNDR at 96.875 MHz, ideal 8-bit back end | 54 dB | 54.90 (ff_hot) to 56.53 dB (ss_cold), 55.98 dB at tt | model | met |
+| agreement: model against transistors, 32 levels | 0.3 mV | 0.069 (ss_cold) to 0.402 mV (ss_hot), 0.127 mV at tt | model, extracted core and bias | open at ss_hot |
 | model_linear, model_hd3, model_enob: the model's own tests | 0.01 uV, 2 %, 0.1 bit | 1.7e-10 uV, 0.70 %, 0.009 bit | model | met |
 | logic_bench: failures of the decoder's self-checking bench | 0 | 0 over 8,164 conversions | RTL, Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | RTL, Icarus | met |
 | flow_routed: detailed-route violations | 0 | 0 | routed decoder | met |
 | flow_setup: worst setup slack, 5 % derate | 0 ns | -0.14 (slow) and +0.11 ns (fast), on the path from the thermometer to sel_d | routed decoder | open at the slow corner |
 | flow_hold: worst hold slack, 5 % derate | 0 ns | 0.52 (slow) and 0.17 ns (fast) | routed decoder | met |
-| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.15 (ff_hot) to 0.48 mV (ff_cold), 0.19 mV at tt | extracted core and bias | met |
+| core_interp_error: the core alone, 32 levels | 0.59 mV | 0.21 (ff_hot) to 0.47 mV (ss_hot), 0.27 mV at tt | extracted core and bias | met |
 | amp_headroom (own row): least V_DS - V_DSAT | 50 mV | 51.9 (ss_hot) to 152.0 mV (ff_cold) | schematic amplifier, extracted bias | met |
 | amp_offset (own row): V_OFF | 0.315 V | 0.334 (ff_cold) to 0.369 V (ss_hot) | schematic amplifier, extracted bias | met |
 | amp_linearity (own row): \|c3 - c2/V_OFF\| | 0.034 V^-2 | 0.0010 (ss_hot) to 0.0328 V^-2 (ff_cold) | schematic amplifier, extracted bias | met |
 | bias_working_point (own row) | 10 % | 0.04 (ff_hot) to 0.19 % (ss_cold) | extracted bias | met |
 | bias_loop_pm (own row): phase margin of the vcm and vrest buffers | 60 deg | 62.4 (ss_cold) to 76.7 deg (ff_hot) | extracted bias | met |
-| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 59.7 (ff_cold) to 68.2 dB (tt) | extracted core and bias, decoder as cells | open at ff_cold |
-| select_margin (own row): selects settled before ck_bot | 0 ps | +118 (ss_cold) to +612 ps (ff_cold), +448 ps at tt | extracted core and bias, decoder as cells | met |
-| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.092 (ss_hot) to 0.33 % (ff_cold) | extracted core and bias, decoder as cells | open |
+| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 58.8 (ff_cold) to 67.3 dB (ss_cold) | extracted core and bias, decoder as cells | open at ff_cold |
+| select_margin (own row): selects settled before ck_bot | 0 ps | +121 (ss_cold) to +616 ps (ff_cold), +461 ps at tt | extracted core and bias, decoder as cells | met |
+| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.044 (ss_hot) to 0.20 % (ff_cold) | extracted core and bias, decoder as cells | open |
 | cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 493 ps | schematic | open after three attempts |
 
 The layouts of the core and the bias generator pass the kit's KLayout DRC with no violation and match their
-schematics in LVS. They measure 186,080 and 46,281 um2. The four planted faults are caught in the same run: a Via3
+schematics in LVS. They measure 188,116 and 46,281 um2. The four planted faults are caught in the same run: a Via3
 left out on the amplifier inputs fails LVS, the T/H's boost gate on the track clock fails th_sfdr, the amplifier's
 high load drawn too wide (drawn and extracted again) drops the model's sndr, and a code register whose reset is
 missing from its sensitivity list leaves the code unknown from power-up to the first rising ck_trk, which the reset
-test counts. The stage's sine without noise has an SNDR of 58.7 (ff_cold) to 64.0 dB (tt). Every open row stands in
+test counts. The stage's sine without noise has an SNDR of 58.2 (ff_cold) to 63.7 dB (ff_hot). Every open row stands in
 `signoff/pending` with its reason, and `notes/` gives the runs behind each.
 
 The comparators decide while ck_cmp is high, from 0.15 to 0.65 ns into the hold, and hold their decisions, and the
 decoder's selects follow them through one gate. Every select settles before ck_bot rises at every corner, by
-118 ps at ss_cold (`notes/decoder-select-deadline.md`). Every level bench holds level 0 for six conversions before
+121 ps at ss_cold (`notes/decoder-select-deadline.md`). Every level bench holds level 0 for six conversions before
 the first counted one, because with three the first level was converted while vcm was still falling
-(`notes/bench-first-level-warm-up.md`). The mismatch row reads 1.499 mV with the drawn bias generator and 1.202 mV
-with its schematic: the extraction has other instances ahead of the core, so every device drew other mismatch
-values, and the core sits too close to the limit for either set of draws to settle it
-(`notes/bench-mismatch-draws.md`). Runs with the mismatch left on in one group of devices at a time put the spread
-on the arrays' PMOS top-plate switches: their channel charge follows the kit's length draw and offsets the two
-residues differently, which tilts every window. Narrower switches cut it but raised the core's error at ss_hot over
-0.59 mV, so none was kept (`notes/cdac-top-switch-mismatch.md`, runs outside CI).
+(`notes/bench-first-level-warm-up.md`). The mismatch row was set by the arrays' PMOS top-plate switches, not by
+the amplifiers, units or bias generator: runs with the kit's mismatch left on in one group of devices at a time
+showed it. Each switch's channel charge follows the kit's length draw of 2 nm a device and offsets its residue, and
+the two residues' offsets tilt every window. Each top plate is now held by a 32 um hold switch that opens about 1 ns
+after ck_bot rises, and released by a 48 um switch, whose smaller charge lowered the row from 1.499 to 1.056 mV; a
+narrower switch alone cost the core's error at ss_hot too much (`notes/cdac-top-switch-mismatch.md`). The change
+raised the error without mismatch at tt (0.22 to 0.43 mV in the stage) and moved the model's agreement at ss_hot
+from 0.336 to 0.402 mV and the sine's SFDR at ff_cold from 59.7 to 58.8 dB, rows that were open before it.
 
 CPU time of each bench in that run (signoff's default of eight runs at a time on an 8-core host with nothing else
 running, one thread a run; each run's time from its deck to its last output, which is its CPU time because no more
@@ -93,25 +94,26 @@ runs than cores were started):
 
 | bench | runs | each | together |
 |---|---|---|---|
-| stage (core and bias extracted, decoder as cells) | 5 | 5.7 to 6.8 min | 30.5 min |
-| mc, mismatch (core and bias extracted) | 24 | 0.9 to 1.1 min | 23.6 min |
-| agree (block runs and the core deck) | 5 | 1.4 min | 7.1 min |
-| startup | 5 | 1.0 to 1.1 min | 5.3 min |
-| core (`talbit_core.toml`, core and bias extracted) | 5 | 0.9 to 1.1 min | 4.9 min |
-| model (block runs and the model) | 5 | 0.5 to 0.7 min | 2.7 min |
-| model under the planted amplifier fault | 5 | 0.5 to 0.6 min | 2.8 min |
-| th | 5 | 0.3 to 0.4 min | 1.7 min |
-| th under the planted T/H fault | 5 | 0.4 min | 1.8 min |
-| flow (OpenROAD, both Liberty corners) | 1 | 0.6 min wall | 0.6 min |
-| cmp, noise, amp_dc, bias_loop, logic, model_tests, logic fault | 19 | | 0.9 min |
-| sum | | | 81.9 min |
+| stage (core and bias extracted, decoder as cells) | 5 | 8.5 to 10.3 min | 47.0 min |
+| mc, mismatch (core and bias extracted) | 24 | 1.4 to 1.8 min | 38.3 min |
+| agree (block runs and the core deck) | 5 | 2.1 to 2.4 min | 11.4 min |
+| core (`talbit_core.toml`, core and bias extracted) | 5 | 1.6 to 1.7 min | 8.1 min |
+| startup | 5 | 1.4 to 1.6 min | 7.5 min |
+| model (block runs and the model) | 5 | 0.8 min | 3.9 min |
+| model under the planted amplifier fault | 5 | 0.8 min | 4.0 min |
+| th | 5 | 0.5 to 0.6 min | 2.6 min |
+| th under the planted T/H fault | 5 | 0.5 to 0.6 min | 2.7 min |
+| flow (OpenROAD, both Liberty corners) | 1 | 1.0 min wall | 1.0 min |
+| cmp, noise, amp_dc, bias_loop, logic, model_tests, logic fault | 19 | | 1.1 min |
+| sum | | | 127.6 min |
 
-The whole `.ci/run` took 13.8 minutes of wall time and 83.4 CPU-minutes of user time (`time bash .ci/run`) on an
+The whole `.ci/run` took 21.4 minutes of wall time and 129.7 CPU-minutes of user time (`time bash .ci/run`) on an
 8-core AMD EPYC virtual machine with 24 GiB. The benches' sum is under the 180 CPU-minutes that keep CI within
-120 minutes on a 2-core machine, but earlier CI runs on machines of the same description took about 2.8 times as
-long for every bench (230.0 CPU-minutes in the run of commit 62edca4), so the budget stands open in
-`signoff/pending` (cpu-budget) until it holds there too. Earlier runs
-and what changed their CPU time are in `notes/bench-cpu-budget.md`.
+120 minutes on a 2-core machine, but hosts of the same description differ: the run of commit d73d123 took 81.9
+CPU-minutes, and its track-and-hold bench, unchanged since, 1.7 against 2.6 CPU-minutes here, and earlier CI runs
+took about 2.8 times as long as the fastest for every bench (230.0 CPU-minutes in the run of commit 62edca4), so
+the budget stands open in `signoff/pending` (cpu-budget) until it holds there too. Earlier runs and what changed
+their CPU time are in `notes/bench-cpu-budget.md`.
 
 ## Getting started
 

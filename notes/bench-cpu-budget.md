@@ -107,3 +107,13 @@ simulate 3 to 8 % more time than in the run of commit 62edca4, and the bias gene
 every bench took about 2.8 times less CPU time. Single decks run by hand on this host agree: the core deck at tt
 took 55 s alone and 60 to 67 s with eight copies running at once. The host is a different machine of the same
 description, so the budget holds here and would not have held on the earlier hosts, and it stays open.
+
+## A host in between
+
+The CI run of commit 199ee4d (clean clone, empty `HOME`, eight runs at a time) took 129.7 CPU-minutes of user time
+for the whole `.ci/run` and 21.4 minutes of wall time. Its benches took 127.6 CPU-minutes: the stage 47.0 (8.5 to
+10.3 a corner), the mismatch run 38.3 (1.4 to 1.8 a sample), agree 11.4, the core bench 8.1, startup 7.5, the model
+and its planted fault 7.9, th and its planted fault 5.3, and the rest 2.1. The track-and-hold bench has not changed
+since the run of commit d73d123 and took 2.6 CPU-minutes against 1.7, so most of the rise is the host; the core's
+top plates gained four hold switches and ten clock devices, which the stage, the mismatch, core and agree decks
+simulate. A mismatch run outside CI ended two minutes before this run's first bench.

@@ -32,4 +32,6 @@ Runs with the kit's mismatch left on in one group of devices at a time (notes/cd
 that the spread is not the amplifiers', the units' or the bias generator's: each of those alone leaves the figure
 within 0.05 mV of the 0.18 mV without mismatch. It comes from the PMOS top-plate switches of the arrays, whose
 channel charge varies with the kit's length draw and offsets the two residues differently. Larger matched devices
-would not move the row.
+would not move the row. With a narrower release switch and a hold switch that opens about 1 ns after ck_bot rises,
+the row reads 1.056 mV (mean 0.44, sigma 0.21 mV) in the CI run of commit 199ee4d and is met; the new layout
+numbers its devices differently, so those 24 samples are other draws again.

@@ -3,7 +3,9 @@
 The mismatch row (`signoff sim signoff/talbit.toml mc --corner tt`, core and bias generator extracted) stood at
 1.499 mV (mean 0.52, sigma 0.33 mV over 24 seeds) against 1.2 mV, and notes/bench-mismatch-draws.md guessed that
 the core's matched devices were too small. Runs that switch the kit's mismatch off in all but one group of devices
-show that it is not the amplifiers, the units or the bias generator, but the PMOS that returns each top plate to vcm.
+showed that it is not the amplifiers, the units or the bias generator, but the PMOS that returns each top plate to
+vcm. Each top plate now has a narrower release switch and a hold switch that opens about 1 ns after ck_bot rises,
+and the row reads 1.056 mV (mean 0.44, sigma 0.21 mV) in the CI run of commit 199ee4d.
 
 ## Which devices
 
@@ -70,8 +72,8 @@ not cancel. Most likely its charge splits by the impedance on each side, which t
 (mirrored in B) make unequal; this was not traced further, nor was the slow edge's error.
 
 Over all 24 seeds, 50 um gave 0.952 mV (mean 0.405, sigma 0.182) and 40 um 0.791 mV (mean 0.377, sigma 0.138),
-the same seeds and netlist order as the 1.499 mV of 80 um in CI, so the same draws, scaled by the width. The narrower switch costs the error without mismatch at every
-corner but ff_cold (core bench, extracted, one run each):
+with the seeds and netlist order of the 1.499 mV of 80 um in CI, so the same draws, scaled by the width. The
+narrower switch costs the error without mismatch at every corner but ff_cold (core bench, extracted, one run each):
 
 | top PMOS | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -115,6 +117,31 @@ reset, and high about 1 ns after ck_bot rises, or with cktop if that came first.
 at each corner) the hold switches open 0.76 (ff_cold) to 1.52 ns (ss_hot) after ck_bot rises, and 1.23 to 0.54 ns
 before cktopb rises.
 
-A first cut with 1 um long delay devices and a 6 um pull-up opened them 1.5 to 1.7 ns after ck_bot (0.37 to 0.48 ns
-before the release) and gave 0.280, 0.416, 0.468, 0.178 and 0.417 mV at tt, ss_hot, ss_cold, ff_hot and ff_cold,
-and 1.098 mV under mismatch.
+A first cut with 1 um long delay devices and a 6 um pull-up opened them 1.53 ns (tt) and 1.68 ns (ss_cold) after
+ck_bot rose, 0.48 and 0.37 ns before the release, and gave 0.280, 0.416, 0.468, 0.178 and 0.417 mV at tt, ss_hot,
+ss_cold, ff_hot and ff_cold, and 1.098 mV under mismatch (`signoff sim`, one run each). A later trial with the same
+total width in 5 um fingers, 50 um to release and 30 um to hold, so that the row of switches kept its old length,
+gave 0.282, 0.509, 0.396, 0.197 and 0.515 mV and was not kept.
+
+## Figures of the CI run
+
+The CI run of commit 199ee4d (clean clone, empty HOME) gives, against the CI run of commit d73d123 with the 80 um
+switch:
+
+| row | before | now |
+|---|---|---|
+| interp_error_mismatch, tt | 1.499 mV (open) | 1.056 mV (met) |
+| interp_error, stage, tt / ss_hot / ss_cold / ff_hot / ff_cold | 0.220 / 0.417 / 0.235 / 0.223 / 0.521 mV | 0.425 / 0.498 / 0.219 / 0.356 / 0.492 mV |
+| core_interp_error, same order | 0.192 / 0.431 / 0.293 / 0.150 / 0.483 mV | 0.267 / 0.475 / 0.369 / 0.206 / 0.427 mV |
+| stage_sine_sfdr, ff_cold | 59.7 dB (open) | 58.8 dB (open) |
+| agreement, ss_hot | 0.336 mV (open) | 0.402 mV (open) |
+| agreement, tt | 0.033 mV | 0.127 mV |
+| span_drift, worst | 0.33 % (open) | 0.20 % (open) |
+| power, tt | 6.51 mW (open) | 6.56 mW (open) |
+
+Every row met before is still met. In the stage the error without mismatch is now mostly window steps: at tt the
+last level (-0.43 mV, the level that the sine's first sample follows) and levels whose comparator decision put them
+in the neighbouring window (-0.31 mV at x = -178 mV) set it, and at ss_hot windows 1 and 3 disagree by about
+0.35 mV near x = 0. The hold switch's release also moved the amplifier time constant that the model takes from the
+core's block run (406 to 449 ps at tt), and the model's agreement at ss_hot, which was open, by 0.07 mV. The cost of
+the steps, and of the 0.9 dB of sine SFDR at ff_cold, was not traced further.

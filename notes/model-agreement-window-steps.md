@@ -97,3 +97,9 @@ not do either, because the shortfall is not proportional to the output. The next
 shortfall at the release at two or more x in each window (for instance a straight line in the output for each
 amplifier and window), with the CPU time kept down by a coarser time step in those conversions. Until then the
 agreement row stays open at ss_hot with its figure.
+
+## With the top plates' hold switches
+
+The CI run of commit 199ee4d, after the top plates gained their hold switches (notes/cdac-top-switch-mismatch.md),
+gives 0.402 mV at ss_hot (transistors 0.473, model 0.070 mV) and 0.069 to 0.128 mV at the other corners. The
+transistors' window steps grew, and the model, which has none, does not follow them.

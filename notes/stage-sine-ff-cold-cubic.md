@@ -31,3 +31,9 @@ The midpoint resistor barely moved c2, which the tails make at the sources of th
 tail current helps at ff_cold but takes the headroom at ss_cold to 40.3 mV, below the 50 mV that the amplifier row
 needs, and ss_hot has only 1.9 mV to spare. A reference whose current rises at ff_cold and not at the slow corners
 would be needed, and none was tried. The row stays open.
+
+## With the top plates' hold switches
+
+After the top plates gained their hold switches (notes/cdac-top-switch-mismatch.md), the CI run of commit 199ee4d
+gives 58.8 dB at ff_cold (67.3 dB at ss_cold, 67.2 dB at tt), and the amplifiers' DC sweep is unchanged
+(\|c3 - c2/V_OFF\| 0.033 V^-2 at ff_cold). What the 0.9 dB lost at ff_cold comes from was not traced.
