@@ -21,11 +21,11 @@ XMp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ;
 * about 1 ns later, so that the release switch has the rest of the hold to take its charge back to vcm.
 .subckt talbit_cdac_topsw vdd vss x y on off
 XMn x on y vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; helps at the fast corners only
-XMp x off y vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; vcm is near 0.70 V at ss_cold, where the NMOS is almost off; 80 um alone left 1.5 mV of mismatch figure
+XMp x off y vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; vcm is near 0.70 V at ss_cold, where the NMOS is almost off; 80 um alone gave a mismatch figure of 1.5 mV
 .ends talbit_cdac_topsw
 
 .subckt talbit_cdac_topsw_hold vdd vss x y offb
-XMp x offb y vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; with the release switch 80 um, as one switch needed at ss_hot
+XMp x offb y vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=35.04u ; with the release switch the 80 um that the plate needs at ss_hot while the bottom plates land
 .ends talbit_cdac_topsw_hold
 
 .subckt talbit_cdac_topsw_half vdd vss x y on off
@@ -116,8 +116,8 @@ XMdn connect ck_botb vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=4.35p ad=2.9p ps
 XMdp connect ck_botb vdd vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=7.25p ad=5.8p ps=52.9u pd=42.32u ; twice the NMOS
 
 * hold-switch phase: topholdb is low while cktop is high, until ck_bot has been high for about 1 ns
-* Two long-channel inverters delay ck_bot by 0.66 (ff_cold) to 1.19 ns (ss_hot), well before the release 1.9 ns
-* after ck_bot rises; if the delay ran out, the NAND would still open the hold switches with cktop.
+* Two long-channel inverters delay ck_bot, so that the hold switches open 0.76 (ff_cold) to 1.52 ns (ss_hot) after
+* ck_bot rises, 0.54 ns or more before the release; if the delay ran out, the NAND would open them with cktop.
 XMh1n ckd1 ck_bot vss vss sg13_lv_nmos w=0.5u l=0.7u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; slow on purpose
 XMh1p ckd1 ck_bot vdd vdd sg13_lv_pmos w=1u l=0.7u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; twice the NMOS
 XMh2n ckd ckd1 vss vss sg13_lv_nmos w=0.5u l=0.7u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; slow on purpose
