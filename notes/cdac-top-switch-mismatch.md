@@ -77,7 +77,7 @@ narrower switch costs the error without mismatch at every corner but ff_cold (co
 
 | top PMOS | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| 80 um (as drawn) | 0.192 | 0.431 | 0.293 | 0.150 | 0.483 mV |
+| 80 um (drawn before) | 0.192 | 0.431 | 0.293 | 0.150 | 0.483 mV |
 | 60 um, m changed in the extraction | 0.216 | 0.463 | 0.349 | 0.140 | 0.447 |
 | 50 um, the same | 0.245 | 0.478 | 0.387 | 0.164 | 0.433 |
 | 40 um, the same | 0.284 | 0.544 | 0.438 | 0.194 | 0.413 |
@@ -109,10 +109,10 @@ vcm.
 
 ## The hold switch
 
-Each top plate now has a release switch (the 20 um NMOS and a 48 um PMOS on cktop and cktopb, as before) and a
+Each top plate now has a release switch (the 20 um NMOS and a 48 um PMOS, still on cktop and cktopb) and a
 32 um PMOS hold switch on topholdb. The array clocks make topholdb from ck_bot through two long-channel inverters
 (0.5 and 1 um wide, 0.7 um long), an inverter and a NAND with cktop: it goes low with cktop at the start of the
-reset, and high about 1 ns after ck_bot rises, or with cktop if that came first. The dummy top plates keep their
+reset, and high about 1 ns after ck_bot rises, or when cktop falls if that comes first. The dummy top plates keep their
 40 um switch on cktopb. In the core deck (`signoff sim signoff/talbit_core.toml core`, waveforms of one conversion
 at each corner) the hold switches open 0.76 (ff_cold) to 1.52 ns (ss_hot) after ck_bot rises, and 1.23 to 0.54 ns
 before cktopb rises.
