@@ -21,7 +21,7 @@ XMp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u ;
 * about 1 ns later, so that the release switch has the rest of the hold to take its charge back to vcm.
 .subckt talbit_cdac_topsw vdd vss x y on off
 XMn x on y vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; helps at the fast corners only
-XMp x off y vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; vcm is near 0.70 V at ss_cold, where the NMOS is almost off; 80 um alone gave a mismatch figure of 1.5 mV
+XMp x off y vdd sg13_lv_pmos w=48u l=0.13u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u ; carries the plate at vcm (0.83 to 0.95 V over the corners), where the NMOS is almost off; 80 um alone gave a mismatch figure of 1.5 mV
 .ends talbit_cdac_topsw
 
 .subckt talbit_cdac_topsw_hold vdd vss x y offb
@@ -30,7 +30,7 @@ XMp x offb y vdd sg13_lv_pmos w=32u l=0.13u ng=8 as=7.28p ad=6.08p ps=43.64u pd=
 
 .subckt talbit_cdac_topsw_half vdd vss x y on off
 XMn x on y vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; half of the active switches for 4 dummies
-XMp x off y vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43.0u ; half of the active switch
+XMp x off y vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=9.1p ad=7.6p ps=53.6u pd=43.0u ; half of the active release and hold PMOS together, on cktopb alone
 .ends talbit_cdac_topsw_half
 
 * one unit, both sides
