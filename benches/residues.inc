@@ -15,6 +15,10 @@ wrdata stage.txt ck_trk ra rb code0 code1 code2
 if $?select_vectors
   wrdata selects.txt ck_bot $select_vectors
 end
+* and a deck that names its decisions gets them written with the comparator strobe
+if $?decision_vectors
+  wrdata decisions.txt ck_cmp $decision_vectors
+end
 * quit here, or batch mode runs the .tran line a second time after this section
 quit
 .endc

@@ -494,6 +494,85 @@ def select_margin(time, connect, selects, holds):
     return least
 
 
+# input weights (wa, wb) of the comparators that make t0, t1 and t2
+COMPARATOR_WEIGHTS = [(3, 1), (2, 2), (1, 3)]
+
+
+def switching_point(x, high, step=LEVEL_STEP):
+    """Where a decision that rises with x switches, from how many levels it put high.
+
+    x holds levels one step apart in any order. The point lies half a step below the lowest level that a monotonic
+    decision puts high, so it is known to half a step. A decision that never switches gives the range's edge
+    beyond which the point lies, and False.
+    """
+    x, high = np.asarray(x, dtype=float), np.asarray(high, dtype=bool)
+    ordered = np.sort(x)
+    if ordered.size < 2 or not np.allclose(np.diff(ordered), step, rtol=1e-6, atol=1e-12):
+        raise MeasureError("the levels are not one step apart")
+    along = high[np.argsort(x)]
+    if along[0] and not along[-1]:
+        raise MeasureError("the decision is high at the lowest level and low at the highest")
+    low_count = int(np.sum(~high))
+    return float(ordered[0] - step / 2 + low_count * step), 0 < low_count < x.size
+
+
+def reversals(x, high):
+    """How many more times than once the decision changes along rising x."""
+    ordered = np.asarray(high, dtype=bool)[np.argsort(x)]
+    return max(0, int(np.sum(ordered[1:] != ordered[:-1])) - 1)
+
+
+def input_crossing(x, weighted):
+    """x at which a comparator's weighted input crosses zero, interpolated between levels."""
+    order = np.argsort(x)
+    x, weighted = np.asarray(x, dtype=float)[order], np.asarray(weighted, dtype=float)[order]
+    change = np.nonzero((weighted[:-1] <= 0) & (weighted[1:] > 0))[0]
+    if change.size != 1 or np.any(np.diff(weighted) <= 0):
+        raise MeasureError("the comparator's weighted input does not rise once through zero over the levels")
+    i = change[0]
+    return float(x[i] + (x[i + 1] - x[i]) * (0 - weighted[i]) / (weighted[i + 1] - weighted[i]))
+
+
+def decision_figures(path, skip, level_count, level_sign=1):
+    """Switching points of the three comparators against their own inputs, in mV of x.
+
+    Each strobe's inputs A = oap - oan and B = obp - obn are taken 20 ps before ck_cmp crosses mid-supply on its
+    rise, and the decision 20 ps before the next strobe. A comparator's offset is where its decisions switch less
+    where (wa A + wb B) crosses zero, both in x; the first is known to half a level step. One that never switches
+    over the levels gives the least offset it can have, with a note.
+    """
+    names = ["ck_cmp", "t0", "t1", "t2", "oap", "oan", "obp", "obn"]
+    time, columns = read_vectors(path, names)
+    swing = columns["ck_cmp"].max()
+    if not swing > 0:
+        raise MeasureError("ck_cmp never rises")
+    strobes = rising_edges(time, columns["ck_cmp"], swing / 2)
+    if len(strobes) < skip + level_count + 1:
+        raise MeasureError(f"{len(strobes)} strobes, fewer than the {skip + level_count + 1} needed")
+    strobes = strobes[skip:skip + level_count + 1]
+    before = strobes[:-1] - 20e-12
+    amp_a = sample(time, columns["oap"] - columns["oan"], before)
+    amp_b = sample(time, columns["obp"] - columns["obn"], before)
+    if level_sign not in (1, -1):
+        raise MeasureError(f"the level order is {level_sign}, neither 1 nor -1")
+    x = level_sign * levels(level_count)
+    figures, notes = {}, []
+    for index, (wa, wb) in enumerate(COMPARATOR_WEIGHTS):
+        high = sample(time, columns[f"t{index}"], strobes[1:] - 20e-12) > swing / 2
+        crossing = input_crossing(x, (wa * amp_a + wb * amp_b) / (wa + wb))
+        point, switched = switching_point(x, high)
+        figures[f"cmp{index}_offset_mv"] = (point - crossing) * 1e3
+        if not switched:
+            notes.append(f"comparator {index} ({wa}:{wb}) decides {'high' if high[0] else 'low'} at every level, so "
+                         f"its offset is at least the printed one")
+        extra = reversals(x, high)
+        if extra:
+            notes.append(f"comparator {index} ({wa}:{wb}) changes its decision {extra} more times than once "
+                         f"along the levels")
+    figures["cmp_offset_mv"] = max(abs(figures[f"cmp{index}_offset_mv"]) for index in range(3))
+    return figures, notes
+
+
 def th_figures(path, skip, count, at, signal_bin):
     time, columns = read_vectors(path, ["ck_trk", "vh"])
     holds = falling_edges(time, columns["ck_trk"], columns["ck_trk"].max() / 2)
@@ -613,6 +692,7 @@ def main(argv=None):
     parser.add_argument("--at-ns", type=float, default=2.5, help="sampling instant after each hold")
     parser.add_argument("--bin", type=int, default=31, help="signal bin of the sine")
     parser.add_argument("--selects", action="store_true", help="the stage deck also wrote selects.txt")
+    parser.add_argument("--decisions", action="store_true", help="the deck also wrote decisions.txt")
     parser.add_argument("--ramp-ns", type=float, default=1000, help="end of the supply ramp")
     args = parser.parse_args(argv)
     folder = Path(args.folder)
@@ -623,6 +703,13 @@ def main(argv=None):
             figures, code, f = stage_figures(folder / "stage.txt", args.skip, args.levels, args.sine, order, args.bin,
                                              selects)
             print("note: codes by conversion: " + " ".join(str(value) for value in code))
+            if args.decisions:
+                decisions, notes = decision_figures(folder / "decisions.txt", args.skip, args.levels, order)
+                figures.update(decisions)
+                for line in notes:
+                    print(f"note: {line}")
+                print("note: cmp_offset_mv is the largest of the three comparators' offsets, in mV of x, each known "
+                      f"to half a level step ({LEVEL_STEP * 500:.3g} mV)")
         elif args.bench == "startup":
             figures, stuck = startup_figures(folder / "startup.txt", folder / "run.log", args.ramp_ns * 1e-9)
             for name in stuck:

@@ -328,42 +328,50 @@ def spiceinit(folder):
 
 
 def core_deck(folder, header, netlist):
-    """benches/core.sp with its parts by absolute path and the cells of this corner.
+    """benches/core.sp with its parts written out and the cells of this corner.
 
-    The deck's own includes of circuits/ give way to the header and netlist. The decoder's part names the
-    project's root as $ROOT, which signoff fills in for a deck, so it is copied here with the root written out.
-    An inner net of the core is renamed as in the extracted netlist (xca.dtopp is xca_dtopp there).
+    The deck's own includes of circuits/ give way to the header and netlist, and its parts under benches/ are
+    written into the deck, with the project's root in place of $ROOT, which signoff fills in for a deck. An inner
+    net of the core is renamed as in the extracted netlist (xca.dtopp is xca_dtopp there).
     """
     folder = Path(folder)
     kit = spiceinit(folder)
     netlist_text = Path(netlist).read_text()
+
+    def rename(match):
+        flat = match[2].replace(".", "_")
+        inner = flat if re.search(rf"\b{re.escape(flat)}\b", netlist_text) else match[2]
+        return f"v({match[1]}.{inner})"
+
+    def body(lines, seen):
+        out = []
+        for line in lines:
+            include = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
+            if include:
+                part = include[1]
+                if part.startswith("../circuits/"):
+                    continue
+                source = ROOT / "benches" / part
+                if not source.is_file():
+                    raise MeasureError(f"the core deck includes {part}, which is missing")
+                if source in seen:
+                    raise MeasureError(f"the core deck includes {part} within itself")
+                text = source.read_text().replace("$ROOT", str(ROOT))
+                out += body(text.splitlines(), seen | {source})
+            elif re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE):
+                continue
+            elif line.lower().startswith(".ic"):
+                out.append(re.sub(r"v\((xcore)\.([\w.]+)\)", rename, line))
+            elif line.lower().strip() == ".end":
+                continue
+            else:
+                out.append(line)
+        return out
+
     lines = (ROOT / "benches/core.sp").read_text().splitlines()
     deck = [lines[0], f".include {header}", f".include {netlist}",
             f".include {kit / 'libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'}"]
-    for line in lines[1:]:
-        include = re.match(r"\.include\s+(\S+)", line, re.IGNORECASE)
-        if include:
-            part = include[1]
-            if part.startswith("../circuits/"):
-                continue
-            source = ROOT / "benches" / part
-            if not source.is_file():
-                raise MeasureError(f"the core deck includes {part}, which is missing")
-            if "$ROOT" in source.read_text():
-                copy = folder / source.name
-                copy.write_text(source.read_text().replace("$ROOT", str(ROOT)))
-                source = copy
-            deck.append(f".include {source}")
-        elif re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE):
-            continue
-        elif line.lower().startswith(".ic"):
-            def rename(match):
-                flat = match[2].replace(".", "_")
-                inner = flat if re.search(rf"\b{re.escape(flat)}\b", netlist_text) else match[2]
-                return f"v({match[1]}.{inner})"
-            deck.append(re.sub(r"v\((xcore)\.([\w.]+)\)", rename, line))
-        else:
-            deck.append(line)
+    deck += body(lines[1:], frozenset()) + [".end"]
     path = folder / "core_agree.sp"
     path.write_text("\n".join(deck) + "\n")
     return path

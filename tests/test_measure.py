@@ -695,3 +695,98 @@ def test_stage_with_a_missing_selects_file_fails(tmp_path):
     write_stage(tmp_path / "stage.txt", code, ra, rb)
     with pytest.raises(measure.MeasureError, match="missing"):
         measure.stage_figures(tmp_path / "stage.txt", 0, 32, 0, selects=tmp_path / "selects.txt")
+
+
+# comparator switching points
+
+def write_decisions(path, x, offsets_mv, skip=2, swap=None, keep=None):
+    """A wrdata-like decisions file: one strobe a period, 0.15 to 0.65 ns into it.
+
+    A = 0.58 (x + V_OFF) and B = 0.58 (x - V_OFF) stand on the outputs; comparator k decides high from the
+    first strobe whose x lies above its input crossing plus offsets_mv[k], and holds that until the next strobe.
+    swap names a comparator whose decision is inverted; keep maps a comparator to a fixed decision.
+    """
+    x = np.concatenate([np.full(skip, x[0]), np.asarray(x, dtype=float)])
+    step = 10e-12
+    count = len(x)
+    time = np.arange(0, (count + 2) * measure.PERIOD, step)
+    period = np.floor(time / measure.PERIOD).astype(int)
+    phase = time - period * measure.PERIOD
+    ck = np.where((phase > 0.15e-9) & (phase < 0.65e-9), 1.2, 0.0)
+    held = x[np.clip(period, 0, count - 1)]
+    amp_a, amp_b = 0.58 * (held + V_OFF), 0.58 * (held - V_OFF)
+    columns = [ck]
+    decided = np.clip(np.floor((time - 0.4e-9) / measure.PERIOD).astype(int), 0, count - 1)
+    for index, (wa, wb) in enumerate(measure.COMPARATOR_WEIGHTS):
+        crossing = V_OFF * (wb - wa) / (wa + wb)
+        high = x[decided] > crossing + offsets_mv[index] * 1e-3
+        if swap == index:
+            high = ~high
+        if keep and index in keep:
+            high = np.full_like(high, keep[index])
+        columns.append(np.where(high, 1.2, 0.0))
+    columns += [0.8 + amp_a / 2, 0.8 - amp_a / 2, 0.8 + amp_b / 2, 0.8 - amp_b / 2]
+    data = np.column_stack([time] + columns)
+    np.savetxt(path, data, header="time ck_cmp t0 t1 t2 oap oan obp obn", comments="")
+
+
+def test_switching_points_of_known_offsets(tmp_path):
+    # offsets of two and a half, zero and minus four level steps; the levels lie half a step from x = 0
+    offsets = [2.5 * 18.75, 0.0, -4 * 18.75]
+    write_decisions(tmp_path / "decisions.txt", measure.levels(), offsets)
+    figures, notes = measure.decision_figures(tmp_path / "decisions.txt", 2, 32)
+    assert notes == []
+    for index, offset in enumerate(offsets):
+        # the switching point is known to half a level step
+        assert abs(figures[f"cmp{index}_offset_mv"] - offset) <= 18.75 / 2 + 1e-6
+    # the first high levels are -103.125 and +103.125 mV, so the points lie at -112.5 and +93.75 mV
+    assert figures["cmp0_offset_mv"] == pytest.approx(52.5, abs=1e-3)
+    assert figures["cmp2_offset_mv"] == pytest.approx(-71.25, abs=1e-3)
+    assert figures["cmp_offset_mv"] == pytest.approx(71.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("offsets", [[-60.0, 20.0, 0.0], [20.0, 0.0, -60.0]])
+def test_the_largest_offset_is_taken_in_either_place(tmp_path, offsets):
+    write_decisions(tmp_path / "decisions.txt", measure.levels(), offsets)
+    figures, _ = measure.decision_figures(tmp_path / "decisions.txt", 2, 32)
+    assert 50 < figures["cmp_offset_mv"] < 70
+
+
+def test_levels_in_reverse_order_give_the_same_offsets(tmp_path):
+    offsets = [30.0, -30.0, 10.0]
+    write_decisions(tmp_path / "up.txt", measure.levels(), offsets)
+    write_decisions(tmp_path / "down.txt", -measure.levels(), offsets)
+    up, _ = measure.decision_figures(tmp_path / "up.txt", 2, 32)
+    down, _ = measure.decision_figures(tmp_path / "down.txt", 2, 32, level_sign=-1)
+    for index in range(3):
+        assert down[f"cmp{index}_offset_mv"] == pytest.approx(up[f"cmp{index}_offset_mv"], abs=1e-6)
+
+
+def test_a_swapped_decision_fails(tmp_path):
+    write_decisions(tmp_path / "decisions.txt", measure.levels(), [0.0, 0.0, 0.0], swap=1)
+    with pytest.raises(measure.MeasureError, match="high at the lowest level"):
+        measure.decision_figures(tmp_path / "decisions.txt", 2, 32)
+
+
+def test_a_comparator_that_never_switches_gives_a_bound_and_a_note(tmp_path):
+    write_decisions(tmp_path / "decisions.txt", measure.levels(), [0.0, 0.0, 0.0], keep={2: False})
+    figures, notes = measure.decision_figures(tmp_path / "decisions.txt", 2, 32)
+    # the highest level is 290.6 mV; the 1:3 comparator's input crosses zero at +165 mV
+    assert figures["cmp2_offset_mv"] == pytest.approx(290.625 + 9.375 - 165.0, abs=1e-3)
+    assert any("comparator 2" in line and "at least" in line for line in notes)
+
+
+def test_missing_or_garbled_decisions_fail(tmp_path):
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.decision_figures(tmp_path / "decisions.txt", 2, 32)
+    write_decisions(tmp_path / "decisions.txt", measure.levels(), [0.0, 0.0, 0.0])
+    text = (tmp_path / "decisions.txt").read_text().replace("t1", "tx", 1)
+    (tmp_path / "garbled.txt").write_text(text)
+    with pytest.raises(measure.MeasureError, match="no column t1"):
+        measure.decision_figures(tmp_path / "garbled.txt", 2, 32)
+
+
+def test_too_few_strobes_fail(tmp_path):
+    write_decisions(tmp_path / "decisions.txt", measure.levels()[:20], [0.0, 0.0, 0.0])
+    with pytest.raises(measure.MeasureError, match="strobes"):
+        measure.decision_figures(tmp_path / "decisions.txt", 2, 32)

@@ -263,7 +263,7 @@ def test_comparator_offset_past_the_redundancy_misses_windows(tmp_path):
     assert figures["window_misses"] > 0
 
 
-def test_core_deck_takes_its_parts_by_absolute_path(tmp_path):
+def test_core_deck_writes_out_its_parts(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
     netlist = tmp_path / "cells.spice"
@@ -271,9 +271,23 @@ def test_core_deck_takes_its_parts_by_absolute_path(tmp_path):
     deck = model.core_deck(tmp_path, header, netlist).read_text()
     assert ".include ../" not in deck and "../circuits" not in deck
     assert f".include {header}" in deck and f".include {netlist}" in deck
+    # the parts that the deck's body includes in turn are there too, clocks and decoder among them
+    assert "Vck_cmp ck_cmp_source" in deck and "d_cosim" in deck and "Vt0 t0 0" in deck
     assert "v(xcore.xca_dtopp)=0.88" in deck and "v(xcore.xca.dtopn)=0.88" in deck
-    assert "$ROOT" not in (tmp_path / "decoder.inc").read_text()
+    assert "$ROOT" not in deck and str(model.ROOT) in deck
+    assert deck.count(".end\n") == 1 and deck.rstrip().endswith(".end")
     assert (tmp_path / ".spiceinit").is_file()
+
+
+def test_core_deck_with_a_missing_part_fails(tmp_path, monkeypatch):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches/core.sp").write_text("title\n.include nothere.inc\n.end\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("\n")
+    netlist.write_text("\n")
+    with pytest.raises(measure.MeasureError, match="nothere.inc"):
+        model.core_deck(tmp_path, header, netlist)
 
 
 def test_missing_parameter_script_fails(tmp_path, monkeypatch):

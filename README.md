@@ -42,7 +42,7 @@ they hold it. The noise figure is an estimate from `.noise` plus kT/C, as ngspic
 |---|---|---|---|---|
 | stage_works_typical, stage_works: window misses, 32 levels and 64 sine samples | 0 | 0 at every corner | extracted core and bias, decoder as cells | met |
 | interp_error: interpolation error after best fit | 0.59 mV | 0.22 (ss_cold) to 0.50 mV (ss_hot), 0.43 mV at tt | extracted core and bias, decoder as cells | met |
-| interp_error_mismatch: mean + 3 sigma, 24 samples at tt | 1.2 mV | 1.056 mV (mean 0.44, sigma 0.21 mV) | extracted core and bias | met |
+| interp_error_mismatch: mean + 3 sigma, 24 samples at tt, decisions from the three comparators | 1.2 mV | 68.1 mV, with window misses in 9 samples (`signoff sim` of the mc bench at tt); 1.056 mV with ideal decisions | extracted core and bias, schematic comparators | fails with the comparators drawn (their offsets exceed the redundancy) |
 | power, converting the sine at tt | 6.0 mW | 6.56 mW, with the decoder's cells | extracted core and bias, decoder as cells | open |
 | th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 86.4 (tt) to 96.5 dB (ss_hot) | schematic | met, stretch 68 dB met too |
 | noise, input-referred (estimate, every source counted once) | 220 uV | 258 (ss_cold) to 337 uV (ff_hot), 296 uV at tt | schematic amplifiers, extracted bias | out of reach after three recorded attempts |
@@ -79,7 +79,7 @@ The comparators decide while ck_cmp is high, from 0.15 to 0.65 ns into the hold,
 decoder's selects follow them through one gate. Every select settles before ck_bot rises at every corner, by
 121 ps at ss_cold (`notes/decoder-select-deadline.md`). Every level bench holds level 0 for six conversions before
 the first counted one, because with three the first level was converted while vcm was still falling
-(`notes/bench-first-level-warm-up.md`). The mismatch row was set by the arrays' PMOS top-plate switches, not by
+(`notes/bench-first-level-warm-up.md`). With ideal decisions, the mismatch row was set by the arrays' PMOS top-plate switches, not by
 the amplifiers, units or bias generator: runs with the kit's mismatch left on in one group of devices at a time
 showed it. Each switch's channel charge follows the kit's length draw of 2 nm a device and offsets its residue, and
 the two residues' offsets tilt every window. Each top plate is now held by a 32 um hold switch that opens about 1 ns

@@ -81,7 +81,7 @@ capacitance. The model is the real-number stage model with the parameters of blo
 |---|---|---|---|---|---|---|---|
 | window misses | 32 held levels and 64 sine samples | 0 | 0 | 0 | 0 | extracted core and bias, decoder as cells | CI 199ee4d |
 | interpolation error | 32 levels over 0.6 Vppd, input-referred after best-fit gain and offset | 0.22 mV (ss_cold) | 0.43 mV | 0.50 mV (ss_hot) | at most 0.59 mV | extracted core and bias, decoder as cells | CI 199ee4d |
-| interpolation error under mismatch | mean + 3 sigma of 24 fixed seeds, tt |  | 1.056 mV (mean 0.44, sigma 0.21) |  | at most 1.2 mV | extracted core and bias | CI 199ee4d |
+| interpolation error under mismatch | mean + 3 sigma of 24 fixed seeds, tt, decisions from the three comparators |  | 68.1 mV, fails with the comparators drawn (their offsets exceed the redundancy); 1.056 mV with ideal decisions |  | at most 1.2 mV | extracted core and bias, schematic comparators | `signoff sim` of the mc bench at tt; CI 199ee4d for ideal decisions |
 | power | converting the 96.875 MHz sine at 200 MS/s, decoder included | 5.90 mW (ss_hot) | 6.56 mW | 7.34 mW (ff_cold) | at most 6.0 mW at tt (open) | extracted core and bias, decoder as cells | CI 199ee4d |
 | select margin | least time by which the moving selects settle before ck_bot rises | +121 ps (ss_cold) | +461 ps | +616 ps (ff_cold) | at least 0 | extracted core and bias, decoder as cells | CI 199ee4d |
 | stage sine SFDR | x_hat of 64 samples of a 96.875 MHz full-scale sine, no noise | 58.8 dB (ff_cold) | 67.2 dB | 67.3 dB (ss_cold) | at least 60 dB (open at ff_cold) | extracted core and bias, decoder as cells | CI 199ee4d |
