@@ -5,17 +5,21 @@
 * weighted input pairs
 * Each pair is wa or wb unit fingers of 3u x 0.13u, so the weight is a unit count and every unit
 * runs at the same current density. The sb side takes ap and bp.
-* The sources sit at vss and the clock switches the drains instead of a tail. The input channels
-* then already exist while ck_cmp is low, and the strobe draws little charge from the amplifier
-* outputs. With a clocked tail the kick was over 200 mV and bent the 3:1 threshold by 29 mV.
-XMAP yl ap vss vss sg13_lv_nmos w={wa*3u} l=0.13u ng={wa} as={wa*0.87p} ad={wa*0.87p} ps={wa*6.58u} pd={wa*6.58u} ; unit sigma(Vt) about 6 mV
-XMAN yr an vss vss sg13_lv_nmos w={wa*3u} l=0.13u ng={wa} as={wa*0.87p} ad={wa*0.87p} ps={wa*6.58u} pd={wa*6.58u} ; matched to XMAP
-XMBP yl bp vss vss sg13_lv_nmos w={wb*3u} l=0.13u ng={wb} as={wb*0.87p} ad={wb*0.87p} ps={wb*6.58u} pd={wb*6.58u} ; same unit as A
-XMBN yr bn vss vss sg13_lv_nmos w={wb*3u} l=0.13u ng={wb} as={wb*0.87p} ad={wb*0.87p} ps={wb*6.58u} pd={wb*6.58u} ; matched to XMBP
+* All units share one clocked tail. While the strobe is high they run in saturation and integrate their
+* difference on xs and xr before the latch NMOS turn on, so the latch's own mismatch is divided by that gain.
+* With the sources at vss and clocked drain switches instead, the pairs sat in deep triode, the drain
+* switches and the latch set the decision, and the kit's mismatch moved the switching points by about
+* 100 mV of x at one sigma against the 88 mV of redundancy (notes/cmp-mismatch-offset.md).
+XMAP xs ap tail vss sg13_lv_nmos w={wa*3u} l=0.13u ng={wa} as={wa*0.87p} ad={wa*0.87p} ps={wa*6.58u} pd={wa*6.58u} ; unit sigma(Vt) about 6 mV
+XMAN xr an tail vss sg13_lv_nmos w={wa*3u} l=0.13u ng={wa} as={wa*0.87p} ad={wa*0.87p} ps={wa*6.58u} pd={wa*6.58u} ; matched to XMAP
+XMBP xs bp tail vss sg13_lv_nmos w={wb*3u} l=0.13u ng={wb} as={wb*0.87p} ad={wb*0.87p} ps={wb*6.58u} pd={wb*6.58u} ; same unit as A
+XMBN xr bn tail vss sg13_lv_nmos w={wb*3u} l=0.13u ng={wb} as={wb*0.87p} ad={wb*0.87p} ps={wb*6.58u} pd={wb*6.58u} ; matched to XMBP
 
-* clocked drain switches
-XMSL xs ck_cmp yl vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.16u pd=21.16u ; wider saves under 2 ps and loads ck_cmp
-XMSR xr ck_cmp yr vss sg13_lv_nmos w=10u l=0.13u ng=2 as=2.9p ad=2.9p ps=21.16u pd=21.16u ; matched to XMSL
+* clocked tail
+* The tail's fall draws the pairs' channel charge from the amplifier outputs. On the shared outputs that
+* kick moves the outer thresholds outward, by 48 and 26 mV of x in the mismatch deck at tt without mismatch,
+* inside the 88 mV of redundancy; a weaker tail kicks less but took the 1 mV decision at ss_cold past the strobe.
+XMT tail ck_cmp vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.32p ad=2.32p ps=17.16u pd=17.16u ; 4u took 17 ps longer at ss_cold, 16u saved 2 ps
 
 * regenerative latch
 * sb falls first when wa (ap - an) + wb (bp - bn) > 0.
@@ -29,7 +33,7 @@ XMPR rb sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.58p ad=0.58p ps=4.58u pd=
 * precharge
 XMRS sb ck_cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; recharges sb well inside 2 ns
 XMRR rb ck_cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; matched to XMRS
-XMXS xs ck_cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; clears xs, no memory of the last decision
+XMXS xs ck_cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; starts the integration from vdd, no memory of the last decision
 XMXR xr ck_cmp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; matched to XMXS
 
 * sense inverters

@@ -26,9 +26,9 @@ NOISE_BAND = (1e3, 20e9)
 
 # comparator weights (A, B), from the 3:1 comparator to the 1:3
 WEIGHTS = [(3, 1), (2, 2), (1, 3)]
-SEARCH_HALF_WIDTH = 0.06
+SEARCH_HALF_WIDTH = 0.1
 SEARCH_STEPS = 10
-PREVIOUS_STEP = 0.1
+PREVIOUS_STEP = 0.15
 
 # strobe as in the stage, in ns into each hold, and the hold's length
 STROBE_NS = 0.15
@@ -38,6 +38,14 @@ HOLD_NS = 3.4
 # amplifier drain loads of talbit_amp at tt, the comparators' source resistance
 LOAD_LOW_OHM = 154
 LOAD_HIGH_OHM = 398
+
+# the core deck's stand-in for the three comparators on each amplifier output, and the wire that the stage
+# puts between them; the comparator deck drops the first, since it holds the comparators, and keeps the second
+COMPARATOR_LOAD_F = 20e-15
+WIRE_F = 15e-15
+# frequency at which each output's capacitance is taken, well above the outputs' pole
+PROBE_HZ = 1e9
+OUTPUT_NETS_ORDERED = ["oap", "oan", "obp", "obn"]
 
 ARRAY_NETS = {"rap", "ran", "rbp", "rbn", "cktop", "cktopb", "connect", "rest_gate", "ck_top", "ck_bot", "vcm",
               "vrest"}
@@ -79,10 +87,16 @@ Xcore vdd 0 hp hn ibias_a ibias_b
 + ck_top ck_bot vcm vrest oap oan obp obn rap ran rbp rbn talbit_core
 
 * comparator loads on the amplifier outputs, estimated
-Cload_oap oap 0 20f
-Cload_oan oan 0 20f
-Cload_obp obp 0 20f
-Cload_obn obn 0 20f
+Cload_oap oap 0 {comparator_load}
+Cload_oan oan 0 {comparator_load}
+Cload_obp obp 0 {comparator_load}
+Cload_obn obn 0 {comparator_load}
+
+* current probes into the amplifier outputs, off but in the last AC runs
+Iprobe_oap 0 oap dc 0 ac 0
+Iprobe_oan 0 oan dc 0 ac 0
+Iprobe_obp 0 obp dc 0 ac 0
+Iprobe_obn 0 obn dc 0 ac 0
 
 * charges into the released top plates of array a (out of the negative one) and into a hold capacitor
 Itop_p 0 rap dc 0 {top_pulse}
@@ -145,6 +159,11 @@ let ra = v(rap)-v(ran)
 let rb = v(rbp)-v(rbn)
 let hold = v(hold_p)
 wrdata residue.txt oa ob ra rb hold
+
+* capacitance of each amplifier output with the bottom plates at rest, as the comparators' strobe sees it
+alter vck_bot dc = 0
+alter vx ac = 0
+{probes}
 .endc
 .end
 """
@@ -170,8 +189,19 @@ def current_pulse(charge):
             f"{PULSE_AT + PULSE_WIDTH + EDGE / 2:g} 0)")
 
 
+def output_probes():
+    """Control lines that print each amplifier output's capacitance, Im(Y)/omega at PROBE_HZ."""
+    lines = []
+    for net in OUTPUT_NETS_ORDERED:
+        lines += [f"alter iprobe_{net} ac = 1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
+                  f"let c_{net} = imag(1/v({net}))/(2*pi*{PROBE_HZ:g})",
+                  f"echo \"c_{net}_f = $&c_{net}\"", f"alter iprobe_{net} ac = 0"]
+    return "\n".join(lines)
+
+
 def core_deck(header, netlist, root=ROOT):
     return CORE_DECK.format(header=header, netlist=netlist, root=root, noise_low=f"{NOISE_BAND[0]:g}",
+                            comparator_load=f"{COMPARATOR_LOAD_F:g}", probes=output_probes(),
                             noise_high=f"{NOISE_BAND[1]:g}", sweep_low=-SWEEP_LIMIT, sweep_high=SWEEP_LIMIT,
                             sweep_step=SWEEP_STEP, step_at=f"{STEP_AT:g}", step_end=f"{STEP_AT + EDGE:g}",
                             step=f"{X_STEP:g}", release=f"{RELEASE:g}", release_end=f"{RELEASE + EDGE:g}",
@@ -226,11 +256,12 @@ def comparator_banks(centres):
             for previous, sign in (("low", -1), ("high", 1))]
 
 
-def comparator_deck(header, netlist, x, outputs, centres):
+def comparator_deck(header, netlist, x, outputs, centres, line_f):
     """A bank of the three comparators for each searched threshold and previous decision.
 
     Every bank's outputs follow the swept amplifier outputs (oap, oan, obp, obn in outputs) against its own x, behind
-    the amplifiers' drain loads. The first strobe decides an input beyond the threshold, and the second one takes the
+    the amplifiers' drain loads, with each output's own capacitance (line_f, in F, by output) to absorb the strobe's
+    kick as the amplifier does. The first strobe decides an input beyond the threshold, and the second one takes the
     trial input.
     """
     x = np.asarray(x, dtype=float)
@@ -255,7 +286,7 @@ def comparator_deck(header, netlist, x, outputs, centres):
             lines.append(table_source(f"{column}{bank}", f"s{column}{bank}", f"xc{bank}", x[near],
                                       outputs[column][near]))
             lines.append(f"R{column}{bank} s{column}{bank} o{column}{bank} {resistance[column]}")
-            lines.append(f"Cw{column}{bank} o{column}{bank} 0 15f")
+            lines.append(f"Cw{column}{bank} o{column}{bank} 0 {line_f['o' + column]:.6g}")
         for slot, (weight_a, weight_b) in enumerate(WEIGHTS):
             q, qb = f"q{slot}_{bank}", f"qb{slot}_{bank}"
             lines += [f"X{slot}_{bank} vdd 0 oap{bank} oan{bank} obp{bank} obn{bank} ck {q} {qb} talbit_cmp "
@@ -359,6 +390,22 @@ def corner_frequency(frequency, magnitude):
 
 def cubic(coefficients, x):
     return float(np.polynomial.polynomial.polyval(x, coefficients))
+
+
+def output_capacitance(log):
+    """Each amplifier output's capacitance for the comparator deck, in F.
+
+    The core deck's probe holds its stand-in for the comparators, which the comparator deck replaces with the
+    comparators themselves, so that is taken off and the stage's wire put on.
+    """
+    found = measure.read_values(log, [f"c_{net}_f" for net in OUTPUT_NETS_ORDERED])
+    line_f = {}
+    for net in OUTPUT_NETS_ORDERED:
+        measured = found[f"c_{net}_f"]
+        if not 2 * COMPARATOR_LOAD_F < measured < 10e-12:
+            raise MeasureError(f"the capacitance of {net} reads {measured:.4g} F")
+        line_f[net] = measured - COMPARATOR_LOAD_F + WIRE_F
+    return line_f
 
 
 def bisection_thresholds(log, centres):
@@ -586,6 +633,7 @@ def main(argv=None):
         temperature, vdd = float(environment["TEMP"]), float(environment["VDD"])
 
         log = run_ngspice(folder, "params_core", core_deck(environment["HEADER"], netlist))
+        core_log = log
         values = measure.read_values(log, ["noise_a_total_v", "noise_b_total_v"])
         time, columns = measure.read_vectors(folder / "residue.txt", ["oa", "ob", "ra", "rb", "hold"])
         values.update(residue_figures(time, columns))
@@ -600,12 +648,14 @@ def main(argv=None):
                  - zero_crossing(sweep["x"], sweep["ap"] - sweep["an"])) / 2
         centres = [-v_off / 2, 0.0, v_off / 2]
         outputs = {name: sweep[name] for name in ["ap", "an", "bp", "bn"]}
+        line_f = output_capacitance(core_log)
         log = run_ngspice(folder, "params_cmp", comparator_deck(environment["HEADER"], netlist, sweep["x"], outputs,
-                                                                centres))
+                                                                centres, line_f))
         thresholds = bisection_thresholds(log, centres)
 
         result = parameters(values, sweep, response, noise, thresholds, environment["CORNER"], temperature, vdd)
         result["core"] = "schematic" if "xa" in classes else "extracted"
+        result["amp_out_ff"] = {net: value * 1e15 for net, value in line_f.items()}
         for side in ("a", "b"):
             for group in ("load", "array", "other", "floating"):
                 result[f"amp_{group}_out_{side}_uv"] = noise[side].get(group, 0.0) * 1e6

@@ -141,13 +141,33 @@ def test_comparator_hysteresis_sign_follows_the_previous_decision():
 def test_comparator_deck_holds_every_bank():
     data = sweep()
     centres = [-V_OFF / 2, 0.0, V_OFF / 2]
-    deck = params.comparator_deck("header.spice", "cells.spice", data["x"], data, centres)
+    line_f = {"oap": 300e-15, "oan": 310e-15, "obp": 320e-15, "obn": 330e-15}
+    deck = params.comparator_deck("header.spice", "cells.spice", data["x"], data, centres, line_f)
     assert deck.count(" talbit_cmp ") == 18
     assert deck.count("echo \"low_") == 6 and deck.count("echo \"high_") == 6
     # strobe high from 0.15 to 0.65 ns into the hold, trial input during the next track
     assert "Vck ck 0 pulse(0 {vdd} 0.15n 40p 40p 0.46n 5n)" in deck
-    assert "Vstep1 xc1 trial1 pwl(0 0.1 3.5n 0.1 3.55n 0)" in deck
-    assert "Vstep0 xc0 trial0 pwl(0 -0.1 3.5n -0.1 3.55n 0)" in deck
+    assert "Vstep1 xc1 trial1 pwl(0 0.15 3.5n 0.15 3.55n 0)" in deck
+    assert "Vstep0 xc0 trial0 pwl(0 -0.15 3.5n -0.15 3.55n 0)" in deck
+    # each output keeps its own capacitance, in every bank
+    assert deck.count("Cwap0 oap0 0 3e-13") == 1 and deck.count(" 0 3.3e-13") == 6
+
+
+def test_output_capacitance_swaps_the_stand_in_for_the_wire(tmp_path):
+    log = tmp_path / "core.log"
+    log.write_text("c_oap_f = 3.2e-13\nc_oan_f = 4.2e-13\nc_obp_f = 4.2e-13\nc_obn_f = 3.2e-13\n")
+    line_f = params.output_capacitance(log)
+    assert line_f["oap"] == pytest.approx(3.2e-13 - params.COMPARATOR_LOAD_F + params.WIRE_F)
+    assert line_f["oan"] == pytest.approx(4.15e-13)
+
+
+@pytest.mark.parametrize("text", ["c_oap_f = 3.2e-13\nc_oan_f = 4.2e-13\nc_obp_f = 4.2e-13\n",
+                                  "c_oap_f = 3.2e-13\nc_oan_f = -4.2e-13\nc_obp_f = 4.2e-13\nc_obn_f = 3e-13\n",
+                                  "c_oap_f = 3.2e-13\nc_oan_f = 4.2e-13\nc_obp_f = nan\nc_obn_f = 3e-13\n"])
+def test_a_missing_or_unlikely_output_capacitance_fails(tmp_path, text):
+    (tmp_path / "core.log").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        params.output_capacitance(tmp_path / "core.log")
 
 
 def search_log(path, thresholds, centres):
@@ -191,7 +211,8 @@ def test_a_search_log_without_a_bound_fails(tmp_path):
 def test_comparator_deck_needs_the_sweep_around_each_threshold():
     data = sweep()
     with pytest.raises(measure.MeasureError):
-        params.comparator_deck("header.spice", "cells.spice", data["x"], data, [-0.4, 0.0, 0.4])
+        params.comparator_deck("header.spice", "cells.spice", data["x"], data, [-0.4, 0.0, 0.4],
+                               {"oap": 3e-13, "oan": 3e-13, "obp": 3e-13, "obn": 3e-13})
 
 
 # noise sources of the extracted core
