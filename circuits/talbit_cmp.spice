@@ -7,9 +7,8 @@
 * runs at the same current density. The sb side takes ap and bp.
 * All units share one clocked tail. While the strobe is high they run in saturation and integrate their
 * difference on xs and xr before the latch NMOS turn on, so the latch's own mismatch is divided by that gain.
-* With the sources at vss and clocked drain switches instead, the pairs sat in deep triode, the drain
-* switches and the latch set the decision, and the kit's mismatch moved the switching points by about
-* 100 mV of x at one sigma against the 88 mV of redundancy (notes/cmp-mismatch-offset.md).
+* Pairs on vss behind clocked drain switches sit in deep triode and leave the decision to the switches and
+* the latch, whose mismatch then exceeds the redundancy (notes/cmp-mismatch-offset.md).
 XMAP xs ap tail vss sg13_lv_nmos w={wa*3u} l=0.13u ng={wa} as={wa*0.87p} ad={wa*0.87p} ps={wa*6.58u} pd={wa*6.58u} ; unit sigma(Vt) about 6 mV
 XMAN xr an tail vss sg13_lv_nmos w={wa*3u} l=0.13u ng={wa} as={wa*0.87p} ad={wa*0.87p} ps={wa*6.58u} pd={wa*6.58u} ; matched to XMAP
 XMBP xs bp tail vss sg13_lv_nmos w={wb*3u} l=0.13u ng={wb} as={wb*0.87p} ad={wb*0.87p} ps={wb*6.58u} pd={wb*6.58u} ; same unit as A

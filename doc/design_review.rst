@@ -259,3 +259,22 @@ carries one of its findings so far.
        comparator latch behind inverters, routed decoder cells in the stage; selects settle 117 ps or more before
        ck_bot.
      - rows ``select_margin``, ``interp_error``
+
+Faults found in the built stage
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - what was done
+     - covered by
+   * - F1
+     - Comparators drawn under mismatch: switching points 64 to 108 mV of x at one sigma against 88 mV of
+       redundancy; mismatch row 68.1 mV.
+     - blocks
+     - Input units integrate on a clocked tail.
+     - row ``interp_error_mismatch``, mc deck with the comparators

@@ -25,7 +25,7 @@ Pipeline ADC using Low-Gain Open-Loop Amplifiers", section 2.1).
 
 ## Results
 
-The figures below come from one whole CI run, `bash .ci/run` on a clean clone of commit 199ee4d with an empty `HOME`,
+The figures below come from one whole CI run, `bash .ci/run` on a clean clone of commit 50752f6 with an empty `HOME`,
 which runs the tests and `signoff run` on `signoff/talbit.toml` and `signoff/talbit_core.toml` at the five locked
 corners: tt (1.2 V, 27 C), ss_hot and ss_cold (1.14 V, 85 and -40 C) and ff_hot and ff_cold (1.26 V, 85 and -40 C).
 It exited 0, with `signoff/talbit_core.toml` SIGNOFF PASS and `signoff/talbit.toml` SIGNOFF OPEN. The stage, the
@@ -33,7 +33,9 @@ mismatch run, the core bench and the transistor half of the agreement simulate t
 that holds the bias generator simulates it as drawn: Magic's extractions, capacitance only, with equal parallel
 fingers written once with m (`notes/extraction-finger-devices.md`). The track-and-hold and the comparators are
 schematics. In the stage the decoder is the flow's routed netlist as kit cells; in the core, mismatch and agreement
-decks it runs through d_cosim behind 100 ps bridges. The model takes its parameters from block runs of the same
+decks it runs through d_cosim behind 100 ps bridges. The stage and the mismatch run take their decisions from the
+three comparators on the amplifier outputs; the core deck and the agreement's transistor half take them from
+sources at the nominal thresholds. The model takes its parameters from block runs of the same
 corner on the same netlists. The other block benches simulate schematics, with the bias generator's extraction where
 they hold it. The noise figure is an estimate from `.noise` plus kT/C, as ngspice has no periodic noise analysis.
 `doc/datasheet.md` gives the same figures as min, typical and max, with the plots.
@@ -41,15 +43,15 @@ they hold it. The noise figure is an estimate from `.noise` plus kT/C, as ngspic
 | row | limit | result | source | status |
 |---|---|---|---|---|
 | stage_works_typical, stage_works: window misses, 32 levels and 64 sine samples | 0 | 0 at every corner | extracted core and bias, decoder as cells | met |
-| interp_error: interpolation error after best fit | 0.59 mV | 0.22 (ss_cold) to 0.50 mV (ss_hot), 0.43 mV at tt | extracted core and bias, decoder as cells | met |
-| interp_error_mismatch: mean + 3 sigma, 24 samples at tt, decisions from the three comparators | 1.2 mV | 68.1 mV, with window misses in 9 samples (`signoff sim` of the mc bench at tt); 1.056 mV with ideal decisions | extracted core and bias, schematic comparators | fails with the comparators drawn (their offsets exceed the redundancy) |
-| power, converting the sine at tt | 6.0 mW | 6.56 mW, with the decoder's cells | extracted core and bias, decoder as cells | open |
+| interp_error: interpolation error after best fit | 0.59 mV | 0.18 (ss_cold) to 0.51 mV (ss_hot), 0.27 mV at tt | extracted core and bias, decoder as cells | met |
+| interp_error_mismatch: mean + 3 sigma, 24 samples at tt, decisions from the three comparators | 1.2 mV | 0.986 mV (mean 0.445, sigma 0.180 mV), no window miss | extracted core and bias, schematic comparators | met |
+| power, converting the sine at tt | 6.0 mW | 6.55 mW, with the decoder's cells | extracted core and bias, decoder as cells | open |
 | th_sfdr: T/H SFDR at 96.875 MHz | 60 dB | 86.4 (tt) to 96.5 dB (ss_hot) | schematic | met, stretch 68 dB met too |
 | noise, input-referred (estimate, every source counted once) | 220 uV | 258 (ss_cold) to 337 uV (ff_hot), 296 uV at tt | schematic amplifiers, extracted bias | out of reach after three recorded attempts |
 | bias_startup | 1000 ns | 270 (ff_cold) to 630 ns (ss_cold) | extracted bias, schematic T/H | met |
 | boot_startup | 1000 ns | 0.078 (ff_cold) to 0.123 ns (ss_hot) | extracted bias, schematic T/H | met |
-| sndr: converter SNDR at 96.875 MHz, ideal 8-bit back end | 54 dB | 54.90 (ff_hot) to 56.53 dB (ss_cold), 55.98 dB at tt | model | met |
-| agreement: model against transistors, 32 levels | 0.3 mV | 0.069 (ss_cold) to 0.402 mV (ss_hot), 0.127 mV at tt | model, extracted core and bias | open at ss_hot |
+| sndr: converter SNDR at 96.875 MHz, ideal 8-bit back end | 54 dB | 54.84 (ff_hot) to 56.50 dB (ss_cold), 55.81 dB at tt | model | met |
+| agreement: model against transistors, 32 levels | 0.3 mV | 0.071 (ss_cold) to 0.390 mV (ss_hot), 0.129 mV at tt | model, extracted core and bias | open at ss_hot |
 | model_linear, model_hd3, model_enob: the model's own tests | 0.01 uV, 2 %, 0.1 bit | 1.7e-10 uV, 0.70 %, 0.009 bit | model | met |
 | logic_bench: failures of the decoder's self-checking bench | 0 | 0 over 8,164 conversions | RTL, Icarus | met |
 | logic_reset: unknown outputs after reset | 0 | 0 | RTL, Icarus | met |
@@ -62,31 +64,32 @@ they hold it. The noise figure is an estimate from `.noise` plus kT/C, as ngspic
 | amp_linearity (own row): \|c3 - c2/V_OFF\| | 0.034 V^-2 | 0.0010 (ss_hot) to 0.0328 V^-2 (ff_cold) | schematic amplifier, extracted bias | met |
 | bias_working_point (own row) | 10 % | 0.04 (ff_hot) to 0.19 % (ss_cold) | extracted bias | met |
 | bias_loop_pm (own row): phase margin of the vcm and vrest buffers | 60 deg | 62.4 (ss_cold) to 76.7 deg (ff_hot) | extracted bias | met |
-| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 58.8 (ff_cold) to 67.3 dB (ss_cold) | extracted core and bias, decoder as cells | open at ff_cold |
-| select_margin (own row): selects settled before ck_bot | 0 ps | +121 (ss_cold) to +616 ps (ff_cold), +461 ps at tt | extracted core and bias, decoder as cells | met |
-| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.044 (ss_hot) to 0.20 % (ff_cold) | extracted core and bias, decoder as cells | open |
-| cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 493 ps | schematic | open after three attempts |
+| stage_sine_sfdr (own row): x_hat of the sine, no noise | 60 dB | 58.7 (ff_cold) to 69.3 dB (tt) | extracted core and bias, decoder as cells | open at ff_cold |
+| select_margin (own row): selects settled before ck_bot | 0 ps | +263 (ss_cold) to +657 ps (ff_cold), +484 ps at tt | extracted core and bias, decoder as cells | met |
+| span_drift (own row): change of ra - rb over the levels | 0.02 % | 0.028 (ff_hot) to 0.18 % (ff_cold) | extracted core and bias, decoder as cells | open |
+| cmp_decision (own row): 1 mV decision at ss_cold | 250 ps | 488 ps | schematic | open after three attempts |
 
 The layouts of the core and the bias generator pass the kit's KLayout DRC with no violation and match their
 schematics in LVS. They measure 188,116 and 46,281 um2. The four planted faults are caught in the same run: a Via3
 left out on the amplifier inputs fails LVS, the T/H's boost gate on the track clock fails th_sfdr, the amplifier's
 high load drawn too wide (drawn and extracted again) drops the model's sndr, and a code register whose reset is
 missing from its sensitivity list leaves the code unknown from power-up to the first rising ck_trk, which the reset
-test counts. The stage's sine without noise has an SNDR of 58.2 (ff_cold) to 63.7 dB (ff_hot). Every open row stands in
+test counts. The stage's sine without noise has an SNDR of 58.2 (ff_cold) to 64.8 dB (tt). Every open row stands in
 `signoff/pending` with its reason, and `notes/` gives the runs behind each.
 
 The comparators decide while ck_cmp is high, from 0.15 to 0.65 ns into the hold, and hold their decisions, and the
 decoder's selects follow them through one gate. Every select settles before ck_bot rises at every corner, by
-121 ps at ss_cold (`notes/decoder-select-deadline.md`). Every level bench holds level 0 for six conversions before
+263 ps at ss_cold (`notes/decoder-select-deadline.md`). Every level bench holds level 0 for six conversions before
 the first counted one, because with three the first level was converted while vcm was still falling
-(`notes/bench-first-level-warm-up.md`). With ideal decisions, the mismatch row was set by the arrays' PMOS top-plate switches, not by
-the amplifiers, units or bias generator: runs with the kit's mismatch left on in one group of devices at a time
-showed it. Each switch's channel charge follows the kit's length draw of 2 nm a device and offsets its residue, and
-the two residues' offsets tilt every window. Each top plate is now held by a 32 um hold switch that opens about 1 ns
-after ck_bot rises, and released by a 48 um switch, whose smaller charge lowered the row from 1.499 to 1.056 mV; a
-narrower switch alone cost the core's error at ss_hot too much (`notes/cdac-top-switch-mismatch.md`). The change
-raised the error without mismatch at tt (0.22 to 0.43 mV in the stage) and moved the model's agreement at ss_hot
-from 0.336 to 0.402 mV and the sine's SFDR at ff_cold from 59.7 to 58.8 dB, rows that were open before it.
+(`notes/bench-first-level-warm-up.md`). The mismatch run draws the three comparators, and the kit's mismatch is on
+in every device. Each comparator's weighted input units share one clocked tail, so they integrate in saturation
+before the latch turns on, and over the 24 samples each comparator's switching point lies within 69 mV of x of its
+input's zero crossing (cmp_offset_mv, 26 to 69 mV, each known to half a level step) against the 88 mV of
+redundancy; the strobe's kick on the shared amplifier outputs puts 48 and 26 mV of that on the outer two without
+mismatch (`notes/cmp-mismatch-offset.md`). Of the core's own spread, the arrays' PMOS top-plate switches set the
+most: each switch's channel charge follows the kit's length draw of 2 nm a device and offsets its residue, so each
+top plate is held by a 32 um hold switch that opens about 1 ns after ck_bot rises and released by a 48 um switch
+(`notes/cdac-top-switch-mismatch.md`).
 
 CPU time of each bench in that run (signoff's default of eight runs at a time on an 8-core host with nothing else
 running, one thread a run; each run's time from its deck to its last output, which is its CPU time because no more
@@ -94,26 +97,26 @@ runs than cores were started):
 
 | bench | runs | each | together |
 |---|---|---|---|
-| stage (core and bias extracted, decoder as cells) | 5 | 8.5 to 10.3 min | 47.0 min |
-| mc, mismatch (core and bias extracted) | 24 | 1.4 to 1.8 min | 38.3 min |
-| agree (block runs and the core deck) | 5 | 2.1 to 2.4 min | 11.4 min |
-| core (`talbit_core.toml`, core and bias extracted) | 5 | 1.6 to 1.7 min | 8.1 min |
-| startup | 5 | 1.4 to 1.6 min | 7.5 min |
-| model (block runs and the model) | 5 | 0.8 min | 3.9 min |
-| model under the planted amplifier fault | 5 | 0.8 min | 4.0 min |
-| th | 5 | 0.5 to 0.6 min | 2.6 min |
-| th under the planted T/H fault | 5 | 0.5 to 0.6 min | 2.7 min |
-| flow (OpenROAD, both Liberty corners) | 1 | 1.0 min wall | 1.0 min |
-| cmp, noise, amp_dc, bias_loop, logic, model_tests, logic fault | 19 | | 1.1 min |
-| sum | | | 127.6 min |
+| stage (core and bias extracted, decoder as cells) | 5 | 13.1 to 16.0 min | 73.1 min |
+| mc, mismatch (core and bias extracted, the three comparators) | 24 | 2.6 to 3.3 min | 71.8 min |
+| agree (block runs and the core deck) | 5 | 3.2 to 3.5 min | 16.7 min |
+| core (`talbit_core.toml`, core and bias extracted) | 5 | 2.4 to 2.6 min | 12.5 min |
+| startup | 5 | 1.8 to 2.2 min | 9.6 min |
+| model (block runs and the model) | 5 | 1.2 to 1.3 min | 6.3 min |
+| model under the planted amplifier fault | 5 | 1.0 to 1.4 min | 5.7 min |
+| th | 5 | 0.6 to 0.7 min | 3.2 min |
+| th under the planted T/H fault | 5 | 0.5 to 0.7 min | 2.8 min |
+| flow (OpenROAD, both Liberty corners) | 1 | 1.3 min wall | 1.3 min |
+| cmp, noise, amp_dc, bias_loop, logic, model_tests, logic fault | 19 | | 1.4 min |
+| sum | | | 204.4 min |
 
-The whole `.ci/run` took 21.4 minutes of wall time and 129.7 CPU-minutes of user time (`time bash .ci/run`) on an
-8-core AMD EPYC virtual machine with 24 GiB. The benches' sum is under the 180 CPU-minutes that keep CI within
-120 minutes on a 2-core machine, but hosts of the same description differ: the run of commit d73d123 took 81.9
-CPU-minutes, and its track-and-hold bench, unchanged since, 1.7 against 2.6 CPU-minutes here, and earlier CI runs
-took about 2.8 times as long as the fastest for every bench (230.0 CPU-minutes in the run of commit 62edca4), so
-the budget stands open in `signoff/pending` (cpu-budget) until it holds there too. Earlier runs and what changed
-their CPU time are in `notes/bench-cpu-budget.md`.
+The whole `.ci/run` took 33.2 minutes of wall time and 206.6 CPU-minutes of user time (`time bash .ci/run`) on an
+8-core AMD EPYC virtual machine with 24 GiB. The sum is above the 180 CPU-minutes that keep CI within 120 minutes
+on a 2-core machine. Most of the rise from the run of commit 199ee4d (127.6 CPU-minutes) is the host: the core
+bench, the start-up and the track-and-hold, whose decks did not change, took 1.54, 1.28 and 1.23 times as long as
+there. Taken at the core bench's ratio, the mismatch run's three comparators add about 8 CPU-minutes (46.6 against
+38.3) and the stage's about nothing. The budget stands open in `signoff/pending` (cpu-budget); earlier runs and
+what changed their CPU time are in `notes/bench-cpu-budget.md`.
 
 ## Getting started
 
@@ -315,7 +318,7 @@ The parameters come from block runs at the same corner (`scripts/model_params.py
 | `tau_ps` (or `tau_a_ps`, `tau_b_ps`) | first-order time constant with twelve units of load |
 | `k_array` (or `k_a`, `k_b`) | residue over amplifier output of the interpolators |
 | `hold_in_uv`, `amp_active_out_uv` (or `_a_uv`, `_b_uv`), `residue_ktc_uv` | rms noise of the hold capacitors at the input, of one amplifier at its output, and of one residue |
-| `cmp_offset_mv`, `cmp_hysteresis_mv` | threshold errors of the 3:1, 2:2 and 1:3 comparators in mV of (wa A + wb B)/4, and how far the last decision moves each switching point |
+| `cmp_offset_mv`, `cmp_hysteresis_mv` | threshold errors of the 3:1, 2:2 and 1:3 comparators in mV of (wa A + wb B)/4, and how far the last decision moves each switching point, from the three comparators on sources that follow the swept amplifier outputs behind the amplifiers' drain loads and each output's capacitance with the bottom plates at rest (`amp_out_ff`, from an AC run of the core), so that the strobe's kick is absorbed as in the stage |
 
 Behind the model sits an ideal back end that rounds V_OFF f to the converter's 0.586 mV step, so that
 x_hat = V_OFF (-1 + d/4 + f). Its benches in `signoff/talbit.toml` are:
@@ -329,6 +332,13 @@ x_hat = V_OFF (-1 + d/4 + f). Its benches in `signoff/talbit.toml` are:
 The model's figures from the CI run are in the results table above, and by corner in `doc/datasheet.md`. Without
 its block runs the model itself takes about 4 s of CPU time, and each of the model and agree benches spends the
 rest in its block runs and, for agree, the core deck.
+
+The model's amplifiers follow the input through the track phase with the time constant of the connected arrays, so
+at the strobe their outputs lag the held value more than the transistors' do. At ss_cold that lag and the 3:1
+comparator's threshold error (+24.2 mV of weighted input, 39 mV of x) put 15 of the model's 4096 sine conversions
+at x = -0.265 V into window 1 just below its edge (f down to -0.0012, clipped to 0); the model run on those
+parameters with a tenth of the time constant, or with no threshold errors, has none
+(`notes/cmp-mismatch-offset.md`). The transistor stage has no window miss at any corner.
 
 At ss_hot the transistors' error steps between windows, which the model cannot do. The step is made by the
 amplifiers, whose settling after the bottom plates connect depends on the window, and not by the next stage's load

@@ -70,7 +70,7 @@ and capacitors at wcs) and ff_hot and ff_cold (1.26 V, 85 and -40 C, bcs).
 
 ## Parameters
 
-Every figure below comes from one whole sign-off run at the five corners, the CI run of commit 199ee4d (`bash
+Every figure below comes from one whole sign-off run at the five corners, the CI run of commit 50752f6 (`bash
 .ci/run` on a clean clone), which the run column names. Min and max are over the corners, and typical is tt. Where a
 limit is not met, its status follows it in parentheses. The extracted core and bias generator are Magic's capacitance
 extractions of the drawn amplifiers, interpolators and bias generator, simulated beside the track-and-hold and
@@ -79,40 +79,40 @@ capacitance. The model is the real-number stage model with the parameters of blo
 
 | parameter | conditions | min | typical | max | limit | source | run |
 |---|---|---|---|---|---|---|---|
-| window misses | 32 held levels and 64 sine samples | 0 | 0 | 0 | 0 | extracted core and bias, decoder as cells | CI 199ee4d |
-| interpolation error | 32 levels over 0.6 Vppd, input-referred after best-fit gain and offset | 0.22 mV (ss_cold) | 0.43 mV | 0.50 mV (ss_hot) | at most 0.59 mV | extracted core and bias, decoder as cells | CI 199ee4d |
-| interpolation error under mismatch | mean + 3 sigma of 24 fixed seeds, tt, decisions from the three comparators |  | 68.1 mV, fails with the comparators drawn (their offsets exceed the redundancy); 1.056 mV with ideal decisions |  | at most 1.2 mV | extracted core and bias, schematic comparators | `signoff sim` of the mc bench at tt; CI 199ee4d for ideal decisions |
-| power | converting the 96.875 MHz sine at 200 MS/s, decoder included | 5.90 mW (ss_hot) | 6.56 mW | 7.34 mW (ff_cold) | at most 6.0 mW at tt (open) | extracted core and bias, decoder as cells | CI 199ee4d |
-| select margin | least time by which the moving selects settle before ck_bot rises | +121 ps (ss_cold) | +461 ps | +616 ps (ff_cold) | at least 0 | extracted core and bias, decoder as cells | CI 199ee4d |
-| stage sine SFDR | x_hat of 64 samples of a 96.875 MHz full-scale sine, no noise | 58.8 dB (ff_cold) | 67.2 dB | 67.3 dB (ss_cold) | at least 60 dB (open at ff_cold) | extracted core and bias, decoder as cells | CI 199ee4d |
-| stage sine SNDR | as above, no noise | 58.2 dB (ff_cold) | 63.5 dB | 63.7 dB (ff_hot) |  | extracted core and bias, decoder as cells | CI 199ee4d |
-| T/H SFDR | 96.875 MHz, 64 samples, 50 ohm source, the stage's load | 86.4 dB (tt) | 86.4 dB | 96.5 dB (ss_hot) | at least 60 dB (68 dB stretch) | schematic | CI 199ee4d |
-| input-referred noise | estimate: .noise of the amplifiers' active devices, kT/C of the residues and hold capacitors, each counted once | 258 uV | 296 uV | 337 uV (ff_hot) | at most 220 uV (out of reach) | schematic amplifiers, extracted bias | CI 199ee4d |
-| converter SNDR | 96.875 MHz sine, 4096 conversions with noise, ideal 8-bit back end | 54.90 dB (ff_hot) | 55.98 dB | 56.53 dB | at least 54 dB | model | CI 199ee4d |
-| converter ENOB | as above | 8.83 bit | 9.01 bit | 9.10 bit |  | model | CI 199ee4d |
-| model agreement | difference of interpolation errors, model against the core on transistors, 32 levels | 0.069 mV | 0.127 mV | 0.402 mV (ss_hot) | at most 0.3 mV (open at ss_hot) | model, extracted core and bias | CI 199ee4d |
-| interpolation error of the core alone | 32 levels, decoder bridged | 0.21 mV | 0.27 mV | 0.47 mV (ss_hot) | at most 0.59 mV | extracted core and bias | CI 199ee4d |
-| bias start-up | from the end of a 1 us supply ramp to 2 % | 270 ns | 333 ns | 630 ns (ss_cold) | at most 1000 ns | extracted bias, schematic T/H | CI 199ee4d |
-| bootstrap start-up | gate drive within 2 % after the ramp | 0.078 ns | 0.097 ns | 0.123 ns | at most 1000 ns | extracted bias, schematic T/H | CI 199ee4d |
-| bias working point | largest deviation after start-up | 0.04 % | 0.04 % | 0.19 % (ss_cold) | at most 10 % | extracted bias | CI 199ee4d |
-| vcm and vrest buffers | least phase margin, plates released and connected | 62.4 deg (ss_cold) | 62.9 deg | 76.7 deg | at least 60 deg | extracted bias | CI 199ee4d |
-| vcm |  | 0.827 V | 0.885 V | 0.945 V |  | extracted bias | CI 199ee4d |
-| vrest |  | 0.872 V | 0.952 V | 1.033 V |  | extracted bias | CI 199ee4d |
-| amplifier offset V_OFF | input-referred | 0.334 V (ff_cold) | 0.352 V | 0.369 V | at least 0.315 V | schematic amplifier, extracted bias | CI 199ee4d |
-| amplifier gain G | differential, with 12 units of load | 0.559 | 0.585 | 0.622 |  | schematic amplifier, extracted bias | CI 199ee4d |
-| amplifier headroom | least V_DS - V_DSAT of pair and tails, x over +/-0.3 V | 51.9 mV (ss_hot) | 102.6 mV | 152.0 mV | at least 50 mV | schematic amplifier, extracted bias | CI 199ee4d |
-| amplifier linearity | \|c3 - c2/V_OFF\| | 0.001 V^-2 | 0.012 V^-2 | 0.033 V^-2 (ff_cold) | at most 0.034 V^-2 | schematic amplifier, extracted bias | CI 199ee4d |
-| amplifier time constant | with 12 units, A | 362 ps | 449 ps | 546 ps |  | extracted core | CI 199ee4d |
-| interpolator attenuation k | residue over amplifier output | 0.619 | 0.646 | 0.668 |  | extracted core | CI 199ee4d |
-| span drift | change of ra - rb over the levels, less its even part | 0.044 % | 0.14 % | 0.20 % (ff_cold) | at most 0.02 % (open) | extracted core and bias, decoder as cells | CI 199ee4d |
-| comparator decision | 1 mV about the 3:1 threshold, ss_cold |  | 493 ps |  | at most 250 ps (open) | schematic | CI 199ee4d |
-| decoder bench | failures over 8,164 conversions with comparator offsets |  | 0 |  | 0 | RTL | CI 199ee4d |
-| decoder reset | unknown output bits after reset |  | 0 |  | 0 | RTL, Icarus | CI 199ee4d |
-| decoder route | detailed-route violations |  | 0 |  | 0 | routed | CI 199ee4d |
-| decoder setup slack | slow and fast Liberty corner, 5 % derate | -0.14 ns (slow) |  | +0.11 ns (fast) | at least 0 (open at the slow corner) | routed | CI 199ee4d |
-| decoder hold slack | as above | 0.17 ns (fast) |  | 0.52 ns (slow) | at least 0 | routed | CI 199ee4d |
-| core area | both amplifiers and both interpolators |  | 188,116 um^2 |  |  | layout | CI 199ee4d |
-| bias generator area | drawn on its own |  | 46,281 um^2 |  |  | layout | CI 199ee4d |
+| window misses | 32 held levels and 64 sine samples | 0 | 0 | 0 | 0 | extracted core and bias, decoder as cells | CI 50752f6 |
+| interpolation error | 32 levels over 0.6 Vppd, input-referred after best-fit gain and offset | 0.18 mV (ss_cold) | 0.27 mV | 0.51 mV (ss_hot) | at most 0.59 mV | extracted core and bias, decoder as cells | CI 50752f6 |
+| interpolation error under mismatch | mean + 3 sigma of 24 fixed seeds, tt, decisions from the three comparators |  | 0.986 mV (mean 0.445, sigma 0.180), no window miss |  | at most 1.2 mV | extracted core and bias, schematic comparators | CI 50752f6 |
+| power | converting the 96.875 MHz sine at 200 MS/s, decoder included | 5.89 mW (ss_hot) | 6.55 mW | 7.31 mW (ff_cold) | at most 6.0 mW at tt (open) | extracted core and bias, decoder as cells | CI 50752f6 |
+| select margin | least time by which the moving selects settle before ck_bot rises | +263 ps (ss_cold) | +484 ps | +657 ps (ff_cold) | at least 0 | extracted core and bias, decoder as cells | CI 50752f6 |
+| stage sine SFDR | x_hat of 64 samples of a 96.875 MHz full-scale sine, no noise | 58.7 dB (ff_cold) | 69.3 dB | 69.3 dB (tt) | at least 60 dB (open at ff_cold) | extracted core and bias, decoder as cells | CI 50752f6 |
+| stage sine SNDR | as above, no noise | 58.2 dB (ff_cold) | 64.8 dB | 64.8 dB (tt) |  | extracted core and bias, decoder as cells | CI 50752f6 |
+| T/H SFDR | 96.875 MHz, 64 samples, 50 ohm source, the stage's load | 86.4 dB (tt) | 86.4 dB | 96.5 dB (ss_hot) | at least 60 dB (68 dB stretch) | schematic | CI 50752f6 |
+| input-referred noise | estimate: .noise of the amplifiers' active devices, kT/C of the residues and hold capacitors, each counted once | 258 uV | 296 uV | 337 uV (ff_hot) | at most 220 uV (out of reach) | schematic amplifiers, extracted bias | CI 50752f6 |
+| converter SNDR | 96.875 MHz sine, 4096 conversions with noise, ideal 8-bit back end | 54.84 dB (ff_hot) | 55.81 dB | 56.50 dB | at least 54 dB | model | CI 50752f6 |
+| converter ENOB | as above | 8.82 bit | 8.98 bit | 9.09 bit |  | model | CI 50752f6 |
+| model agreement | difference of interpolation errors, model against the core on transistors, 32 levels | 0.071 mV | 0.129 mV | 0.390 mV (ss_hot) | at most 0.3 mV (open at ss_hot) | model, extracted core and bias | CI 50752f6 |
+| interpolation error of the core alone | 32 levels, decoder bridged | 0.21 mV | 0.27 mV | 0.47 mV (ss_hot) | at most 0.59 mV | extracted core and bias | CI 50752f6 |
+| bias start-up | from the end of a 1 us supply ramp to 2 % | 270 ns | 333 ns | 630 ns (ss_cold) | at most 1000 ns | extracted bias, schematic T/H | CI 50752f6 |
+| bootstrap start-up | gate drive within 2 % after the ramp | 0.078 ns | 0.097 ns | 0.123 ns | at most 1000 ns | extracted bias, schematic T/H | CI 50752f6 |
+| bias working point | largest deviation after start-up | 0.04 % | 0.04 % | 0.19 % (ss_cold) | at most 10 % | extracted bias | CI 50752f6 |
+| vcm and vrest buffers | least phase margin, plates released and connected | 62.4 deg (ss_cold) | 62.9 deg | 76.7 deg | at least 60 deg | extracted bias | CI 50752f6 |
+| vcm |  | 0.827 V | 0.885 V | 0.945 V |  | extracted bias | CI 50752f6 |
+| vrest |  | 0.872 V | 0.952 V | 1.033 V |  | extracted bias | CI 50752f6 |
+| amplifier offset V_OFF | input-referred | 0.334 V (ff_cold) | 0.352 V | 0.369 V | at least 0.315 V | schematic amplifier, extracted bias | CI 50752f6 |
+| amplifier gain G | differential, with 12 units of load | 0.559 | 0.585 | 0.622 |  | schematic amplifier, extracted bias | CI 50752f6 |
+| amplifier headroom | least V_DS - V_DSAT of pair and tails, x over +/-0.3 V | 51.9 mV (ss_hot) | 102.6 mV | 152.0 mV | at least 50 mV | schematic amplifier, extracted bias | CI 50752f6 |
+| amplifier linearity | \|c3 - c2/V_OFF\| | 0.001 V^-2 | 0.012 V^-2 | 0.033 V^-2 (ff_cold) | at most 0.034 V^-2 | schematic amplifier, extracted bias | CI 50752f6 |
+| amplifier time constant | with 12 units, A | 362 ps | 449 ps | 546 ps |  | extracted core | CI 50752f6 |
+| interpolator attenuation k | residue over amplifier output | 0.619 | 0.646 | 0.668 |  | extracted core | CI 50752f6 |
+| span drift | change of ra - rb over the levels, less its even part | 0.028 % | 0.11 % | 0.18 % (ff_cold) | at most 0.02 % (open) | extracted core and bias, decoder as cells | CI 50752f6 |
+| comparator decision | 1 mV about the 3:1 threshold, ss_cold |  | 488 ps |  | at most 250 ps (open) | schematic | CI 50752f6 |
+| decoder bench | failures over 8,164 conversions with comparator offsets |  | 0 |  | 0 | RTL | CI 50752f6 |
+| decoder reset | unknown output bits after reset |  | 0 |  | 0 | RTL, Icarus | CI 50752f6 |
+| decoder route | detailed-route violations |  | 0 |  | 0 | routed | CI 50752f6 |
+| decoder setup slack | slow and fast Liberty corner, 5 % derate | -0.14 ns (slow) |  | +0.11 ns (fast) | at least 0 (open at the slow corner) | routed | CI 50752f6 |
+| decoder hold slack | as above | 0.17 ns (fast) |  | 0.52 ns (slow) | at least 0 | routed | CI 50752f6 |
+| core area | both amplifiers and both interpolators |  | 188,116 um^2 |  |  | layout | CI 50752f6 |
+| bias generator area | drawn on its own |  | 46,281 um^2 |  |  | layout | CI 50752f6 |
 
 ## Curves
 
@@ -120,11 +120,12 @@ The plots are made by `make plots` from the spec folder of the same run, and the
 `make layout_png`.
 
 The interpolation error after the best-fit line at each held level follows the amplifiers' cubic, with steps where
-the window changes. A level whose comparator decision put it in the neighbouring window shows that window's step on
-its own: at ss_hot the level at x = -9 mV, converted in window 3 between levels of window 1, reads +0.50 mV against
-+0.13 and +0.15 mV beside it, the largest error of the run. The bottom of window 0 at ff_cold (+0.49 mV) follows the
-bow that the core alone shows there, and the last level, which the sine's first sample follows, reads -0.34 to
--0.44 mV at every corner but ss_cold.
+the window changes. The strobe's kick puts the outer comparators' switching points outward of -V_OFF/2 and
++V_OFF/2, so the end windows take four or five of the 32 levels and the middle two eleven or twelve each. At ss_hot
+the lowest four levels, in window 0, read -0.51 to -0.38 mV, the largest error of the run, and the error steps by
++0.33 mV where window 3 takes over at x = +9 mV. At ff_cold the lowest level reads +0.47 mV and the highest -0.46 mV,
+the bow that the core alone shows there, and at tt the highest level, which the sine's first sample follows, reads
+-0.27 mV, the largest there.
 
 ![interpolation error over the levels](interp_error.png)
 
@@ -179,15 +180,15 @@ Each of these stands in the project's list of open items with its reason, and no
 
 | item | best figure | limit | what limits it |
 |---|---|---|---|
-| stage sine SFDR at ff_cold | 58.8 dB | 60 dB | mostly the amplifiers' cubic, which is largest at ff_cold (\|c3 - c2/V_OFF\| of 0.033 V^-2 in the DC sweep); 59.7 dB before the top plates' hold switches, whose cost there was not traced; the selects settle 616 ps before ck_bot there |
-| comparator decision at ss_cold | 493 ps for 1 mV | 250 ps | the latch regenerates near weak inversion at 1.14 V and -40 C; three recorded attempts |
+| stage sine SFDR at ff_cold | 58.7 dB | 60 dB | mostly the amplifiers' cubic, which is largest at ff_cold (\|c3 - c2/V_OFF\| of 0.033 V^-2 in the DC sweep); the selects settle 657 ps before ck_bot there |
+| comparator decision at ss_cold | 488 ps for 1 mV | 250 ps | the latch regenerates near weak inversion at 1.14 V and -40 C; three recorded attempts |
 | decoder setup slack at the slow corner | -0.14 ns | 0 | two buffers into the select's 65 fF take 0.43 ns at 1.08 V and 125 C against 0.29 ns; on transistors every select settles before ck_bot |
-| power at tt | 6.56 mW | 6.0 mW | 0.22 mW of the drawn core's wiring, mostly the arrays' clock nets, the decoder's cells, and the top plates' hold switches with their phase (6.51 mW before them) |
+| power at tt | 6.55 mW | 6.0 mW | 0.22 mW of the drawn core's wiring, mostly the arrays' clock nets, the decoder's cells, and the top plates' hold switches with their phase |
 | input-referred noise | 337 uV at ff_hot | 220 uV | out of reach at 6 mW: the amplifiers' active devices and the residues' kT/C divided by k G of about 0.38; three recorded attempts |
-| span drift | 0.20 % | 0.02 % | vcm and vrest still settle through the run; not traced further on the drawn core |
-| model agreement at ss_hot | 0.402 mV | 0.3 mV | the amplifiers settle after the bottom plates connect by an amount that depends on the window, which the model does not carry |
+| span drift | 0.18 % | 0.02 % | vcm and vrest still settle through the run; not traced further on the drawn core |
+| model agreement at ss_hot | 0.390 mV | 0.3 mV | the amplifiers settle after the bottom plates connect by an amount that depends on the window, which the model does not carry |
 | amplifier headroom at the crossed corner ss_hot_bcs | 36.9 mV | 50 mV | tail current times rppd follows the reference's V_GS; outside the locked corners |
 
 The noise estimate is an estimate: ngspice has no periodic noise analysis, so it adds `.noise` of the amplifiers'
 active devices to the kT/C of every sampling capacitor, each source counted once. With that noise the model's SNDR
-still meets 54 dB at every corner, with 0.90 dB to spare at ff_hot.
+still meets 54 dB at every corner, with 0.84 dB to spare at ff_hot.

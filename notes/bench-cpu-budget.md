@@ -117,3 +117,15 @@ and its planted fault 7.9, th and its planted fault 5.3, and the rest 2.1. The t
 since the run of commit d73d123 and took 2.6 CPU-minutes against 1.7, so most of the rise is the host; the core's
 top plates gained four hold switches and ten clock devices, which the stage, the mismatch, core and agree decks
 simulate. A mismatch run outside CI ended two minutes before this run's first bench.
+
+## The comparators in the mismatch run
+
+The CI run of commit 50752f6 (clean clone, empty `HOME`, eight runs at a time, nothing else running) took 206.6
+CPU-minutes of user time for the whole `.ci/run` and 33.2 minutes of wall time. Its benches took 204.4 CPU-minutes:
+the stage 73.1 (13.1 to 16.0 a corner), the mismatch run 71.8 (2.6 to 3.3 a sample), agree 16.7, the core bench
+12.5, startup 9.6, the model and its planted fault 12.0, th and its planted fault 6.0, and the rest 2.7. The mismatch
+deck now holds the three comparators, which the core deck does not. The core bench, start-up and track-and-hold
+decks did not change since the run of commit 199ee4d and took 1.54, 1.28 and 1.23 times as long, so the host is
+slower again. At the core bench's ratio, the mismatch run would have taken 46.6 CPU-minutes on the earlier host
+against 38.3, about 8 CPU-minutes for the comparators, and the stage, whose comparators changed, 47.5 against 47.0.
+Above 180 on this host, the budget stays open.

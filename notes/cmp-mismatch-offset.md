@@ -54,7 +54,9 @@ With the 8u tail, the stage's own deck (the first cut of this comparator):
 | mismatch deck, no mismatch, tt | 0.28 mV; offsets -48, -1 and +26 mV of x |
 | stage deck at the five corners | no window miss; interp_error 0.18 (ss_cold) to 0.51 mV (ss_hot); select margin 262 ps or more |
 
-The figures of the committed circuit are those of the CI run in the README.
+The CI run of commit 50752f6 (the committed circuit, whose tail differs from the first cut only in its drawn
+junction areas) gave the same mismatch figure, 0.986 mV (mean 0.445, sigma 0.180 mV), with the largest offset of
+a sample 26 to 69 mV of x; the stage's figures at the five corners are those of the README.
 
 ## The model's comparator parameters
 
@@ -64,3 +66,14 @@ thresholds past the deck's search span (over 100 mV of x), far more than in the 
 the capacitance that the extracted core presents at that output with the bottom plates at rest, as at the strobe,
 taken from an AC run in the parameters' core deck (less the core deck's 20 fF stand-in for the comparators, plus
 the stage's 15 fF of wire), and the search spans 100 mV about each threshold.
+
+In that CI run the model's parameters put the 3:1 and 1:3 comparators' threshold errors at +13.0 to +24.2 and
+-12.9 to -24.1 mV of weighted input over the corners (22 to 39 mV of x), against 48 and 26 mV of x at tt in the
+stage, each known there to half a level step.
+
+At ss_cold the model's sine then had 15 window misses in 4096 conversions, all at x = -0.265 V in window 1 with f
+between -0.0012 and 0, which the reconstruction clips to 0. The model's amplifiers settle with the connected
+arrays' time constant through the track phase as well, so their outputs at the strobe lag the held value. Runs of
+`scripts/talbit_model.py model` on that run's ss_cold parameters: as they are, 15 misses and 56.50 dB; with a tenth
+of the time constants, none and 56.39 dB; with the three threshold errors at zero, none and 56.55 dB. The transistor
+stage had no window miss at ss_cold, sine included.
