@@ -24,8 +24,8 @@ SWEEP_STEP = 5e-3
 FIT_LIMIT = 0.3
 NOISE_BAND = (1e3, 20e9)
 
-# comparator weights (A, B), from the 3:1 comparator to the 1:3
-WEIGHTS = [(3, 1), (2, 2), (1, 3)]
+# comparator weights (A, B), from the 3:1 comparator to the 1:3, as the measurements take them
+WEIGHTS = measure.COMPARATOR_WEIGHTS
 SEARCH_HALF_WIDTH = 0.1
 SEARCH_STEPS = 10
 PREVIOUS_STEP = 0.15
@@ -45,12 +45,11 @@ COMPARATOR_LOAD_F = 20e-15
 WIRE_F = 15e-15
 # frequency at which each output's capacitance is taken, well above the outputs' pole
 PROBE_HZ = 1e9
-OUTPUT_NETS_ORDERED = ["oap", "oan", "obp", "obn"]
 
 ARRAY_NETS = {"rap", "ran", "rbp", "rbn", "cktop", "cktopb", "connect", "rest_gate", "ck_top", "ck_bot", "vcm",
               "vrest"}
 AMP_NETS = {"hp", "hn", "ibias_a", "ibias_b"}
-OUTPUT_NETS = {"oap", "oan", "obp", "obn"}
+OUTPUT_NETS = ("oap", "oan", "obp", "obn")
 
 
 # decks
@@ -192,7 +191,7 @@ def current_pulse(charge):
 def output_probes():
     """Control lines that print each amplifier output's capacitance, Im(Y)/omega at PROBE_HZ."""
     lines = []
-    for net in OUTPUT_NETS_ORDERED:
+    for net in OUTPUT_NETS:
         lines += [f"alter iprobe_{net} ac = 1", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}",
                   f"let c_{net} = imag(1/v({net}))/(2*pi*{PROBE_HZ:g})",
                   f"echo \"c_{net}_f = $&c_{net}\"", f"alter iprobe_{net} ac = 0"]
@@ -398,9 +397,9 @@ def output_capacitance(log):
     The core deck's probe holds its stand-in for the comparators, which the comparator deck replaces with the
     comparators themselves, so that is taken off and the stage's wire put on.
     """
-    found = measure.read_values(log, [f"c_{net}_f" for net in OUTPUT_NETS_ORDERED])
+    found = measure.read_values(log, [f"c_{net}_f" for net in OUTPUT_NETS])
     line_f = {}
-    for net in OUTPUT_NETS_ORDERED:
+    for net in OUTPUT_NETS:
         measured = found[f"c_{net}_f"]
         if not 2 * COMPARATOR_LOAD_F < measured < 10e-12:
             raise MeasureError(f"the capacitance of {net} reads {measured:.4g} F")
@@ -472,7 +471,7 @@ def core_noise_classes(netlist_text, cell="talbit_core"):
         raise MeasureError(f"no devices of {cell} in the netlist")
 
     def named_class(nets, model):
-        if model == "rppd" and "vdd" in nets and OUTPUT_NETS & set(nets):
+        if model == "rppd" and "vdd" in nets and set(OUTPUT_NETS) & set(nets):
             return "load"
         for net in nets:
             if net in ARRAY_NETS or net.startswith(("xca_", "xcb_", "xck_", "sel")):
@@ -633,8 +632,8 @@ def main(argv=None):
         temperature, vdd = float(environment["TEMP"]), float(environment["VDD"])
 
         log = run_ngspice(folder, "params_core", core_deck(environment["HEADER"], netlist))
-        core_log = log
         values = measure.read_values(log, ["noise_a_total_v", "noise_b_total_v"])
+        line_f = output_capacitance(log)
         time, columns = measure.read_vectors(folder / "residue.txt", ["oa", "ob", "ra", "rb", "hold"])
         values.update(residue_figures(time, columns))
         sweep = read_sweep(folder / "amp_dc.txt")
@@ -648,7 +647,6 @@ def main(argv=None):
                  - zero_crossing(sweep["x"], sweep["ap"] - sweep["an"])) / 2
         centres = [-v_off / 2, 0.0, v_off / 2]
         outputs = {name: sweep[name] for name in ["ap", "an", "bp", "bn"]}
-        line_f = output_capacitance(core_log)
         log = run_ngspice(folder, "params_cmp", comparator_deck(environment["HEADER"], netlist, sweep["x"], outputs,
                                                                 centres, line_f))
         thresholds = bisection_thresholds(log, centres)
